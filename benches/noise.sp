@@ -1,0 +1,29 @@
+* grulow noise, normal mode
+.include board.sp
+.include ../cells/grulow.sp
+XDUT inp inn outp outn vocm iref vref test step tout vdd 0 grulow
+
+VSUPPLY vdd 0 dc {vdd}
+VTEST test 0 dc 0
+VSTEP step 0 dc 0
+VINP source_p 0 dc {vdd/2} ac 1
+VINN source_n 0 dc {vdd/2}
+
+.control
+* spot noise and each device's share at 100 khz
+noise v(outp,outn) vinp lin 3 99k 101k 1
+setplot noise1
+let vn_100k_nv = inoise_spectrum[1]*1e9
+let vout_100k_nv = onoise_spectrum[1]*1e9
+print vn_100k_nv vout_100k_nv
+set wr_vecnames
+set wr_singlescale
+wrdata noise_shares_100k.txt all
+
+* integrated output noise, 10 khz to 2.5 mhz
+noise v(outp,outn) vinp dec 50 10k 2.5meg
+setplot noise4
+let vout_int_uv = onoise_total*1e6
+let vin_int_uv = inoise_total*1e6
+print vout_int_uv vin_int_uv
+.endc

@@ -1,0 +1,21 @@
+* grulow supply power, idle, normal mode
+.include board.sp
+.include ../cells/grulow.sp
+XDUT inp inn outp outn vocm iref vref test step tout vdd 0 grulow
+
+VSUPPLY vdd 0 dc {vdd}
+VTEST test 0 dc 0
+VSTEP step 0 dc 0
+VINP source_p 0 dc {vdd/2}
+VINN source_n 0 dc {vdd/2}
+
+.control
+save vdd i(vsupply) i(vreference)
+tran 10n 10u 0 10n
+let supply = -i(vsupply)*v(vdd)
+meas tran supply_avg avg supply from=5u to=10u
+meas tran vref_current avg i(vreference) from=5u to=10u
+let p_mw = supply_avg*1e3
+let vref_ua = -vref_current*1e6
+print p_mw vref_ua
+.endc

@@ -1,0 +1,60 @@
+* grulow start-up: 1 us and 100 us supply ramps, and a start with both outputs held high
+.include board.sp
+.include ../cells/grulow.sp
+XDUT inp inn outp outn vocm iref vref test step tout vdd 0 grulow
+
+.param ramp=1u hold=0
+VSUPPLY vdd 0 dc 0 pwl(0 0 1u 0 {1u+ramp} {vdd})
+VTEST test 0 dc 0
+VSTEP step 0 dc 0
+VINP source_p 0 dc {vdd/2}
+VINN source_n 0 dc {vdd/2}
+
+* output clamp to vdd - 0.2 v, released when the ramp ends
+BHOLD hold_level 0 v = v(vdd) - 0.2
+VRELEASE release 0 dc 0 pwl(0 {hold} {1u+ramp} {hold} {1u+ramp+10n} 0)
+SHOLDP outp hold_level release 0 clamp
+SHOLDN outn hold_level release 0 clamp
+.model clamp sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
+.control
+save outp outn vocm vdd
+* the error is forced high before the ramp, so that a settled start still gives a crossing
+let band = 10m
+
+* fast ramp
+tran 10n 31u 0 10n uic
+let error = abs((v(outp) + v(outn))/2 - v(vocm)) + abs(v(outp) - v(outn)) + 2*band*(time lt 1u)
+meas tran last_fast when error=band cross=last
+meas tran end_fast find error at=31u
+let fast_us = ((last_fast - 2u)*(last_fast gt 2u) + 1e3*(end_fast gt band))*1e6
+set fast = "$&fast_us"
+
+* slow ramp
+alterparam ramp=100u
+reset
+tran 50n 130u 0 50n uic
+let error = abs((v(outp) + v(outn))/2 - v(vocm)) + abs(v(outp) - v(outn)) + 2*band*(time lt 1u)
+meas tran last_slow when error=band cross=last
+meas tran end_slow find error at=130u
+let slow_us = ((last_slow - 101u)*(last_slow gt 101u) + 1e3*(end_slow gt band))*1e6
+set slow = "$&slow_us"
+
+* fast ramp with both outputs held at vdd - 0.2 v
+alterparam ramp=1u
+alterparam hold=1
+reset
+tran 10n 31u 0 10n uic
+let error = abs((v(outp) + v(outn))/2 - v(vocm)) + abs(v(outp) - v(outn)) + 2*band*(time lt 1u)
+meas tran last_held when error=band cross=last
+meas tran end_held find error at=31u
+let held_us = ((last_held - 2u)*(last_held gt 2u) + 1e3*(end_held gt band))*1e6
+set held = "$&held_us"
+
+compose settles values $fast $slow $held
+let t_settle_us = vecmax(settles)
+echo "fast_us = $fast"
+echo "slow_us = $slow"
+echo "held_us = $held"
+print t_settle_us
+.endc

@@ -1,0 +1,32 @@
+* grulow production test: test-mode step on tout against the normal-mode ac cutoff
+.include board.sp
+.include ../cells/grulow.sp
+XDUT inp inn outp outn vocm iref vref test step tout vdd 0 grulow
+
+VSUPPLY vdd 0 dc {vdd}
+VTEST test 0 dc 0 pwl(0 {vdd} 1 {vdd})
+VSTEP step 0 dc 0 pwl(0 0 20u 0 20.01u {vdd} 1 {vdd})
+VINP source_p 0 dc {vdd/2} ac 0.5
+VINN source_n 0 dc {vdd/2} ac -0.5
+
+.control
+* reference: normal mode, as in the ac bench
+ac dec 100 100k 20meg
+let gain = db(v(outp) - v(outn))
+meas ac gain_low find gain at=100k
+let gain_rel = gain - gain_low
+meas ac f3db_normal when gain_rel=-3 fall=1
+let f3db_ref_mhz = f3db_normal/1e6
+print f3db_ref_mhz
+echo "$&f3db_ref_mhz" > f3db_ref.txt
+
+* test mode: static test pin high, step pin toggled at 20 us
+save tout xdut.tap_high xdut.tap_low
+tran 2n 30u 15u 2n
+meas tran tap_high_v find v(xdut.tap_high) at=19.9u
+meas tran tap_low_v find v(xdut.tap_low) at=19.9u
+print tap_high_v tap_low_v
+set wr_singlescale
+set wr_vecnames
+wrdata tout.txt v(tout)
+.endc

@@ -1,0 +1,33 @@
+* grulow device stress: largest |vgs|, |vgd|, |vds| of any mos, at the operating point and through a 1 us supply ramp
+.include board.sp
+.include ../cells/grulow.sp
+XDUT inp inn outp outn vocm iref vref test step tout vdd 0 grulow
+
+.param test_on=0 ramp_on=0
+VSUPPLY vdd 0 dc {vdd} pwl(0 {vdd*(1-ramp_on)} 1u {vdd*(1-ramp_on)} 2u {vdd})
+VTEST test 0 dc {vdd*test_on}
+VSTEP step 0 dc {vdd*test_on}
+VINP source_p 0 dc {vdd/2}
+VINN source_n 0 dc {vdd/2}
+
+.control
+* normal and test mode operating points
+op
+echo "snapshot normal-mode operating point" > stress_show.txt
+show n : vgs vds >> stress_show.txt
+alterparam test_on=1
+reset
+op
+echo "snapshot test-mode operating point" >> stress_show.txt
+show n : vgs vds >> stress_show.txt
+
+* supply ramp, normal mode, checked along the way
+alterparam test_on=0
+alterparam ramp_on=1
+reset
+foreach stop 1.25u 1.5u 1.75u 2u 2.5u 4u 10u
+  tran 10n $stop 0 10n uic
+  echo "snapshot ramp at $stop" >> stress_show.txt
+  show n : vgs vds >> stress_show.txt
+end
+.endc

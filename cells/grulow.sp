@@ -1,0 +1,36 @@
+.include input_stage.sp
+.include slp_core.sp
+
+.subckt grulow INP INN OUTP OUTN VOCM IREF VREF TEST STEP TOUT VDD VSS
+
+XBIAS IREF bias_in bias_bq VOCM VDD VSS bias
+XMODE TEST STEP tm tmb sp spb vddl VDD VSS mode_decoder
+
+* input stage, real pole
+XIN INP INN step_p step_n stage_p stage_n VOCM bias_in tm tmb vddl VDD VSS input_stage
+
+* test step: ladder taps and nmos-only polarity gates
+* the taps sit at 0.45 to 0.75 v, where a pmos would never conduct
+XLADDER VREF tap_high tap_low tm VSS step_ladder
+XPOL1 tap_high sp step_p VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; a few hundred ohm at most, small against rstep
+XPOL2 tap_low spb step_p VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XPOL3 tap_low sp step_n VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XPOL4 tap_high spb step_n VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
+* passive pole
+XRAP stage_p passive_p VSS rppd w=2u l=7.468u b=0 ; 1.0 kohm
+XRAN stage_n passive_n VSS rppd w=2u l=7.468u b=0
+XCA passive_p passive_n cap_cmim w=239.122u l=239.122u ; 85.8 pf across the two sides
+
+XCORE passive_p passive_n OUTP OUTN VOCM bias_bq VDD VSS slp_core
+
+* test output
+XSOUT OUTP TOUT tm tmb VDD VSS tgate
+
+* wire loads
+XWAP passive_p VSS cparasitic c=60f
+XWAN passive_n VSS cparasitic c=60f
+XWSP step_p VSS cparasitic c=30f
+XWSN step_n VSS cparasitic c=30f
+XWT TOUT VSS cparasitic c=50f
+.ends grulow

@@ -1,0 +1,33 @@
+.subckt slp_core INP INN OUTP OUTN VOCM IB VDD VSS
+
+* input resistors into e1
+XRBP INP e1_p VSS rppd w=2u l=7.468u b=0 ; 1.0 kohm, ra + rb = rfb for unity gain
+XRBN INN e1_n VSS rppd w=2u l=7.468u b=0
+
+* e1 to the amplifier input
+XRQP e1_p virtual_p VSS rppd w=2u l=3.599u b=0 ; 0.5 kohm
+XRQN e1_n virtual_n VSS rppd w=2u l=3.599u b=0
+
+* dc feedback
+XRFBP OUTP e1_p VSS rppd w=2u l=15.207u b=0 ; 2.0 kohm, biquad dc gain rfb/(ra+rb) = 1
+XRFBN OUTN e1_n VSS rppd w=2u l=15.207u b=0
+
+* integrating capacitors
+XCIP OUTP virtual_p cap_cmim w=185.217u l=185.217u ; 51.5 pf
+XCIN OUTN virtual_n cap_cmim w=185.217u l=185.217u
+
+* cross-coupled capacitors, k = -1
+* each cx returns to the opposite output, which raises q without a buffer amplifier
+XCXP OUTN e1_p cap_cmim w=210.705u l=210.705u ; 66.6 pf
+XCXN OUTP e1_n cap_cmim w=210.705u l=210.705u
+
+XOTA virtual_n virtual_p OUTP OUTN VOCM IB VDD VSS ota_bq
+
+* wire loads
+XWEP e1_p VSS cparasitic c=60f
+XWEN e1_n VSS cparasitic c=60f
+XWVP virtual_p VSS cparasitic c=40f
+XWVN virtual_n VSS cparasitic c=40f
+XWOP OUTP VSS cparasitic c=100f
+XWON OUTN VSS cparasitic c=100f
+.ends slp_core
