@@ -4,7 +4,10 @@
 XDUT inp inn outp outn vocm iref vref test step tout vdd 0 grulow
 
 VSUPPLY vdd 0 dc {vdd}
-VTEST test 0 dc 0 pwl(0 {vdd} 1 {vdd})
+* the modes are switched by a parameter, not by dc against transient values, because an operating point
+* that falls back to ngspice's transient method takes the transient value
+.param test_on=0
+VTEST test 0 dc {vdd*test_on}
 VSTEP step 0 dc 0 pwl(0 0 20u 0 20.01u {vdd} 1 {vdd})
 VINP source_p 0 dc {vdd/2} ac 0.5
 VINN source_n 0 dc {vdd/2} ac -0.5
@@ -21,6 +24,8 @@ print f3db_ref_mhz
 echo "$&f3db_ref_mhz" > f3db_ref.txt
 
 * test mode: static test pin high, step pin toggled at 20 us
+alterparam test_on=1
+reset
 save tout xdut.tap_high xdut.tap_low
 tran 2n 30u 15u 2n
 meas tran tap_high_v find v(xdut.tap_high) at=19.9u

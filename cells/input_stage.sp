@@ -1,24 +1,24 @@
 .subckt input_stage INP INN STP STN OUTP OUTN VOCM IB TM TMB VDDL VDD VSS
 
 * input resistors and switches
-XRINP INP input_p VSS rppd w=2u l=15.207u b=0 ; 2.0 kohm, sets the noise floor with rf
-XRINN INN input_n VSS rppd w=2u l=15.207u b=0 ; matches xrinp
+XRINP INP input_p VSS rppd w=2u l=13.659u b=0 ; 1.8 kohm, 10 % below the plan so the noise row holds at 125 c
+XRINN INN input_n VSS rppd w=2u l=13.659u b=0 ; matches xrinp
 XSINP input_p summing_p TMB TM VDD VSS tgate
 XSINN input_n summing_n TMB TM VDD VSS tgate
 
 * test step injection
-XRSTP STP step_p VSS rppd w=2u l=15.207u b=0 ; 2.0 kohm, equal to rf so the step gain is one
-XRSTN STN step_n VSS rppd w=2u l=15.207u b=0
+XRSTP STP step_p VSS rppd w=2u l=13.659u b=0 ; 1.8 kohm, equal to rf so the step gain is one
+XRSTN STN step_n VSS rppd w=2u l=13.659u b=0
 XSSTP step_p summing_p TM TMB VDD VSS tgate
 XSSTN step_n summing_n TM TMB VDD VSS tgate
 
 * feedback: rf plus the always-on switch that matches sin
-XRFP OUTP feedback_p VSS rppd w=2u l=15.207u b=0 ; 2.0 kohm, gain rf/rin = 1
-XRFN OUTN feedback_n VSS rppd w=2u l=15.207u b=0
+XRFP OUTP feedback_p VSS rppd w=2u l=13.659u b=0 ; 1.8 kohm, gain rf/rin = 1
+XRFN OUTN feedback_n VSS rppd w=2u l=13.659u b=0
 XSFBP feedback_p summing_p VDDL VSS VDD VSS tgate
 XSFBN feedback_n summing_n VDDL VSS VDD VSS tgate
-XCFP OUTP summing_p cap_cmim w=153.432u l=153.432u ; 35.3 pf, real pole at 0.90 f3db, scaled to 2.45 mhz on the real otas
-XCFN OUTN summing_n cap_cmim w=153.432u l=153.432u
+XCFP OUTP summing_p cap_cmim w=162.32u l=162.32u ; 39.5 pf, real pole at 0.90 f3db, centred at 2.45 mhz on the real otas
+XCFN OUTN summing_n cap_cmim w=162.32u l=162.32u
 
 XOTA summing_n summing_p OUTP OUTN VOCM IB VDD VSS ota_in
 

@@ -13,16 +13,16 @@ XMINN first_n INN tail tail sg13_hv_pmos w=1400u l=0.7u ng=140 as=269p ad=266p p
 * first-stage loads and midpoint
 * the load gates take the first-stage midpoint, so the second-stage current
 * follows the tail current and not the bias mirror ratio.
-XMLOADP first_p first_cm VSS VSS sg13_hv_nmos w=100u l=1.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u ; 0.19 mA at gm/id 7.6, l trades 1/f noise against second-stage speed
-XMLOADN first_n first_cm VSS VSS sg13_hv_nmos w=100u l=1.5u ng=10 as=22p ad=19p ps=124.4u pd=103.8u ; matches MLOADP
+XMLOADP first_p first_cm VSS VSS sg13_hv_nmos w=130u l=2u ng=13 as=26.2p ad=26.2p ps=145.24u pd=145.24u ; 0.19 mA at gm/id 7.6, 260 um2 for 1/f noise, l trades it against second-stage speed
+XMLOADN first_n first_cm VSS VSS sg13_hv_nmos w=130u l=2u ng=13 as=26.2p ad=26.2p ps=145.24u pd=145.24u ; matches MLOADP
 XRFIRSTP first_p first_cm VSS rppd w=0.5u l=960u b=0 ; 490 kohm, light against the first-stage output resistance
 XRFIRSTN first_n first_cm VSS rppd w=0.5u l=960u b=0 ; matches RFIRSTP
 XCFIRSTP first_p first_cm cap_cmim w=12u l=12u ; 0.22 pF, holds the load gates to the midpoint at high frequency
 XCFIRSTN first_n first_cm cap_cmim w=12u l=12u ; matches CFIRSTP
 
 * second stage
-XMDRIVEP OUTP first_p VSS VSS sg13_hv_nmos w=510u l=1.5u ng=51 as=98.4p ad=98.4p ps=539.68u pd=539.68u ; 5.1 x the load at the same l, 1.0 mA for 0.7 mA peak at 2.2 MHz
-XMDRIVEN OUTN first_n VSS VSS sg13_hv_nmos w=510u l=1.5u ng=51 as=98.4p ad=98.4p ps=539.68u pd=539.68u ; matches MDRIVEP
+XMDRIVEP OUTP first_p VSS VSS sg13_hv_nmos w=663u l=2u ng=51 as=127.9p ad=127.9p ps=695.68u pd=695.68u ; 5.1 x the load at the same l, 1.0 mA for 0.7 mA peak at 2.2 MHz
+XMDRIVEN OUTN first_n VSS VSS sg13_hv_nmos w=663u l=2u ng=51 as=127.9p ad=127.9p ps=695.68u pd=695.68u ; matches MDRIVEP
 XMSOURCEP OUTP cm_gate VDD VDD sg13_hv_pmos w=192u l=0.5u ng=32 as=38.28p ad=36.48p ps=216.76u pd=204.16u ; 32 x the cm diode, 1.0 mA
 XMSOURCEN OUTN cm_gate VDD VDD sg13_hv_pmos w=192u l=0.5u ng=32 as=38.28p ad=36.48p ps=216.76u pd=204.16u ; matches MSOURCEP
 

@@ -13,24 +13,24 @@ XMINN first_n INN tail tail sg13_hv_pmos w=1400u l=0.7u ng=140 as=269p ad=266p p
 * first-stage loads and midpoint
 * the load gates take the first-stage midpoint, so the second-stage current
 * follows the tail current and not the bias mirror ratio.
-XMLOADP first_p first_cm VSS VSS sg13_hv_nmos w=120u l=1.5u ng=12 as=25.8p ad=22.8p ps=145.16u pd=124.56u ; 0.27 mA at gm/id 7, l trades 1/f noise against second-stage speed
-XMLOADN first_n first_cm VSS VSS sg13_hv_nmos w=120u l=1.5u ng=12 as=25.8p ad=22.8p ps=145.16u pd=124.56u ; matches MLOADP
+XMLOADP first_p first_cm VSS VSS sg13_hv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u ; 0.27 mA at gm/id 7, 320 um2 for 1/f noise, l trades it against second-stage speed
+XMLOADN first_n first_cm VSS VSS sg13_hv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.68u pd=166.08u ; matches MLOADP
 XRFIRSTP first_p first_cm VSS rppd w=0.5u l=960u b=0 ; 490 kohm, light against the first-stage output resistance
 XRFIRSTN first_n first_cm VSS rppd w=0.5u l=960u b=0 ; matches RFIRSTP
 XCFIRSTP first_p first_cm cap_cmim w=12u l=12u ; 0.22 pF, holds the load gates to the midpoint at high frequency
 XCFIRSTN first_n first_cm cap_cmim w=12u l=12u ; matches CFIRSTP
 
 * second stage
-XMDRIVEP OUTP first_p VSS VSS sg13_hv_nmos w=300u l=1.5u ng=30 as=60p ad=57p ps=332u pd=311.4u ; 2.5 x the load at the same l, 0.71 mA, 5 mS
-XMDRIVEN OUTN first_n VSS VSS sg13_hv_nmos w=300u l=1.5u ng=30 as=60p ad=57p ps=332u pd=311.4u ; matches MDRIVEP
+XMDRIVEP OUTP first_p VSS VSS sg13_hv_nmos w=400u l=2u ng=40 as=79p ad=76p ps=435.8u pd=415.2u ; 2.5 x the load at the same l, 0.71 mA, 5 mS
+XMDRIVEN OUTN first_n VSS VSS sg13_hv_nmos w=400u l=2u ng=40 as=79p ad=76p ps=435.8u pd=415.2u ; matches MDRIVEP
 XMSOURCEP OUTP cm_gate VDD VDD sg13_hv_pmos w=144u l=0.5u ng=24 as=29.16p ad=27.36p ps=165.72u pd=153.12u ; 24 x the cm diode, 0.71 mA
 XMSOURCEN OUTN cm_gate VDD VDD sg13_hv_pmos w=144u l=0.5u ng=24 as=29.16p ad=27.36p ps=165.72u pd=153.12u ; matches MSOURCEP
 
 * miller compensation
 XRZEROP first_p zero_p VSS rppd w=2u l=4.35u b=0 ; 600 ohm, zero just above crossover
 XRZERON first_n zero_n VSS rppd w=2u l=4.35u b=0 ; matches RZEROP
-XCMILLERP OUTP zero_p cap_cmim w=55u l=55u ; 4.5 pF, crossover 80 to 190 MHz over corners
-XCMILLERN OUTN zero_n cap_cmim w=55u l=55u ; matches CMILLERP
+XCMILLERP OUTP zero_p cap_cmim w=68u l=68u ; 6.9 pF, 60 deg or more with the 2 um second stage at the cold corners
+XCMILLERN OUTN zero_n cap_cmim w=68u l=68u ; matches CMILLERP
 
 * output common-mode sense
 XRSENSEP OUTP sense_cm VSS rppd w=1u l=115u b=0 ; 30 kohm, light against the filter load

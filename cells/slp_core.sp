@@ -1,25 +1,25 @@
 .subckt slp_core INP INN OUTP OUTN VOCM IB VDD VSS
 
 * input resistors into e1
-XRBP INP e1_p VSS rppd w=2u l=7.468u b=0 ; 1.0 kohm, ra + rb = rfb for unity gain
-XRBN INN e1_n VSS rppd w=2u l=7.468u b=0
+XRBP INP e1_p VSS rppd w=2u l=6.694u b=0 ; 0.9 kohm, ra + rb = rfb for unity gain
+XRBN INN e1_n VSS rppd w=2u l=6.694u b=0
 
 * e1 to the amplifier input
-XRQP e1_p virtual_p VSS rppd w=2u l=3.599u b=0 ; 0.5 kohm
-XRQN e1_n virtual_n VSS rppd w=2u l=3.599u b=0
+XRQP e1_p virtual_p VSS rppd w=2u l=3.212u b=0 ; 0.45 kohm
+XRQN e1_n virtual_n VSS rppd w=2u l=3.212u b=0
 
 * dc feedback
-XRFBP OUTP e1_p VSS rppd w=2u l=15.207u b=0 ; 2.0 kohm, biquad dc gain rfb/(ra+rb) = 1
-XRFBN OUTN e1_n VSS rppd w=2u l=15.207u b=0
+XRFBP OUTP e1_p VSS rppd w=2u l=13.659u b=0 ; 1.8 kohm, biquad dc gain rfb/(ra+rb) = 1
+XRFBN OUTN e1_n VSS rppd w=2u l=13.659u b=0
 
 * integrating capacitors
-XCIP OUTP virtual_p cap_cmim w=185.217u l=185.217u ; 51.5 pf
-XCIN OUTN virtual_n cap_cmim w=185.217u l=185.217u
+XCIP OUTP virtual_p cap_cmim w=195.945u l=195.945u ; 57.6 pf
+XCIN OUTN virtual_n cap_cmim w=195.945u l=195.945u
 
 * cross-coupled capacitors, k = -1
 * each cx returns to the opposite output, which raises q without a buffer amplifier
-XCXP OUTN e1_p cap_cmim w=210.705u l=210.705u ; 66.6 pf
-XCXN OUTP e1_n cap_cmim w=210.705u l=210.705u
+XCXP OUTN e1_p cap_cmim w=222.91u l=222.91u ; 74.6 pf
+XCXN OUTP e1_n cap_cmim w=222.91u l=222.91u
 
 XOTA virtual_n virtual_p OUTP OUTN VOCM IB VDD VSS ota_bq
 
