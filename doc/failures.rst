@@ -1,0 +1,52 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures are from the schematic.
+
+Cutoff at the edge of its window
+--------------------------------
+
+With the component values of the ideal-OTA synthesis, the first whole-filter ac run at tt_3v3_27c gave 2.473 MHz,
+at the upper edge of the 2.45 MHz +-1 % centre. The synthesis was made at 2.5 MHz with ideal amplifiers, and
+the real OTAs lower the cutoff by less than the rescaling assumed. Every filter capacitor was scaled by the same
+factor, which leaves the pole ratios unchanged, and the ac bench then read 2.450 MHz.
+
+Noise at 100 kHz above its limit at ss_3v0_125c
+-----------------------------------------------
+
+The first full sign-off run gave 30.67 nV/rtHz at ss_3v0_125c against the limit of 30. The per-device shares
+that the noise bench records showed the resistors at about 54 % of the total, the OTAs' first-stage loads at
+about 25 % (three quarters of it 1/f noise) and the input pairs at about 20 %.
+
+- First attempt: every filter resistor lowered by 10 % and every filter capacitor raised to match, which gave
+  29.87 nV/rtHz, too close to the limit.
+- Second attempt: the first-stage loads of both OTAs, and the second-stage transistors ratioed to them, were
+  taken from L = 1.5 um to 2 um at the same W/L, for 1.78 times the gate area. This gave 28.54 nV/rtHz.
+
+The larger second-stage gates lowered ota_in's non-dominant pole, and its differential margin fell to 54 deg at
+ss_3v0_m40c and ff_3v6_m40c, below the limit of 55. Its Miller capacitors were raised from 4.5 pF to 6.9 pF with
+the nulling resistor kept at 600 ohm, which restored 61 deg at the worst corner. A larger nulling resistor made
+the margin worse, because its zero lifted the crossover. The capacitors were then rescaled once more to hold the
+typical cutoff at 2.45 MHz.
+
+Step ladder of 1 kohm moved its taps by 0.11 V
+----------------------------------------------
+
+With 0.3 mA drawn into each tap in test mode, a 1 kohm ladder moved the taps by about 0.11 V, outside the
+0.1 V allowed. The ladder was made 750 ohm from seven equal rppd units, and the taps moved by 95 mV at most.
+
+Common-mode loop not seen at the OTA outputs
+--------------------------------------------
+
+A loop-gain probe at the OTA outputs gave a common-mode loop gain near zero, because the output common mode is
+sensed inside the OTA, so a break at its pins leaves the CMFB loop closed. The loops bench breaks the
+common-mode loop at the gate of the sense transistor instead, in copies of the OTA cells that the netlist
+generator makes with that probe added.
+
+Step bench stuck in test mode at ff_3v6_m40c
+--------------------------------------------
+
+The operating point of the step bench at ff_3v6_m40c did not converge by gmin or source stepping, and ngspice's
+transient fallback evaluated the test pin's source at its transient value, so the normal-mode ac reference ran
+in test mode and found no cutoff. The bench now switches modes by a parameter and a reset, so that the
+operating point is the same whichever method finds it.
