@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/grulow.toml
 CORNER ?= tt_3v3_27c
-BENCHES := ac noise thd loops step power func chip startup stress
+BENCHES := ac noise thd loops step power func chip startup stress overdrive
 export PYTHONPATH := $(CURDIR)/python
 
 .PHONY: all build benches test unit signoff clean

@@ -41,8 +41,7 @@ The test or run named in the last column exists in this repository and runs in C
      - The noise budget undercounted Rq and left out the loads' 1/f noise.
      - minor
      - Budget corrected. The first-stage loads are 2 um long with large gate area.
-     - noise bench records each device's share at 100 kHz (noise_shares_100k.txt) at every corner, row
-       noise_100k
+     - noise bench, each device's share at 100 kHz printed by its post at every corner, row noise_100k
    * - R5
      - In test mode each side drives about 0.3 mA into the ladder taps, and PMOS polarity gates at 0.45 to
        0.75 V never conduct and feed VDD from VREF.
@@ -54,7 +53,8 @@ The test or run named in the last column exists in this repository and runs in C
      - minor
      - The overdrive range is stated as 1.2 V to VDD - 1.2 V.
      - overdrive bench, VOCM forced to 1.2 V and to VDD - 1.2 V, rows f3db_vocm_low and f3db_vocm_high at
-       every corner. The func and step benches with VOCM forced are not built yet.
+       every corner. The func and step benches with VOCM forced are not built yet
+       (signoff/pending).
    * - R7
      - No loop check covered test mode, where Sout puts the tester load on OUTP.
      - minor

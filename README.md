@@ -78,7 +78,7 @@ IHP SG13G2 kit under $PDK_ROOT, GNU make, Python 3 with numpy and pytest.
 |---|---|
 | cells/ | one SPICE subcircuit per block: leaf cells ota_in, ota_bq, bias, mode_decoder, tgate, step_ladder, and the levels input_stage, slp_core and grulow |
 | benches/ | ngspice decks, one per bench, and board.sp with the references, source impedance and loads |
-| python/grulow/ | the cutoff extractor, the stress reader, and the generator of the probed netlists for the loops bench |
+| python/grulow/ | the cutoff extractor, the readers of the stress and noise benches' records, and the generator of the probed netlists for the loops bench |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the Python code, with their inputs in tests/cases/ |
 | doc/ | the design review table and the design failures |
