@@ -10,6 +10,7 @@ VINP source_p 0 dc {vdd/2} ac 0.5
 VINN source_n 0 dc {vdd/2} ac -0.5
 
 .control
+save outp outn
 ac dec 100 10k 100meg
 let gain = db(v(outp) - v(outn))
 meas ac gain_ref find gain at=10k

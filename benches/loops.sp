@@ -25,6 +25,10 @@ VINP source_p 0 dc {vdd/2}
 VINN source_n 0 dc {vdd/2}
 
 .control
+save xdut.xin.amplifier_p xdut.xin.amplifier_n xdut.stage_p xdut.stage_n xdut.xcore.amplifier_p xdut.xcore.amplifier_n outp outn
+save v.xdut.xin.vprobep#branch v.xdut.xin.vproben#branch v.xdut.xcore.vprobep#branch v.xdut.xcore.vproben#branch
+save xcopy.xin.xota.sense_cm xcopy.xin.xota.sense_gate xcopy.xcore.xota.sense_cm xcopy.xcore.xota.sense_gate
+save v.xcopy.xin.xota.vprobecm#branch v.xcopy.xcore.xota.vprobecm#branch
 
 * in differential loop
 alterparam in_vp=0.5

@@ -13,6 +13,7 @@ VINP source_p 0 dc {level} ac 0.5
 VINN source_n 0 dc {level} ac -0.5
 
 .control
+save outp outn vocm
 op
 let vocm_low_v = v(vocm)
 print vocm_low_v

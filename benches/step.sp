@@ -14,6 +14,7 @@ VINN source_n 0 dc {vdd/2} ac -0.5
 
 .control
 * reference: normal mode, as in the ac bench
+save outp outn
 ac dec 100 100k 20meg
 let gain = db(v(outp) - v(outn))
 meas ac gain_low find gain at=100k

@@ -12,6 +12,7 @@ VINN source_n 0 dc {vdd/2}
 
 .control
 * normal and test mode operating points
+save vdd
 op
 echo "snapshot normal-mode operating point" > stress_show.txt
 show n : vgs vds >> stress_show.txt

@@ -13,13 +13,13 @@ XIN INP INN step_p step_n stage_p stage_n VOCM bias_in tm tmb vddl VDD VSS input
 * the taps sit at 0.45 to 0.75 v, where a pmos would never conduct
 XLADDER VREF tap_high tap_low tm VSS step_ladder
 XPOL1 tap_high sp step_p VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; a few hundred ohm at most, small against rstep
-XPOL2 tap_low spb step_p VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XPOL3 tap_low sp step_n VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XPOL4 tap_high spb step_n VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XPOL2 tap_low spb step_p VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; matches xpol1
+XPOL3 tap_low sp step_n VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; matches xpol1
+XPOL4 tap_high spb step_n VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; matches xpol1
 
 * passive pole
 XRAP stage_p passive_p VSS rppd w=2u l=6.694u b=0 ; 0.9 kohm
-XRAN stage_n passive_n VSS rppd w=2u l=6.694u b=0
+XRAN stage_n passive_n VSS rppd w=2u l=6.694u b=0 ; matches the p side
 XCA passive_p passive_n cap_cmim w=252.972u l=252.972u ; 96.0 pf across the two sides
 
 XCORE passive_p passive_n OUTP OUTN VOCM bias_bq VDD VSS slp_core
@@ -28,9 +28,9 @@ XCORE passive_p passive_n OUTP OUTN VOCM bias_bq VDD VSS slp_core
 XSOUT OUTP TOUT tm tmb VDD VSS tgate
 
 * wire loads
-XWAP passive_p VSS cparasitic c=60f
-XWAN passive_n VSS cparasitic c=60f
-XWSP step_p VSS cparasitic c=30f
-XWSN step_n VSS cparasitic c=30f
-XWT TOUT VSS cparasitic c=50f
+XWAP passive_p VSS cparasitic c=60f ; estimated routing
+XWAN passive_n VSS cparasitic c=60f ; estimated routing
+XWSP step_p VSS cparasitic c=30f ; estimated routing
+XWSN step_n VSS cparasitic c=30f ; estimated routing
+XWT TOUT VSS cparasitic c=50f ; estimated routing
 .ends grulow

@@ -8,23 +8,23 @@ XSINN input_n summing_n TMB TM VDD VSS tgate
 
 * test step injection
 XRSTP STP step_p VSS rppd w=2u l=13.659u b=0 ; 1.8 kohm, equal to rf so the step gain is one
-XRSTN STN step_n VSS rppd w=2u l=13.659u b=0
+XRSTN STN step_n VSS rppd w=2u l=13.659u b=0 ; matches the p side
 XSSTP step_p summing_p TM TMB VDD VSS tgate
 XSSTN step_n summing_n TM TMB VDD VSS tgate
 
 * feedback: rf plus the always-on switch that matches sin
 XRFP OUTP feedback_p VSS rppd w=2u l=13.659u b=0 ; 1.8 kohm, gain rf/rin = 1
-XRFN OUTN feedback_n VSS rppd w=2u l=13.659u b=0
+XRFN OUTN feedback_n VSS rppd w=2u l=13.659u b=0 ; matches the p side
 XSFBP feedback_p summing_p VDDL VSS VDD VSS tgate
 XSFBN feedback_n summing_n VDDL VSS VDD VSS tgate
 XCFP OUTP summing_p cap_cmim w=162.32u l=162.32u ; 39.5 pf, real pole at 0.90 f3db, centred at 2.45 mhz on the real otas
-XCFN OUTN summing_n cap_cmim w=162.32u l=162.32u
+XCFN OUTN summing_n cap_cmim w=162.32u l=162.32u ; matches the p side
 
 XOTA summing_n summing_p OUTP OUTN VOCM IB VDD VSS ota_in
 
 * wire loads
-XWSP summing_p VSS cparasitic c=60f
-XWSN summing_n VSS cparasitic c=60f
-XWOP OUTP VSS cparasitic c=80f
-XWON OUTN VSS cparasitic c=80f
+XWSP summing_p VSS cparasitic c=60f ; estimated routing
+XWSN summing_n VSS cparasitic c=60f ; estimated routing
+XWOP OUTP VSS cparasitic c=80f ; estimated routing
+XWON OUTN VSS cparasitic c=80f ; estimated routing
 .ends input_stage
