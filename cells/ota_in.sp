@@ -21,13 +21,13 @@ XCFIRSTP first_p first_cm cap_cmim w=12u l=12u ; 0.22 pF, holds the load gates t
 XCFIRSTN first_n first_cm cap_cmim w=12u l=12u ; matches CFIRSTP
 
 * second stage
-XMDRIVEP OUTP first_p VSS VSS sg13_hv_nmos w=400u l=2u ng=40 as=79p ad=76p ps=435.8u pd=415.2u ; 2.5 x the load at the same l, 0.71 mA, 5 mS
+XMDRIVEP OUTP first_p VSS VSS sg13_hv_nmos w=400u l=2u ng=40 as=79p ad=76p ps=435.8u pd=415.2u ; 2.5 x the load at the same l, 0.71 mA
 XMDRIVEN OUTN first_n VSS VSS sg13_hv_nmos w=400u l=2u ng=40 as=79p ad=76p ps=435.8u pd=415.2u ; matches MDRIVEP
 XMSOURCEP OUTP cm_gate VDD VDD sg13_hv_pmos w=144u l=0.5u ng=24 as=29.16p ad=27.36p ps=165.72u pd=153.12u ; 24 x the cm diode, 0.71 mA
 XMSOURCEN OUTN cm_gate VDD VDD sg13_hv_pmos w=144u l=0.5u ng=24 as=29.16p ad=27.36p ps=165.72u pd=153.12u ; matches MSOURCEP
 
 * miller compensation
-XRZEROP first_p zero_p VSS rppd w=2u l=4.35u b=0 ; 600 ohm, zero just above crossover
+XRZEROP first_p zero_p VSS rppd w=2u l=4.35u b=0 ; 600 ohm, a larger value lifted the crossover and cost margin
 XRZERON first_n zero_n VSS rppd w=2u l=4.35u b=0 ; matches RZEROP
 XCMILLERP OUTP zero_p cap_cmim w=68u l=68u ; 6.9 pF, 60 deg or more with the 2 um second stage at the cold corners
 XCMILLERN OUTN zero_n cap_cmim w=68u l=68u ; matches CMILLERP
