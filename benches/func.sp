@@ -4,15 +4,22 @@
 XDUT inp inn outp outn vocm iref vref test step tout vdd 0 grulow
 
 VSUPPLY vdd 0 dc {vdd}
+
+* vocm pin forced through 100 ohm when vocm_level is set, left to the internal divider otherwise
+.param vocm_level=0 common={vocm_level > 0 ? vocm_level : vdd/2}
+.if (vocm_level > 0)
+VFORCE vocm_force 0 dc {vocm_level}
+RFORCE vocm_force vocm 100
+.endif
 VTEST test 0 dc 0
 VSTEP step 0 dc 0
-VINP source_p tone_p dc {vdd/2} sin({vdd/2} 0.2 500k 0 0 0)
-VINN source_n tone_n dc {vdd/2} sin({vdd/2} 0.2 500k 0 0 180)
+VINP source_p tone_p dc {common} sin({common} 0.2 500k 0 0 0)
+VINN source_n tone_n dc {common} sin({common} 0.2 500k 0 0 180)
 VALIASP tone_p 0 dc 0 sin(0 0.2 10meg 0 0 0)
 VALIASN tone_n 0 dc 0 sin(0 0.2 10meg 0 0 180)
 
 .control
-save outp outn
+save outp outn vocm
 tran 1n 8u 0 1n
 let differential = v(outp) - v(outn)
 let omega = 2*pi*500k
@@ -26,5 +33,6 @@ meas tran c10m integ cosine from=4u to=8u
 meas tran s10m integ sine from=4u to=8u
 let alias_rej_db = 10*log10((c500k^2 + s500k^2)/(c10m^2 + s10m^2))
 let out_500k_vppd = 2*sqrt(c500k^2 + s500k^2)/4u*2
-print alias_rej_db out_500k_vppd
+meas tran vocm_v avg v(vocm) from=4u to=8u
+print alias_rej_db out_500k_vppd vocm_v
 .endc

@@ -1,21 +1,10 @@
 * grulow loop gains of both otas, differential and common mode, normal and test mode
-* each loop is broken by the probes of the generated netlists and taken from a voltage and a current
-* injection, t = (tv ti - 1)/(tv + ti + 2). the differential loops are broken at the otas' outputs in
-* grulow_probed. the common-mode loops close inside the otas, so grulow_cm breaks them at the gate of the
-* sense transistor, in copies of the ota cells that differ from them only by that probe.
+* each loop is broken at the gates that read it, in the netlist that python/grulow/probe.py writes from the cells
+* that sign-off supplies, and taken from a voltage and a current injection, t = (tv ti - 1)/(tv + ti + 2)
+.include header.sp
 .include board.sp
-.include ../build/benches/grulow_probed.sp
+.include grulow_probed.sp
 XDUT inp inn outp outn vocm iref vref test step tout vdd 0 grulow_probed
-
-* second filter for the common-mode loops, on the same references and loads
-XCOPY copy_inp copy_inn copy_outp copy_outn copy_vocm iref_copy vref test step copy_tout vdd 0 grulow_cm
-IREFCOPY vdd iref_copy dc 20u
-RCOPYP source_p copy_inp 50
-RCOPYN source_n copy_inn 50
-CCOPYP copy_outp 0 2p
-CCOPYN copy_outn 0 2p
-CCOPYT copy_tout 0 10p
-RCOPYT copy_tout 0 1meg
 
 .param test_on=0
 VSUPPLY vdd 0 dc {vdd}
@@ -25,17 +14,24 @@ VINP source_p 0 dc {vdd/2}
 VINN source_n 0 dc {vdd/2}
 
 .control
-save xdut.xin.amplifier_p xdut.xin.amplifier_n xdut.stage_p xdut.stage_n xdut.xcore.amplifier_p xdut.xcore.amplifier_n outp outn
+save xdut.xin.summing_p xdut.xin.summing_n xdut.xin.in_gate_p xdut.xin.in_gate_n
+save xdut.xcore.virtual_p xdut.xcore.virtual_n xdut.xcore.bq_gate_p xdut.xcore.bq_gate_n
+save xdut.xin.xota_sense_cm xdut.xin.in_sense_gate xdut.xcore.xota_sense_cm xdut.xcore.bq_sense_gate
 save v.xdut.xin.vprobep#branch v.xdut.xin.vproben#branch v.xdut.xcore.vprobep#branch v.xdut.xcore.vproben#branch
-save xcopy.xin.xota.sense_cm xcopy.xin.xota.sense_gate xcopy.xcore.xota.sense_cm xcopy.xcore.xota.sense_gate
-save v.xcopy.xin.xota.vprobecm#branch v.xcopy.xcore.xota.vprobecm#branch
+save v.xdut.xin.vprobecm#branch v.xdut.xcore.vprobecm#branch v.xdut.xcore.vdrivep#branch v.xdut.xcore.vdriven#branch
+
+* second-stage current of ota_bq, one side
+op
+let stage2_bq_ma = i(v.xdut.xcore.vdrivep)*1e3
+let stage2_bq_n_ma = i(v.xdut.xcore.vdriven)*1e3
+print stage2_bq_ma stage2_bq_n_ma
 
 * in differential loop
 alterparam in_vp=0.5
 alterparam in_vn=-0.5
 reset
 ac dec 30 1meg 1g
-let tv = -(v(xdut.xin.amplifier_p) - v(xdut.xin.amplifier_n))/(v(xdut.stage_p) - v(xdut.stage_n))
+let tv = -(v(xdut.xin.summing_p) - v(xdut.xin.summing_n))/(v(xdut.xin.in_gate_p) - v(xdut.xin.in_gate_n))
 alterparam in_vp=0
 alterparam in_vn=0
 alterparam in_ip=0.5
@@ -61,7 +57,7 @@ alterparam bq_vp=0.5
 alterparam bq_vn=-0.5
 reset
 ac dec 30 1meg 1g
-let tv = -(v(xdut.xcore.amplifier_p) - v(xdut.xcore.amplifier_n))/(v(outp) - v(outn))
+let tv = -(v(xdut.xcore.virtual_p) - v(xdut.xcore.virtual_n))/(v(xdut.xcore.bq_gate_p) - v(xdut.xcore.bq_gate_n))
 alterparam bq_vp=0
 alterparam bq_vn=0
 alterparam bq_ip=0.5
@@ -86,12 +82,12 @@ alterparam bq_in=0
 alterparam in_cv=1
 reset
 ac dec 30 100k 1g
-let tv = -v(xcopy.xin.xota.sense_cm)/v(xcopy.xin.xota.sense_gate)
+let tv = -v(xdut.xin.xota_sense_cm)/v(xdut.xin.in_sense_gate)
 alterparam in_cv=0
 alterparam in_ci=1
 reset
 ac dec 30 100k 1g
-let into_amplifier = i(v.xcopy.xin.xota.vprobecm)
+let into_amplifier = i(v.xdut.xin.vprobecm)
 let ti = into_amplifier/(1 - into_amplifier)
 let tv = ac5.tv
 let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -108,12 +104,12 @@ alterparam in_ci=0
 alterparam bq_cv=1
 reset
 ac dec 30 100k 1g
-let tv = -v(xcopy.xcore.xota.sense_cm)/v(xcopy.xcore.xota.sense_gate)
+let tv = -v(xdut.xcore.xota_sense_cm)/v(xdut.xcore.bq_sense_gate)
 alterparam bq_cv=0
 alterparam bq_ci=1
 reset
 ac dec 30 100k 1g
-let into_amplifier = i(v.xcopy.xcore.xota.vprobecm)
+let into_amplifier = i(v.xdut.xcore.vprobecm)
 let ti = into_amplifier/(1 - into_amplifier)
 let tv = ac7.tv
 let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -125,6 +121,7 @@ let pm_bq_cm_deg = 180 + phase_bq_cm
 let fc_bq_cm_mhz = fc_bq_cm/1e6
 print pm_bq_cm_deg fc_bq_cm_mhz
 alterparam bq_ci=0
+
 * test mode, tester load on tout
 alterparam test_on=1
 
@@ -133,7 +130,7 @@ alterparam in_vp=0.5
 alterparam in_vn=-0.5
 reset
 ac dec 30 1meg 1g
-let tv = -(v(xdut.xin.amplifier_p) - v(xdut.xin.amplifier_n))/(v(xdut.stage_p) - v(xdut.stage_n))
+let tv = -(v(xdut.xin.summing_p) - v(xdut.xin.summing_n))/(v(xdut.xin.in_gate_p) - v(xdut.xin.in_gate_n))
 alterparam in_vp=0
 alterparam in_vn=0
 alterparam in_ip=0.5
@@ -159,7 +156,7 @@ alterparam bq_vp=0.5
 alterparam bq_vn=-0.5
 reset
 ac dec 30 1meg 1g
-let tv = -(v(xdut.xcore.amplifier_p) - v(xdut.xcore.amplifier_n))/(v(outp) - v(outn))
+let tv = -(v(xdut.xcore.virtual_p) - v(xdut.xcore.virtual_n))/(v(xdut.xcore.bq_gate_p) - v(xdut.xcore.bq_gate_n))
 alterparam bq_vp=0
 alterparam bq_vn=0
 alterparam bq_ip=0.5
@@ -184,12 +181,12 @@ alterparam bq_in=0
 alterparam in_cv=1
 reset
 ac dec 30 100k 1g
-let tv = -v(xcopy.xin.xota.sense_cm)/v(xcopy.xin.xota.sense_gate)
+let tv = -v(xdut.xin.xota_sense_cm)/v(xdut.xin.in_sense_gate)
 alterparam in_cv=0
 alterparam in_ci=1
 reset
 ac dec 30 100k 1g
-let into_amplifier = i(v.xcopy.xin.xota.vprobecm)
+let into_amplifier = i(v.xdut.xin.vprobecm)
 let ti = into_amplifier/(1 - into_amplifier)
 let tv = ac13.tv
 let loop = (tv*ti - 1)/(tv + ti + 2)
@@ -206,12 +203,12 @@ alterparam in_ci=0
 alterparam bq_cv=1
 reset
 ac dec 30 100k 1g
-let tv = -v(xcopy.xcore.xota.sense_cm)/v(xcopy.xcore.xota.sense_gate)
+let tv = -v(xdut.xcore.xota_sense_cm)/v(xdut.xcore.bq_sense_gate)
 alterparam bq_cv=0
 alterparam bq_ci=1
 reset
 ac dec 30 100k 1g
-let into_amplifier = i(v.xcopy.xcore.xota.vprobecm)
+let into_amplifier = i(v.xdut.xcore.vprobecm)
 let ti = into_amplifier/(1 - into_amplifier)
 let tv = ac15.tv
 let loop = (tv*ti - 1)/(tv + ti + 2)

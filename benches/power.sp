@@ -11,8 +11,8 @@ VINN source_n 0 dc {vdd/2}
 
 .control
 save vdd i(vsupply) i(vreference)
-* second-stage currents, one side of each ota
-save @n.xdut.xin.xota.xmdrivep.nsg13_hv_nmos[ids] @n.xdut.xcore.xota.xmdrivep.nsg13_hv_nmos[ids]
+* second-stage current of ota_in, one side
+save @n.xdut.xin.xota.xmdrivep.nsg13_hv_nmos[ids]
 tran 10n 10u 0 10n
 let supply = -i(vsupply)*v(vdd)
 meas tran supply_avg avg supply from=5u to=10u
@@ -20,8 +20,6 @@ meas tran vref_current avg i(vreference) from=5u to=10u
 let p_mw = supply_avg*1e3
 let vref_ua = -vref_current*1e6
 meas tran stage2_in avg @n.xdut.xin.xota.xmdrivep.nsg13_hv_nmos[ids] from=5u to=10u
-meas tran stage2_bq avg @n.xdut.xcore.xota.xmdrivep.nsg13_hv_nmos[ids] from=5u to=10u
 let stage2_in_ma = stage2_in*1e3
-let stage2_bq_ma = stage2_bq*1e3
-print p_mw vref_ua stage2_in_ma stage2_bq_ma
+print p_mw vref_ua stage2_in_ma
 .endc

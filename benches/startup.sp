@@ -10,11 +10,13 @@ VSTEP step 0 dc 0
 VINP source_p 0 dc {vdd/2}
 VINN source_n 0 dc {vdd/2}
 
-* output clamp to vdd - 0.2 v, released when the ramp ends
+* both stages' outputs clamped to vdd - 0.2 v, released when the ramp ends
 BHOLD hold_level 0 v = v(vdd) - 0.2
 VRELEASE release 0 dc 0 pwl(0 {hold} {1u+ramp} {hold} {1u+ramp+10n} 0)
 SHOLDP outp hold_level release 0 clamp
 SHOLDN outn hold_level release 0 clamp
+SHOLDSP xdut.stage_p hold_level release 0 clamp
+SHOLDSN xdut.stage_n hold_level release 0 clamp
 .model clamp sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
 .control

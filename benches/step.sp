@@ -4,13 +4,20 @@
 XDUT inp inn outp outn vocm iref vref test step tout vdd 0 grulow
 
 VSUPPLY vdd 0 dc {vdd}
+
+* vocm pin forced through 100 ohm when vocm_level is set, left to the internal divider otherwise
+.param vocm_level=0 common={vocm_level > 0 ? vocm_level : vdd/2}
+.if (vocm_level > 0)
+VFORCE vocm_force 0 dc {vocm_level}
+RFORCE vocm_force vocm 100
+.endif
 * the modes are switched by a parameter, not by dc against transient values, because an operating point
 * that falls back to ngspice's transient method takes the transient value
 .param test_on=0
 VTEST test 0 dc {vdd*test_on}
 VSTEP step 0 dc 0 pwl(0 0 20u 0 20.01u {vdd} 1 {vdd})
-VINP source_p 0 dc {vdd/2} ac 0.5
-VINN source_n 0 dc {vdd/2} ac -0.5
+VINP source_p 0 dc {common} ac 0.5
+VINN source_n 0 dc {common} ac -0.5
 
 .control
 * reference: normal mode, as in the ac bench
@@ -27,11 +34,12 @@ echo "$&f3db_ref_mhz" > f3db_ref.txt
 * test mode: static test pin high, step pin toggled at 20 us
 alterparam test_on=1
 reset
-save tout xdut.tap_high xdut.tap_low
+save tout xdut.tap_high xdut.tap_low vocm
 tran 2n 30u 15u 2n
 meas tran tap_high_v find v(xdut.tap_high) at=19.9u
 meas tran tap_low_v find v(xdut.tap_low) at=19.9u
-print tap_high_v tap_low_v
+meas tran vocm_v find v(vocm) at=19.9u
+print tap_high_v tap_low_v vocm_v
 set wr_singlescale
 set wr_vecnames
 wrdata tout.txt v(tout)

@@ -3,7 +3,7 @@
 .include ../cells/grulow.sp
 XDUT inp inn outp outn vocm iref vref test step tout vdd 0 grulow
 
-.param amplitude=0.41 tone=200k
+.param amplitude=0.415 tone=200k
 VSUPPLY vdd 0 dc {vdd}
 VTEST test 0 dc 0
 VSTEP step 0 dc 0

@@ -24,8 +24,10 @@ XCA passive_p passive_n cap_cmim w=252.972u l=252.972u ; 96.0 pf across the two 
 
 XCORE passive_p passive_n OUTP OUTN VOCM bias_bq VDD VSS slp_core
 
-* test output
+* test output, with an off copy on outn
+* the copy is held off in both modes and gives outn the junctions that sout puts on outp
 XSOUT OUTP TOUT tm tmb VDD VSS tgate
+XSOUTDUMMY OUTN VSS VSS vddl VDD VSS tgate
 
 * wire loads
 XWAP passive_p VSS cparasitic c=60f ; estimated routing

@@ -1,8 +1,8 @@
 .subckt input_stage INP INN STP STN OUTP OUTN VOCM IB TM TMB VDDL VDD VSS
 
 * input resistors and switches
-XRINP INP input_p VSS rppd w=2u l=13.659u b=0 ; 1.8 kohm, 10 % below the plan so the noise row holds at 125 c
-XRINN INN input_n VSS rppd w=2u l=13.659u b=0 ; matches xrinp
+XRINP INP input_p VSS rppd w=2u l=13.296u b=0 ; rf less 47 ohm, splits the 50 ohm source between the gain from the source and from the pins
+XRINN INN input_n VSS rppd w=2u l=13.296u b=0 ; matches xrinp
 XSINP input_p summing_p TMB TM VDD VSS tgate
 XSINN input_n summing_n TMB TM VDD VSS tgate
 
@@ -13,7 +13,7 @@ XSSTP step_p summing_p TM TMB VDD VSS tgate
 XSSTN step_n summing_n TM TMB VDD VSS tgate
 
 * feedback: rf plus the always-on switch that matches sin
-XRFP OUTP feedback_p VSS rppd w=2u l=13.659u b=0 ; 1.8 kohm, gain rf/rin = 1
+XRFP OUTP feedback_p VSS rppd w=2u l=13.659u b=0 ; 1.8 kohm, 10 % below the plan so the noise row holds at 125 c
 XRFN OUTN feedback_n VSS rppd w=2u l=13.659u b=0 ; matches the p side
 XSFBP feedback_p summing_p VDDL VSS VDD VSS tgate
 XSFBN feedback_n summing_n VDDL VSS VDD VSS tgate

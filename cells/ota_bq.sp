@@ -47,14 +47,4 @@ XMCMSENSE cm_other sense_cm cm_tail VSS sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad
 XMCMDIODE cm_gate cm_gate VDD VDD sg13_hv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; 30 uA diode, master of the second-stage sources
 XMCMOTHER cm_other cm_other VDD VDD sg13_hv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; matches MCMDIODE to balance the pair
 
-* wire loads
-XCWIRE1 first_p VSS cparasitic c=30f ; routing estimate
-XCWIRE2 first_n VSS cparasitic c=30f ; routing estimate
-XCWIRE3 first_cm VSS cparasitic c=30f ; routing estimate
-XCWIRE4 tail VSS cparasitic c=30f ; routing estimate
-XCWIRE5 sense_cm VSS cparasitic c=30f ; routing estimate
-XCWIRE6 cm_gate VSS cparasitic c=30f ; routing estimate
-XCWIRE7 cm_other VSS cparasitic c=30f ; routing estimate
-XCWIRE8 cm_tail VSS cparasitic c=30f ; routing estimate
-
 .ends ota_bq

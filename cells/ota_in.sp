@@ -27,8 +27,8 @@ XMSOURCEP OUTP cm_gate VDD VDD sg13_hv_pmos w=144u l=0.5u ng=24 as=29.16p ad=27.
 XMSOURCEN OUTN cm_gate VDD VDD sg13_hv_pmos w=144u l=0.5u ng=24 as=29.16p ad=27.36p ps=165.72u pd=153.12u ; matches MSOURCEP
 
 * miller compensation
-XRZEROP first_p zero_p VSS rppd w=2u l=4.35u b=0 ; 600 ohm, a larger value lifted the crossover and cost margin
-XRZERON first_n zero_n VSS rppd w=2u l=4.35u b=0 ; matches RZEROP
+XRZEROP first_p zero_p VSS rppd w=2u l=3.3u b=0 ; 464 ohm, keeps the zero above the crossover with fast transistors and high rppd
+XRZERON first_n zero_n VSS rppd w=2u l=3.3u b=0 ; matches RZEROP
 XCMILLERP OUTP zero_p cap_cmim w=68u l=68u ; 6.9 pF, 60 deg or more with the 2 um second stage at the cold corners
 XCMILLERN OUTN zero_n cap_cmim w=68u l=68u ; matches CMILLERP
 
