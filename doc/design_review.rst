@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, and a second reading of the plan and the specification
-added four cases (S1 to S4). Each case below was worked through the plan with a concrete failing condition.
-The test or run named in the last column exists in this repository and runs in CI unless it says otherwise.
+added four cases (S1 to S4). Each case R1 to S4 was worked through the plan with a concrete failing condition.
+The first circuit was then reviewed by reading its cells, benches and scripts and by running its benches at
+corners outside the locked set, which gave the cases L1 to L7. The test or run named in the last column exists
+in this repository and runs in CI unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -101,3 +103,46 @@ The test or run named in the last column exists in this repository and runs in C
      - A kind-analog configuration for slp_core whose ac bench places the extracted core in the whole filter,
        with f3db held to 1.9 to 3.2 MHz at every corner.
      - not built yet (signoff/pending, slp_core)
+   * - L1
+     - With fast transistors at 3.6 V and -40 C, rppd at wcs and cmim at bcs, ota_in's differential margin
+       was 52.6 deg in normal mode and 51.2 deg in test mode. The nulling resistor's zero sat below the
+       crossover, which the low Miller capacitance had lifted to 133 MHz.
+     - serious
+     - A fifth locked corner, ff_3v6_m40c_rhigh_clow. ota_in's nulling resistors were lowered from 600 to
+       464 ohm, which moves the zero above the crossover. The least margin of any loop at the five corners is
+       now 65.3 deg (ota_in, differential, at that corner), and no current changed.
+     - loops bench, rows pm_in_dm, pm_in_cm, pm_bq_dm, pm_bq_cm and their mismatch rows at every corner
+   * - L2
+     - The test-mode margins were recorded and held by no row.
+     - minor
+     - Rows of the project's own on the four test-mode margins, 55 deg at every corner.
+     - loops bench, rows pm_in_dm_test, pm_in_cm_test, pm_bq_dm_test and pm_bq_cm_test
+   * - L3
+     - The passband gain from the 50 ohm source was -0.23 to -0.32 dB, because Rin equalled Rf. The
+       function_tt row measures from the pins and could not see it.
+     - minor
+     - Rin is 47 ohm below Rf. With the full 50 ohm the gain from the pins was 0.201 dB at tt_3v3_27c,
+       outside the function_tt window of 0.2 dB, so the source resistance is split between the two. The
+       gain from the source is -0.02 to -0.08 dB over the locked corners and the crossings, and from the pins
+       0.187 dB at tt_3v3_27c.
+     - ac bench, row passband (-0.1 to 0.1 dB) at every corner; chip bench, row function_tt
+   * - L4
+     - The distortion run gave 1.58 Vppd at the output, below the specified 1.6 Vppd.
+     - minor
+     - The source drives 0.415 V a side.
+     - thd bench, row thd_level (at least 1.6 Vppd) at every corner at 3.0 V
+   * - L5
+     - Sout's off junctions loaded OUTP alone, about a tenth of the 2 pF load.
+     - minor
+     - An off copy of the switch, its gates at VSS and VDDL and its far side at VSS, loads OUTN the same way.
+     - ac, thd and thd_mismatch rows with the copy in place
+   * - L6
+     - The held start clamped only the biquad outputs, not the input stage's, which is the state of R1.
+     - minor
+     - The held start clamps stage_p and stage_n as well as OUTP and OUTN at VDD - 0.2 V.
+     - startup bench, rows startup and startup_mismatch
+   * - L7
+     - The VOCM bypass comment gave 350 Hz. The pole is at 350 kHz.
+     - minor
+     - Comment corrected.
+     - none

@@ -50,3 +50,30 @@ The operating point of the step bench at ff_3v6_m40c did not converge by gmin or
 transient fallback evaluated the test pin's source at its transient value, so the normal-mode ac reference ran
 in test mode and found no cutoff. The bench now switches modes by a parameter and a reset, so that the
 operating point is the same whichever method finds it.
+
+Input-stage margin with high rppd and low cmim
+----------------------------------------------
+
+With fast transistors at 3.6 V and -40 C, rppd at wcs and cmim at bcs, ota_in's differential margin was 52.6 deg
+(51.2 deg in test mode), against the limit of 55. The low Miller capacitance lifted the crossover to 133 MHz,
+and the high rppd moved the nulling resistor's zero down to below it, so the loop gain flattened out and crossed
+where the second-stage poles take the phase. A larger Miller capacitor (8.2 pF) alone gave only 54.3 deg. The
+nulling resistors were lowered from 600 to 464 ohm (l from 4.35 to 3.3 um), which puts the zero above the
+crossover, and the margin at that corner rose to 65.3 deg with the crossover at 104 MHz. No current changed.
+
+Gain from the pins outside the function window
+----------------------------------------------
+
+With Rin 50 ohm below Rf, so that the gain from the 50 ohm source was one, the chip bench measured 0.201 dB from
+the input pins at tt_3v3_27c, outside the function_tt window of 0.2 dB, because the gain from the pins is then
+Rf/Rin. With 42 ohm the crossings gave -0.104 dB from the source at ff_3v0_125c, below the passband row's
+-0.1 dB, because the OTA's lower gain when hot takes a further 0.03 dB. Rin now sits 47 ohm below Rf, which
+gives 0.187 dB from the pins at tt_3v3_27c and -0.081 dB from the source at the worst crossing.
+
+Drain-source stress at the end of a fast ramp, slow and cold at 3.6 V
+---------------------------------------------------------------------
+
+At the crossing ss_3v6_m40c the stress bench found 3.46 V from drain to source on ota_bq's second-stage
+sources, in the snapshot at the end of the 1 us supply ramp. The outputs have not yet risen to VOCM when the
+supply reaches 3.6 V. Every operating point, and every other snapshot of the ramp, is within 3.3 V. This is not
+mended yet and stands in signoff/pending.

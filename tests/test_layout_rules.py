@@ -216,3 +216,15 @@ def test_missing_cell_fails(tmp_path, capsys):
 
 def test_empty_layout_fails(tmp_path, capsys):
     assert "no shapes" in fails(write(tmp_path, [((99, 0), 0, 0, 1, 1)]), "slp_core", capsys)
+
+
+def test_a_netlist_without_the_cell_fails(tmp_path, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other A B\n.ends other\n")
+    assert layout_rules.main([str(tmp_path / "none.gds"), "--cell", "slp_core", "--netlist", str(netlist)]) == 1
+    assert "no subcircuit slp_core" in capsys.readouterr().err
+
+
+def test_a_missing_netlist_fails(tmp_path, capsys):
+    assert layout_rules.main([str(tmp_path / "none.gds"), "--cell", "slp_core", "--netlist", str(tmp_path / "none.sp")]) == 1
+    assert capsys.readouterr().out == ""

@@ -90,13 +90,27 @@ def counts(path, cell_name):
     return found
 
 
+def check_netlist(path, cell_name):
+    """Refuses a netlist that holds no subcircuit of the measured cell, so the counts belong to the simulated cell."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise LayoutRulesError(f"{path}: {error.strerror}") from None
+    names = [line.split()[1].lower() for line in text.splitlines() if line.lower().startswith(".subckt ") and len(line.split()) > 1]
+    if cell_name.lower() not in names:
+        raise LayoutRulesError(f"{path}: no subcircuit {cell_name}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m grulow.layout_rules",
                                      description="LU.b and wide-metal spacing counts of a GDS cell")
     parser.add_argument("gds")
     parser.add_argument("--cell", required=True)
+    parser.add_argument("--netlist", help="the simulated netlist, which must hold the cell")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.netlist:
+            check_netlist(arguments.netlist, arguments.cell)
         found = counts(arguments.gds, arguments.cell)
     except LayoutRulesError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
