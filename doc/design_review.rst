@@ -37,7 +37,8 @@ in this repository and runs in CI unless it says otherwise.
      - serious
      - Two sizings of one topology. ota_in's Miller capacitor is set from its margin at the cold corners,
        ota_bq's second stage carries 1 mA a side.
-     - loops bench, every loop's margin and crossover at every corner, rows pm_*; thd bench prints the
+     - loops bench, every loop's margin and crossover at every corner, on the extracted core for ota_bq,
+       rows pm_*; thd bench prints the
        full-scale 2 MHz point (thd_2m_db) at every corner; row stage2_bq
    * - R4
      - The noise budget undercounted Rq and left out the loads' 1/f noise.
@@ -55,8 +56,8 @@ in this repository and runs in CI unless it says otherwise.
      - minor
      - The overdrive range is stated as 1.2 V to VDD - 1.2 V.
      - overdrive bench, VOCM forced to 1.2 V and to VDD - 1.2 V, rows f3db_vocm_low and f3db_vocm_high at
-       every corner. The func and step benches with VOCM forced are not built yet
-       (signoff/pending).
+       every corner; func and step benches with VOCM forced to 1.2 V and 1.8 V at ss_3v0_m40c, run once by
+       ``make crossings`` and recorded in Corner crossings, section VOCM overdrive
    * - R7
      - No loop check covered test mode, where Sout puts the tester load on OUTP.
      - minor
@@ -72,7 +73,8 @@ in this repository and runs in CI unless it says otherwise.
      - The MIM area was understated.
      - minor
      - About 500 pF in all.
-     - The SLP core's area from its LVS is not built yet (signoff/pending).
+     - The LVS check of the drawn core gives its area, 377,350 um2, of which 231,522 um2 is MIM. That breaks
+       the kit's recommended MIM.gR rule of 174,800 um2 a chip, which stands in signoff/pending.
    * - S1
      - With only the output CMFB, the first-stage output common mode depends on the PMOS tail matching the
        NMOS loads. A 2 % mirror error moves it enough to starve or overload the second stage.
@@ -100,9 +102,10 @@ in this repository and runs in CI unless it says otherwise.
      - No planned run holds the cutoff row with the extracted biquad core, where wiring can take 1.5 % off the
        slow corner.
      - serious
-     - A kind-analog configuration for slp_core whose ac bench places the extracted core in the whole filter,
-       with f3db held to 1.9 to 3.2 MHz at every corner.
-     - not built yet (signoff/pending, slp_core)
+     - The sign-off configuration of the whole filter lists the drawn core with its layout, so every row,
+       f3db first, is simulated with the extracted core. The core has its own kind-analog configuration.
+     - every row of the whole filter runs with the drawn core extracted, at every corner; the slp_core
+       configuration holds the biquad's pole-pair frequency on the extracted core alone
    * - L1
      - With fast transistors at 3.6 V and -40 C, rppd at wcs and cmim at bcs, ota_in's differential margin
        was 52.6 deg in normal mode and 51.2 deg in test mode. The nulling resistor's zero sat below the

@@ -77,3 +77,35 @@ At the crossing ss_3v6_m40c the stress bench found 3.46 V from drain to source o
 sources, in the snapshot at the end of the 1 us supply ramp. The outputs have not yet risen to VOCM when the
 supply reaches 3.6 V. Every operating point, and every other snapshot of the ramp, is within 3.3 V. This is not
 mended yet and stands in signoff/pending.
+
+Capacitor array with the two e1 plates side by side
+---------------------------------------------------
+
+The first map of the core's capacitor array placed units of both sides next to each other, so that the bottom
+plates on e1_p and e1_n faced each other. After extraction, at tt_3v3_27c, the biquad's pair moved by -2.1 % in
+frequency and +3 % in Q, because the coupling between the two e1 nodes adds to Cx. The map now gives Ci and Cx
+of one side the same columns, with the sides alternating in pairs of columns, and the shift fell to -0.6 % and
++0.7 %.
+
+Extracted core too slow to simulate
+-----------------------------------
+
+Magic gives each finger of a transistor and each unit capacitor as a device of its own, 534 transistors and 294
+capacitors in the core. With that netlist one distortion run took 8 minutes against 40 s on the schematic, which
+would have taken CI past its time. The whole filter's benches now read the extraction with the parallel fingers
+merged into 30 devices, which sign-off matches against the schematic. The distortion run takes 3 minutes. At
+tt_3v3_27c the merge moves ota_bq's differential margin from 72.2 to 74.0 deg and its common-mode margin from
+63.9 to 64.1 deg.
+
+GDS without rppd after a DRC check in Magic
+-------------------------------------------
+
+A DRC check in the Magic session before the GDS was written made Magic write the rppd resistors without pSD, and
+LVS then found no resistors. The layout scripts write the GDS in a session with no DRC check.
+
+Layout fault caught by the build instead of LVS
+-----------------------------------------------
+
+The planted layout fault first ran the whole `make build`, whose extraction step already refuses a layout that
+does not match the schematic, so the fault failed in its build and counted as no catch. The fault now builds only
+the GDS, and the LVS check of the core catches it.

@@ -25,50 +25,90 @@ Every transistor is sg13_hv, every resistor rppd and every capacitor cap_cmim.
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads, no
-layout), from the sign-off run `signoff run signoff/grulow.toml` of the sources in this commit, whose table is
-written to build/signoff/grulow/spec/table.md. The typical column is tt_3v3_27c; the worst column is the worst of
-tt_3v3_27c, ss_3v0_125c, ss_3v0_m40c and ff_3v6_m40c, with the corner in parentheses. Mismatch rows are eight
-or twenty fixed-seed samples at tt_3v3_27c.
+The figures of the whole filter come from the sign-off run `signoff run signoff/grulow.toml` of the sources in
+this commit, whose table is written to build/signoff/grulow/spec/table.md. In that run the SLP core is its drawn
+layout, extracted by Magic with capacitance only, and the other blocks are schematics with junction areas and
+estimated wire loads. The benches read the extraction with the parallel fingers of each device merged
+(python/grulow/parallel.py), which sign-off matches against the schematic. The typical column is tt_3v3_27c. The
+worst column is the worst of tt_3v3_27c, ss_3v0_125c, ss_3v0_m40c, ff_3v6_m40c and ff_3v6_m40c_rhigh_clow, with
+the corner in parentheses. Mismatch rows are eight or twenty fixed-seed samples at tt_3v3_27c.
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
-| -3 dB frequency, untrimmed | 1.9 to 3.2 MHz | 2.450 MHz | 2.005 (ss_3v0_125c), 3.026 (ff_3v6_m40c) | met |
-| -3 dB frequency, 20 mismatch samples | 1.9 to 3.2 MHz | | 2.425 to 2.457 MHz | met |
-| attenuation at 10 MHz | at least 35 dB | 50.8 dB | 43.5 dB (ff_3v6_m40c) | met |
-| input-referred noise at 100 kHz | at most 30 nV/rtHz | 22.8 nV/rtHz | 28.5 nV/rtHz (ss_3v0_125c) | met |
-| THD, 1.6 Vppd at 200 kHz, 3.0 V | at most -60 dBc | -104.0 dBc | -100.6 dBc (ff_3v6_m40c) | met |
-| THD, 8 mismatch samples, 3.0 V | at most -60 dBc | | -83.5 dBc | met |
-| phase margin, ota_in differential | at least 55 deg | 77.3 deg | 61.0 deg (ss_3v0_m40c) | met |
-| phase margin, ota_in common mode | at least 55 deg | 130.4 deg | 128.5 deg (ff_3v6_m40c) | met |
-| phase margin, ota_bq differential | at least 55 deg | 79.6 deg | 75.0 deg (ss_3v0_m40c) | met |
-| phase margin, ota_bq common mode | at least 55 deg | 71.2 deg | 69.9 deg (ff_3v6_m40c) | met |
-| test-mode step cutoff against the .ac cutoff | at most 8 % | 1.46 % | 1.54 % (ss_3v0_125c) | met |
-| supply power, 3.3 V, normal mode | at most 16 mW | 15.35 mW | 15.65 mW (mismatch sample) | met |
-| 500 kHz against 10 MHz at the same input level | at least 35 dB | 50.8 dB | 43.5 dB (ff_3v6_m40c) | met |
-| gain through power-up, test mode and back, 200 kHz | -0.2 to 0.2 dB | -0.039 dB | | met |
-| start-up time, three starts | at most 20 us | 0.20 us | 0.44 us (ss_3v0_m40c) | met |
+| -3 dB frequency, untrimmed | 1.9 to 3.2 MHz | 2.440 MHz | 2.000 (ss_3v0_125c), 3.010 (ff_3v6_m40c) | met |
+| -3 dB frequency, 20 mismatch samples | 1.9 to 3.2 MHz | | 2.405 to 2.444 MHz | met |
+| attenuation at 10 MHz | at least 35 dB | 50.8 dB | 43.7 dB (ff_3v6_m40c) | met |
+| input-referred noise at 100 kHz | at most 30 nV/rtHz | 22.3 nV/rtHz | 28.0 nV/rtHz (ss_3v0_125c) | met |
+| THD, 1.6 Vppd at 200 kHz, 3.0 V | at most -60 dBc | -103.6 dBc | -100.0 dBc (ff_3v6_m40c) | met |
+| THD, 8 mismatch samples, 3.0 V | at most -60 dBc | | -86.0 dBc | met |
+| phase margin, ota_in differential | at least 55 deg | 77.7 deg | 65.3 deg (ff_3v6_m40c_rhigh_clow) | met |
+| phase margin, ota_in common mode | at least 55 deg | 129.4 deg | 127.4 deg (ff_3v6_m40c_rhigh_clow) | met |
+| phase margin, ota_bq differential | at least 55 deg | 74.0 deg | 64.6 deg (ff_3v6_m40c_rhigh_clow) | met |
+| phase margin, ota_bq common mode | at least 55 deg | 64.1 deg | 61.1 deg (ff_3v6_m40c_rhigh_clow) | met |
+| test-mode step cutoff against the .ac cutoff | at most 8 % | 1.35 % | 1.47 % (ss_3v0_125c) | met |
+| supply power, 3.3 V, normal mode | at most 16 mW | 15.35 mW | 15.59 mW (mismatch sample) | met |
+| 500 kHz against 10 MHz at the same input level | at least 35 dB | 50.8 dB | 43.7 dB (ff_3v6_m40c) | met |
+| gain from the pins through power-up, test mode and back, 200 kHz | -0.2 to 0.2 dB | 0.186 dB | | met |
+| start-up time, three starts | at most 20 us | 0.41 us | 0.52 us (ss_3v0_125c) | met |
 | model against transistors, -3 dB frequency | at most 5 % | | | not built yet |
-| integrated output noise, 10 kHz to 2.5 MHz (stretch) | at most 50 uV | 59.0 uV | | missed, gates nothing |
+| integrated output noise, 10 kHz to 2.5 MHz (stretch) | at most 50 uV | 59.4 uV | | missed, gates nothing |
 
-The project adds rows of its own: the largest |VGS|, |VGD| or |VDS| of any MOS, at most 3.3 V (2.97 V typical,
-3.24 V at ff_3v6_m40c); the cutoff with VOCM overdriven to 1.2 V and to VDD - 1.2 V (2.005 to 3.026 MHz); the
-biquad OTA's second-stage current, at least 0.7 mA (0.975 mA at ss_3v0_125c); and start-up, power, second-stage
-current and every phase margin over eight mismatch samples.
+The margins of ota_bq are taken on the extracted core. The loops bench breaks each loop at the gates that read
+it, in the netlists that sign-off supplies, and takes the loop gain from a voltage and a current injection. On
+the schematic at the five corners this gives the same margins, to the printed digit, as a break at the OTA's
+outputs. The margins of ota_in are schematic figures of that OTA, loaded by the extracted core. The extraction
+takes about 8 deg from ota_bq's loops (its differential margin at ff_3v6_m40c_rhigh_clow is 72.5 deg on the
+schematic and 64.6 deg extracted) and moves the cutoff by less than 0.1 % (at ss_3v0_125c from 1.999 MHz on the
+schematic to 2.000 MHz extracted, at tt_3v3_27c from 2.441 to 2.440 MHz).
 
-What is not built yet, and every figure not yet met, is listed in signoff/pending, which CI prints.
+The project adds rows of its own, each met in the same run. They hold the passband gain from the 50 ohm source
+within 0.1 dB (-0.023 to -0.059 dB), the output level of the distortion run at 1.6 Vppd or more (1.646 Vppd at
+least), the four test-mode margins at 55 deg (63.0 deg at least, ota_bq's common-mode loop), and the largest
+|VGS|, |VGD| or |VDS| of any MOS at 3.3 V (3.24 V at ff_3v6_m40c_rhigh_clow). They also hold the cutoff with VOCM
+overdriven to 1.2 V and to VDD - 1.2 V (2.001 to 3.011 MHz), ota_bq's second-stage current at 0.7 mA or more
+(0.975 mA at ss_3v0_125c), and start-up, power, second-stage current and every margin over eight mismatch
+samples.
+
+The drawn core has a configuration of its own, `signoff run signoff/slp_core.toml`. Its LVS matches and its
+extraction gives 9.9 pF of wiring capacitance. On the extracted core alone, driven through Ra and Ca, the
+biquad's pole pair lies at 2.114 to 3.177 MHz over the five corners (2.586 MHz at tt_3v3_27c, Q 1.34), within
+the 2.025 to 3.411 MHz that the cutoff window allows. The project's own script counts zero violations of LU.b
+and of the wide-metal spacing rules. The kit's DRC deck finds one fault, its recommended rule MIM.gR: the core
+holds 231,522 um2 of MIM, more than the 174,800 um2 recommended for a whole chip, because the noise row sets
+the impedance level and with it the capacitance. It stands in signoff/pending.
+
+Both configurations end in SIGNOFF OPEN: every failure is on the pending list. What is not built yet, and every
+figure not yet met, is listed in signoff/pending, which CI prints. The corners outside the locked set are
+recorded in Corner crossings.
+
+## Layout of the SLP core
+
+![SLP core layout](doc/slp_core_layout.png)
+
+The core (574 x 657 um) is drawn by layout/slp_core.tcl, which places the kit's device generators and wires them
+with straight segments, and by layout/ota_bq.tcl, which it sources for the OTA. Ci and Cx of both sides are 220
+unit capacitors of 1.2 pF (Ci 48 units, Cx 62 units a side) in one array with a ring of dummy units. The map of
+the array is unchanged by a half turn, so the centroids of the four groups coincide, and no e1 plate faces the
+other side's e1. Rb, Rq and Rfb are fourteen unit strips of 0.45 kohm, interdigitated in one row with a dummy at
+each end. The OTA's input pair is drawn as ABBA over BAAB, and its loads, second-stage drivers and sources are
+interdigitated. layout/mend.py adds the EXTBlock layer that Magic leaves off the rppd resistors, and
+layout/plot.py draws the picture above.
 
 ## Tools and set-up
 
 The project needs `signoff`, the sign-off command installed on the machine, which runs the benches at every
 corner and with mismatch and judges each figure against the specification. Only its last line `SIGNOFF PASS`
 means signed off; `SIGNOFF OPEN` means that every failure is on the pending list. It also needs ngspice with the
-IHP SG13G2 kit under $PDK_ROOT, GNU make, Python 3 with numpy and pytest.
+IHP SG13G2 kit under $PDK_ROOT, Magic, netgen, KLayout, GNU make, and Python 3 with numpy, pytest and the klayout
+package.
 
 | Command | What it does |
 |---|---|
-| `make` | every bench of the whole filter at tt_3v3_27c, no mismatch (`make CORNER=ss_3v0_125c` for another corner) |
-| `make test` | what CI runs: the Python tests, then `signoff run signoff/grulow.toml` whole |
+| `make` | builds the core's layout, then every bench of the whole filter at tt_3v3_27c, no mismatch (`make CORNER=ss_3v0_125c` for another corner) |
+| `make test` | what CI runs: the Python tests, then `signoff run` whole on signoff/slp_core.toml and signoff/grulow.toml |
+| `make build` | the core's GDS and its extraction with merged fingers, under build/ |
+| `make crossings` | the shortest benches at the corner crossings outside CI, recorded in Corner crossings |
+| `make plots` | the layout picture doc/slp_core_layout.png |
 
 `bash .ci/run` installs the packages, prints signoff/pending and runs `make test`.
 
@@ -76,12 +116,14 @@ IHP SG13G2 kit under $PDK_ROOT, GNU make, Python 3 with numpy and pytest.
 
 | Path | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit per block: leaf cells ota_in, ota_bq, bias, mode_decoder, tgate, step_ladder, and the levels input_stage, slp_core and grulow |
+| cells/ | one SPICE subcircuit per block: ota_in, ota_bq, bias, mode_decoder, tgate, step_ladder, the drawn core slp_core, and the levels input_stage and grulow |
+| layout/ | the Magic Tcl scripts of the SLP core and its OTA, the GDS mending step and the layout picture |
 | benches/ | ngspice decks, one per bench, and board.sp with the references, source impedance and loads |
-| python/grulow/ | the cutoff extractor, the readers of the stress and noise benches' records, and the generator of the probed netlists for the loops bench |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the Python code, with their inputs in tests/cases/ |
-| doc/ | the design review table and the design failures |
+| python/grulow/ | the cutoff extractor, the readers of the stress and noise benches' records, the loops bench's probes, the merging of parallel fingers and the layout-rule script |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| corners/ | the crossing corners, added to the sign-off configuration by `make crossings` |
+| tests/ | pytest tests of the Python code, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | the design review table, the design failures, the corner crossings and the layout picture |
 
 ## Pins
 
