@@ -20,7 +20,7 @@ XPOL4 tap_high spb step_n VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps
 * passive pole
 XRAP stage_p passive_p VSS rppd w=2u l=6.694u b=0 ; 0.9 kohm
 XRAN stage_n passive_n VSS rppd w=2u l=6.694u b=0 ; matches the p side
-XCA passive_p passive_n cap_cmim w=252.972u l=252.972u ; 96.0 pf across the two sides
+XCA passive_p passive_n cap_cmim w=252.44u l=252.44u ; 95.6 pf across the two sides
 
 XCORE passive_p passive_n OUTP OUTN VOCM bias_bq VDD VSS slp_core
 

@@ -17,8 +17,8 @@ XRFP OUTP feedback_p VSS rppd w=2u l=13.659u b=0 ; 1.8 kohm, 10 % below the plan
 XRFN OUTN feedback_n VSS rppd w=2u l=13.659u b=0 ; matches the p side
 XSFBP feedback_p summing_p VDDL VSS VDD VSS tgate
 XSFBN feedback_n summing_n VDDL VSS VDD VSS tgate
-XCFP OUTP summing_p cap_cmim w=162.32u l=162.32u ; 39.5 pf, real pole at 0.90 f3db, centred at 2.45 mhz on the real otas
-XCFN OUTN summing_n cap_cmim w=162.32u l=162.32u ; matches the p side
+XCFP OUTP summing_p cap_cmim w=161.98u l=161.98u ; 39.4 pf, real pole at 0.90 f3db, centred at 2.45 mhz on the real otas
+XCFN OUTN summing_n cap_cmim w=161.98u l=161.98u ; matches the p side
 
 XOTA summing_n summing_p OUTP OUTN VOCM IB VDD VSS ota_in
 

@@ -112,7 +112,7 @@ if {$have_amp} {
 load slp_core
 units microns
 box values 0 0 0 0
-magic::gencell sg13g2::cap_cmim unit_cap w 28.28 l 28.28
+magic::gencell sg13g2::cap_cmim unit_cap w 28.22 l 28.22
 set cap_cell [instance list celldef unit_cap]
 select cell unit_cap
 delete

@@ -87,7 +87,7 @@ recorded in Corner crossings.
 
 The core (574 x 657 um) is drawn by layout/slp_core.tcl, which places the kit's device generators and wires them
 with straight segments, and by layout/ota_bq.tcl, which it sources for the OTA. Ci and Cx of both sides are 220
-unit capacitors of 1.2 pF (Ci 48 units, Cx 62 units a side) in one array with a ring of dummy units. The map of
+unit capacitors of 1.19 pF (Ci 48 units, Cx 62 units a side) in one array with a ring of dummy units. The map of
 the array is unchanged by a half turn, so the centroids of the four groups coincide, and no e1 plate faces the
 other side's e1. Rb, Rq and Rfb are fourteen unit strips of 0.45 kohm, interdigitated in one row with a dummy at
 each end. The OTA's input pair is drawn as ABBA over BAAB, and its loads, second-stage drivers and sources are
