@@ -14,16 +14,16 @@ runs are made by ``make crossings``:
    signoff sim signoff/grulow.toml func step --corner ss_3v0_m40c --samples 0 \
        --at vocm_level=1.2,1.8 --out build/crossings_vocm
 
-Every figure below comes from the schematic, with the drawn core not yet in place. In a corner name, rlow and
-rhigh mean rppd at bcs and wcs, and clow and chigh mean cmim at bcs and wcs.
+The figures below come from that run of the whole filter with the drawn core extracted and the other blocks as
+schematics, the same netlists as the sign-off run. In a corner name, rlow and rhigh mean rppd at bcs and wcs,
+and clow and chigh mean cmim at bcs and wcs.
 
 Crossings
 ---------
 
 The benches ac, noise, loops, power, step, stress and startup cover every block: the two OTAs and their loops,
 the bias and its start-up, the mode decoder and the switches in test mode, the step ladder, and the passives.
-The cutoff, attenuation and passband gain are from a second ac run made after the input resistors were
-changed (see below). The margin column gives the least of the eight loop margins, normal and test mode.
+The margin column gives the least of the eight loop margins, normal and test mode.
 
 .. list-table::
    :header-rows: 1
@@ -38,146 +38,147 @@ changed (see below). The margin column gives the least of the eight loop margins
      - Start-up (us)
      - Stress (V)
    * - ss_3v6_m40c
-     - 2.028
-     - 56.9
-     - -0.021
+     - 2.035
+     - 56.8
+     - -0.023
      - 19.8
-     - 66.4
-     - 1.04
-     - 0.62
-     - 3.46
+     - 62.8
+     - 1.02
+     - 0.49
+     - 3.43
    * - ff_3v0_125c
-     - 2.992
+     - 3.010
      - 44.4
-     - -0.081
-     - 26.1
-     - 68.0
-     - 1.75
-     - 0.46
+     - -0.083
+     - 26.0
+     - 65.3
+     - 1.73
+     - 0.33
      - 2.70
    * - ss_3v0_m40c_rlow_clow
-     - 3.005
-     - 43.8
-     - -0.038
-     - 18.8
-     - 67.0
-     - 1.34
-     - 0.38
-     - 2.88
+     - 3.018
+     - 43.7
+     - -0.040
+     - 18.7
+     - 63.1
+     - 1.35
+     - 0.48
+     - 2.83
    * - ss_3v0_m40c_rlow_chigh
-     - 2.450
-     - 50.6
-     - -0.038
-     - 18.8
-     - 68.9
-     - 1.36
-     - 0.47
-     - 2.92
+     - 2.461
+     - 50.5
+     - -0.040
+     - 18.7
+     - 64.9
+     - 1.39
+     - 0.41
+     - 2.91
    * - ss_3v0_m40c_rhigh_clow
-     - 2.480
-     - 50.2
-     - -0.022
-     - 19.9
-     - 66.4
-     - 0.97
-     - 0.49
+     - 2.488
+     - 50.1
+     - -0.024
+     - 19.8
+     - 62.0
+     - 0.94
+     - 0.40
      - 2.92
    * - ss_3v0_125c_rlow_clow
-     - 2.990
+     - 3.010
      - 44.5
-     - -0.080
+     - -0.083
      - 26.6
-     - 69.3
-     - 1.81
-     - 0.42
+     - 65.9
+     - 1.80
+     - 0.33
      - 2.70
    * - ss_3v0_125c_rlow_chigh
-     - 2.432
-     - 51.1
-     - -0.080
-     - 26.7
-     - 71.4
-     - 1.89
-     - 0.53
+     - 2.448
+     - 51.0
+     - -0.083
+     - 26.6
+     - 68.1
+     - 1.91
+     - 0.44
      - 2.70
    * - ss_3v0_125c_rhigh_clow
-     - 2.454
-     - 50.8
-     - -0.057
-     - 28.0
-     - 68.5
-     - 1.42
-     - 0.50
+     - 2.467
+     - 50.7
+     - -0.059
+     - 27.9
+     - 64.7
+     - 1.39
+     - 0.39
      - 2.70
    * - ff_3v6_m40c_rlow_chigh
-     - 2.457
-     - 50.4
-     - -0.037
+     - 2.466
+     - 50.3
+     - -0.040
      - 18.3
-     - 66.4
-     - 1.36
-     - 0.58
+     - 63.9
+     - 1.35
+     - 0.45
      - 3.24
    * - ff_3v6_m40c_rhigh_chigh
-     - 2.029
-     - 56.9
-     - -0.020
-     - 19.5
-     - 65.6
-     - 0.99
-     - 0.72
+     - 2.035
+     - 56.8
+     - -0.023
+     - 19.4
+     - 62.2
+     - 0.97
+     - 0.53
      - 3.24
    * - ff_3v6_125c_rlow_clow
-     - 2.993
+     - 3.010
      - 44.3
-     - -0.079
-     - 26.0
-     - 67.1
-     - 1.68
-     - 0.51
+     - -0.082
+     - 25.9
+     - 64.8
+     - 1.66
+     - 0.35
      - 3.24
    * - ff_3v6_125c_rlow_chigh
-     - 2.436
-     - 51.0
-     - -0.079
+     - 2.450
+     - 50.9
+     - -0.082
      - 26.0
-     - 69.1
-     - 1.77
-     - 0.62
+     - 66.8
+     - 1.78
+     - 0.52
      - 3.24
    * - ff_3v6_125c_rhigh_clow
-     - 2.457
-     - 50.7
-     - -0.055
-     - 27.4
-     - 66.3
-     - 1.31
-     - 0.63
+     - 2.467
+     - 50.6
+     - -0.058
+     - 27.3
+     - 63.6
+     - 1.27
+     - 0.46
      - 3.24
    * - ff_3v6_125c_rhigh_chigh
-     - 2.002
-     - 57.3
-     - -0.055
+     - 2.010
+     - 57.2
+     - -0.058
      - 27.4
-     - 68.2
-     - 1.37
-     - 0.76
+     - 65.3
+     - 1.35
+     - 0.68
      - 3.24
 
 The second-stage current of ota_bq stayed within 0.975 to 1.033 mA. The least margin is every time the
-biquad OTA's common-mode loop in test mode, with the tester load on OUTP.
+biquad OTA's common-mode loop, which the extracted core's wiring brings closest to the limit.
 
 Misses
 ------
 
-- Stress. At ss_3v6_m40c the source transistors of ota_bq's second stage see 3.46 V from drain to source at the
-  end of the 1 us supply ramp, when the supply has reached 3.6 V and the outputs have not yet risen to VOCM.
-  Every operating point and every other ramp snapshot stays within 3.3 V. The case is listed in signoff/pending.
-- Passband gain. The first run, with Rin 42 ohm below Rf, gave -0.104 dB at ff_3v0_125c and at four more hot
-  crossings, against the project's limit of -0.1 dB. Rin was moved to 47 ohm below Rf, and the second ac run
-  gave -0.081 dB at worst. The crossings are kept as rows of the second run above.
-- Supply power (13.6 to 17.3 mW) and the integrated output noise (42 to 77 uV) were printed against their
-  limits at every crossing, but both rows are set at the typical corner only, so these figures judge nothing.
+- Stress. At ss_3v6_m40c the source transistors of ota_bq's second stage see 3.43 V from drain to source, and
+  ota_in's 3.31 V, at the end of the 1 us supply ramp. The supply has reached 3.6 V there while the outputs,
+  loaded by about 130 pF of filter capacitance each, have not yet risen to VOCM. Every operating point and
+  every other snapshot of the ramp stays within 3.3 V. The case is listed in signoff/pending.
+- Passband gain. An earlier run of this target, with Rin 42 ohm below Rf and the core not yet drawn, gave
+  -0.104 dB at ff_3v0_125c and at four more hot crossings, against the project's limit of -0.1 dB. Rin now sits
+  47 ohm below Rf, and the run above gives -0.083 dB at worst.
+- Supply power (13.6 to 17.3 mW) and the integrated output noise (42 to 78 uV) are printed against their limits
+  at every crossing, but both rows are set at the typical corner only, so these figures judge nothing.
 
 VOCM overdrive
 --------------
@@ -192,13 +193,13 @@ With VOCM forced through 100 ohm at ss_3v0_m40c, the func and step benches gave:
      - Step error (%)
      - Normal-mode f3db (MHz)
    * - 1.2
-     - 56.85
-     - 1.14
-     - 2.028
+     - 56.76
+     - 1.13
+     - 2.035
    * - 1.8
-     - 56.87
-     - 1.14
-     - 2.026
+     - 56.78
+     - 1.13
+     - 2.033
 
 The ac response at both VOCM ends is held at every locked corner by the rows f3db_vocm_low and f3db_vocm_high
 of the overdrive bench.

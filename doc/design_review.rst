@@ -73,7 +73,7 @@ in this repository and runs in CI unless it says otherwise.
      - The MIM area was understated.
      - minor
      - About 500 pF in all.
-     - The LVS check of the drawn core gives its area, 377,350 um2, of which 231,522 um2 is MIM. That breaks
+     - The LVS check of the drawn core gives its area, 377,310 um2, of which 230,546 um2 is MIM. That breaks
        the kit's recommended MIM.gR rule of 174,800 um2 a chip, which stands in signoff/pending.
    * - S1
      - With only the output CMFB, the first-stage output common mode depends on the PMOS tail matching the
@@ -112,8 +112,9 @@ in this repository and runs in CI unless it says otherwise.
        crossover, which the low Miller capacitance had lifted to 133 MHz.
      - serious
      - A fifth locked corner, ff_3v6_m40c_rhigh_clow. ota_in's nulling resistors were lowered from 600 to
-       464 ohm, which moves the zero above the crossover. The least margin of any loop at the five corners is
-       now 65.3 deg (ota_in, differential, at that corner), and no current changed.
+       464 ohm, which moves the zero above the crossover. ota_in's least margin at the five corners is now
+       65.3 deg, at that corner, and no current changed. With the drawn core extracted, the least margin of
+       any loop is ota_bq's common-mode loop at 61.1 deg, also at that corner.
      - loops bench, rows pm_in_dm, pm_in_cm, pm_bq_dm, pm_bq_cm and their mismatch rows at every corner
    * - L2
      - The test-mode margins were recorded and held by no row.
@@ -127,7 +128,7 @@ in this repository and runs in CI unless it says otherwise.
      - Rin is 47 ohm below Rf. With the full 50 ohm the gain from the pins was 0.201 dB at tt_3v3_27c,
        outside the function_tt window of 0.2 dB, so the source resistance is split between the two. The
        gain from the source is -0.02 to -0.08 dB over the locked corners and the crossings, and from the pins
-       0.187 dB at tt_3v3_27c.
+       0.186 dB at tt_3v3_27c.
      - ac bench, row passband (-0.1 to 0.1 dB) at every corner; chip bench, row function_tt
    * - L4
      - The distortion run gave 1.58 Vppd at the output, below the specified 1.6 Vppd.

@@ -74,7 +74,7 @@ Drain-source stress at the end of a fast ramp, slow and cold at 3.6 V
 ---------------------------------------------------------------------
 
 At the crossing ss_3v6_m40c the stress bench found 3.46 V from drain to source on ota_bq's second-stage
-sources, in the snapshot at the end of the 1 us supply ramp. The outputs have not yet risen to VOCM when the
+sources (3.43 V with the drawn core extracted), in the snapshot at the end of the 1 us supply ramp. The outputs have not yet risen to VOCM when the
 supply reaches 3.6 V. Every operating point, and every other snapshot of the ramp, is within 3.3 V. This is not
 mended yet and stands in signoff/pending.
 

@@ -35,46 +35,46 @@ the corner in parentheses. Mismatch rows are eight or twenty fixed-seed samples 
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
-| -3 dB frequency, untrimmed | 1.9 to 3.2 MHz | 2.440 MHz | 2.000 (ss_3v0_125c), 3.010 (ff_3v6_m40c) | met |
-| -3 dB frequency, 20 mismatch samples | 1.9 to 3.2 MHz | | 2.405 to 2.444 MHz | met |
-| attenuation at 10 MHz | at least 35 dB | 50.8 dB | 43.7 dB (ff_3v6_m40c) | met |
+| -3 dB frequency, untrimmed | 1.9 to 3.2 MHz | 2.451 MHz | 2.009 (ss_3v0_125c), 3.023 (ff_3v6_m40c) | met |
+| -3 dB frequency, 20 mismatch samples | 1.9 to 3.2 MHz | | 2.417 to 2.457 MHz | met |
+| attenuation at 10 MHz | at least 35 dB | 50.7 dB | 43.6 dB (ff_3v6_m40c) | met |
 | input-referred noise at 100 kHz | at most 30 nV/rtHz | 22.3 nV/rtHz | 28.0 nV/rtHz (ss_3v0_125c) | met |
 | THD, 1.6 Vppd at 200 kHz, 3.0 V | at most -60 dBc | -103.6 dBc | -100.0 dBc (ff_3v6_m40c) | met |
-| THD, 8 mismatch samples, 3.0 V | at most -60 dBc | | -86.0 dBc | met |
-| phase margin, ota_in differential | at least 55 deg | 77.7 deg | 65.3 deg (ff_3v6_m40c_rhigh_clow) | met |
+| THD, 8 mismatch samples, 3.0 V | at most -60 dBc | | -85.3 dBc | met |
+| phase margin, ota_in differential | at least 55 deg | 77.8 deg | 65.3 deg (ff_3v6_m40c_rhigh_clow) | met |
 | phase margin, ota_in common mode | at least 55 deg | 129.4 deg | 127.4 deg (ff_3v6_m40c_rhigh_clow) | met |
-| phase margin, ota_bq differential | at least 55 deg | 74.0 deg | 64.6 deg (ff_3v6_m40c_rhigh_clow) | met |
+| phase margin, ota_bq differential | at least 55 deg | 74.1 deg | 64.6 deg (ff_3v6_m40c_rhigh_clow) | met |
 | phase margin, ota_bq common mode | at least 55 deg | 64.1 deg | 61.1 deg (ff_3v6_m40c_rhigh_clow) | met |
-| test-mode step cutoff against the .ac cutoff | at most 8 % | 1.35 % | 1.47 % (ss_3v0_125c) | met |
-| supply power, 3.3 V, normal mode | at most 16 mW | 15.35 mW | 15.59 mW (mismatch sample) | met |
-| 500 kHz against 10 MHz at the same input level | at least 35 dB | 50.8 dB | 43.7 dB (ff_3v6_m40c) | met |
+| test-mode step cutoff against the .ac cutoff | at most 8 % | 1.35 % | 1.46 % (ss_3v0_125c) | met |
+| supply power, 3.3 V, normal mode | at most 16 mW | 15.35 mW | 15.57 mW (mismatch sample) | met |
+| 500 kHz against 10 MHz at the same input level | at least 35 dB | 50.7 dB | 43.6 dB (ff_3v6_m40c) | met |
 | gain from the pins through power-up, test mode and back, 200 kHz | -0.2 to 0.2 dB | 0.186 dB | | met |
 | start-up time, three starts | at most 20 us | 0.41 us | 0.52 us (ss_3v0_125c) | met |
 | model against transistors, -3 dB frequency | at most 5 % | | | not built yet |
-| integrated output noise, 10 kHz to 2.5 MHz (stretch) | at most 50 uV | 59.4 uV | | missed, gates nothing |
+| integrated output noise, 10 kHz to 2.5 MHz (stretch) | at most 50 uV | 59.3 uV | | missed, gates nothing |
 
 The margins of ota_bq are taken on the extracted core. The loops bench breaks each loop at the gates that read
 it, in the netlists that sign-off supplies, and takes the loop gain from a voltage and a current injection. On
 the schematic at the five corners this gives the same margins, to the printed digit, as a break at the OTA's
 outputs. The margins of ota_in are schematic figures of that OTA, loaded by the extracted core. The extraction
 takes about 8 deg from ota_bq's loops (its differential margin at ff_3v6_m40c_rhigh_clow is 72.5 deg on the
-schematic and 64.6 deg extracted) and moves the cutoff by less than 0.1 % (at ss_3v0_125c from 1.999 MHz on the
-schematic to 2.000 MHz extracted, at tt_3v3_27c from 2.441 to 2.440 MHz).
+schematic and 64.6 deg extracted) and moves the cutoff by less than 0.2 % (at ss_3v0_125c from 2.007 MHz on the
+schematic to 2.009 MHz extracted, at tt_3v3_27c from 2.4514 to 2.4511 MHz).
 
 The project adds rows of its own, each met in the same run. They hold the passband gain from the 50 ohm source
 within 0.1 dB (-0.023 to -0.059 dB), the output level of the distortion run at 1.6 Vppd or more (1.646 Vppd at
 least), the four test-mode margins at 55 deg (63.0 deg at least, ota_bq's common-mode loop), and the largest
 |VGS|, |VGD| or |VDS| of any MOS at 3.3 V (3.24 V at ff_3v6_m40c_rhigh_clow). They also hold the cutoff with VOCM
-overdriven to 1.2 V and to VDD - 1.2 V (2.001 to 3.011 MHz), ota_bq's second-stage current at 0.7 mA or more
+overdriven to 1.2 V and to VDD - 1.2 V (2.010 to 3.024 MHz), ota_bq's second-stage current at 0.7 mA or more
 (0.975 mA at ss_3v0_125c), and start-up, power, second-stage current and every margin over eight mismatch
 samples.
 
 The drawn core has a configuration of its own, `signoff run signoff/slp_core.toml`. Its LVS matches and its
 extraction gives 9.9 pF of wiring capacitance. On the extracted core alone, driven through Ra and Ca, the
-biquad's pole pair lies at 2.114 to 3.177 MHz over the five corners (2.586 MHz at tt_3v3_27c, Q 1.34), within
+biquad's pole pair lies at 2.122 to 3.190 MHz over the five corners (2.596 MHz at tt_3v3_27c, Q 1.34), within
 the 2.025 to 3.411 MHz that the cutoff window allows. The project's own script counts zero violations of LU.b
 and of the wide-metal spacing rules. The kit's DRC deck finds one fault, its recommended rule MIM.gR: the core
-holds 231,522 um2 of MIM, more than the 174,800 um2 recommended for a whole chip, because the noise row sets
+holds 230,546 um2 of MIM, more than the 174,800 um2 recommended for a whole chip, because the noise row sets
 the impedance level and with it the capacitance. It stands in signoff/pending.
 
 Both configurations end in SIGNOFF OPEN: every failure is on the pending list. What is not built yet, and every
