@@ -24,6 +24,6 @@ XR_TOP1 VDD divider_top VSS rppd w=2u l=230u b=0 ; 30 kohm, two in series per ha
 XR_TOP2 divider_top VOCM VSS rppd w=2u l=230u b=0 ; 30 kohm
 XR_BOTTOM1 VOCM divider_bottom VSS rppd w=2u l=230u b=0 ; 30 kohm
 XR_BOTTOM2 divider_bottom VSS VSS rppd w=2u l=230u b=0 ; 30 kohm
-XC_VOCM VOCM VSS cap_cmim w=100u l=100u ; 15 pf, 350 khz with the 30 kohm source
+XC_VOCM VOCM VSS cap_cmim w=57.74u l=57.74u ; 5 pf, 1.1 mhz with the 30 kohm source
 
 .ends bias

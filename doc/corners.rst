@@ -170,10 +170,10 @@ biquad OTA's common-mode loop, which the extracted core's wiring brings closest 
 Misses
 ------
 
-- Stress. At ss_3v6_m40c the source transistors of ota_bq's second stage see 3.43 V from drain to source, and
-  ota_in's 3.31 V, at the end of the 1 us supply ramp. The supply has reached 3.6 V there while the outputs,
-  loaded by about 130 pF of filter capacitance each, have not yet risen to VOCM. Every operating point and
-  every other snapshot of the ramp stays within 3.3 V. The case is listed in signoff/pending.
+- Stress. At ss_3v6_m40c the first run found 3.43 V from drain to source on ota_bq's second-stage sources,
+  and 3.31 V on ota_in's, at the end of the 1 us supply ramp. VOCM, behind its 15 pF bypass, lagged the ramp,
+  and the common-mode loops could not hold the outputs until it rose. The bypass is now 5 pF, and the corner
+  has moved into the sign-off configuration, where every row is held at it.
 - Passband gain. An earlier run of this target, with Rin 42 ohm below Rf and the core not yet drawn, gave
   -0.104 dB at ff_3v0_125c and at four more hot crossings, against the project's limit of -0.1 dB. Rin now sits
   47 ohm below Rf, and the run above gives -0.083 dB at worst.

@@ -148,5 +148,6 @@ in this repository and runs in CI unless it says otherwise.
    * - L7
      - The VOCM bypass comment gave 350 Hz. The pole is at 350 kHz.
      - minor
-     - Comment corrected.
+     - Comment corrected. The bypass was later made 5 pF (pole at 1.1 MHz) so that VOCM follows a fast supply
+       ramp, and the comment gives that value.
      - none

@@ -74,9 +74,12 @@ Drain-source stress at the end of a fast ramp, slow and cold at 3.6 V
 ---------------------------------------------------------------------
 
 At the crossing ss_3v6_m40c the stress bench found 3.46 V from drain to source on ota_bq's second-stage
-sources (3.43 V with the drawn core extracted), in the snapshot at the end of the 1 us supply ramp. The outputs have not yet risen to VOCM when the
-supply reaches 3.6 V. Every operating point, and every other snapshot of the ramp, is within 3.3 V. This is not
-mended yet and stands in signoff/pending.
+sources (3.43 V with the drawn core extracted), in the snapshot at the end of the 1 us supply ramp. The 15 pF
+VOCM bypass, with the divider's 30 kohm, made VOCM lag the ramp by 0.45 us, so it stood at 0.98 V when the
+supply reached 3.6 V. With slow transistors at -40 C the NMOS pair of each common-mode loop is off at that
+level, and the outputs sat at 0.17 V. The bypass is now 5 pF (pole at 1.1 MHz), VOCM reaches 1.47 V at the end
+of the ramp, and the largest stress is 3.24 V at every locked corner and every crossing. The corner
+ss_3v6_m40c is now part of the sign-off configuration, so every row holds there too.
 
 Capacitor array with the two e1 plates side by side
 ---------------------------------------------------
