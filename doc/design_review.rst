@@ -114,7 +114,7 @@ in this repository and runs in CI unless it says otherwise.
      - A fifth locked corner, ff_3v6_m40c_rhigh_clow. ota_in's nulling resistors were lowered from 600 to
        464 ohm, which moves the zero above the crossover. ota_in's least margin at the five corners is now
        65.3 deg, at that corner, and no current changed. With the drawn core extracted, the least margin of
-       any loop is ota_bq's common-mode loop at 61.1 deg, also at that corner.
+       any loop is ota_bq's common-mode loop at 61.3 deg, also at that corner.
      - loops bench, rows pm_in_dm, pm_in_cm, pm_bq_dm, pm_bq_cm and their mismatch rows at every corner
    * - L2
      - The test-mode margins were recorded and held by no row.

@@ -30,8 +30,8 @@ this commit, whose table is written to build/signoff/grulow/spec/table.md. In th
 layout, extracted by Magic with capacitance only, and the other blocks are schematics with junction areas and
 estimated wire loads. The benches read the extraction with the parallel fingers of each device merged
 (python/grulow/parallel.py), which sign-off matches against the schematic. The typical column is tt_3v3_27c. The
-worst column is the worst of tt_3v3_27c, ss_3v0_125c, ss_3v0_m40c, ff_3v6_m40c and ff_3v6_m40c_rhigh_clow, with
-the corner in parentheses. Mismatch rows are eight or twenty fixed-seed samples at tt_3v3_27c.
+worst column is the worst of tt_3v3_27c, ss_3v0_125c, ss_3v0_m40c, ff_3v6_m40c and ff_3v6_m40c_rhigh_clow, and
+of ss_3v6_m40c, which the project adds, with the corner in parentheses. Mismatch rows are eight or twenty fixed-seed samples at tt_3v3_27c.
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
@@ -42,14 +42,14 @@ the corner in parentheses. Mismatch rows are eight or twenty fixed-seed samples 
 | THD, 1.6 Vppd at 200 kHz, 3.0 V | at most -60 dBc | -103.6 dBc | -100.0 dBc (ff_3v6_m40c) | met |
 | THD, 8 mismatch samples, 3.0 V | at most -60 dBc | | -85.3 dBc | met |
 | phase margin, ota_in differential | at least 55 deg | 77.8 deg | 65.3 deg (ff_3v6_m40c_rhigh_clow) | met |
-| phase margin, ota_in common mode | at least 55 deg | 129.4 deg | 127.4 deg (ff_3v6_m40c_rhigh_clow) | met |
+| phase margin, ota_in common mode | at least 55 deg | 129.5 deg | 127.5 deg (ff_3v6_m40c_rhigh_clow) | met |
 | phase margin, ota_bq differential | at least 55 deg | 74.1 deg | 64.6 deg (ff_3v6_m40c_rhigh_clow) | met |
-| phase margin, ota_bq common mode | at least 55 deg | 64.1 deg | 61.1 deg (ff_3v6_m40c_rhigh_clow) | met |
+| phase margin, ota_bq common mode | at least 55 deg | 64.2 deg | 61.3 deg (ff_3v6_m40c_rhigh_clow) | met |
 | test-mode step cutoff against the .ac cutoff | at most 8 % | 1.35 % | 1.46 % (ss_3v0_125c) | met |
 | supply power, 3.3 V, normal mode | at most 16 mW | 15.35 mW | 15.57 mW (mismatch sample) | met |
 | 500 kHz against 10 MHz at the same input level | at least 35 dB | 50.7 dB | 43.6 dB (ff_3v6_m40c) | met |
 | gain from the pins through power-up, test mode and back, 200 kHz | -0.2 to 0.2 dB | 0.186 dB | | met |
-| start-up time, three starts | at most 20 us | 0.41 us | 0.52 us (ss_3v0_125c) | met |
+| start-up time, three starts | at most 20 us | 0.41 us | 0.53 us (ss_3v0_125c), 1.19 us (mismatch sample) | met |
 | model against transistors, -3 dB frequency | at most 5 % | | | not built yet |
 | integrated output noise, 10 kHz to 2.5 MHz (stretch) | at most 50 uV | 59.3 uV | | missed, gates nothing |
 
@@ -63,8 +63,8 @@ schematic to 2.009 MHz extracted, at tt_3v3_27c from 2.4514 to 2.4511 MHz).
 
 The project adds rows of its own, each met in the same run. They hold the passband gain from the 50 ohm source
 within 0.1 dB (-0.023 to -0.059 dB), the output level of the distortion run at 1.6 Vppd or more (1.646 Vppd at
-least), the four test-mode margins at 55 deg (63.0 deg at least, ota_bq's common-mode loop), and the largest
-|VGS|, |VGD| or |VDS| of any MOS at 3.3 V (3.24 V at ff_3v6_m40c_rhigh_clow). They also hold the cutoff with VOCM
+least), the four test-mode margins at 55 deg (63.2 deg at least, ota_bq's common-mode loop), and the largest
+|VGS|, |VGD| or |VDS| of any MOS at 3.3 V (3.24 V at ff_3v6_m40c). They also hold the cutoff with VOCM
 overdriven to 1.2 V and to VDD - 1.2 V (2.010 to 3.024 MHz), ota_bq's second-stage current at 0.7 mA or more
 (0.975 mA at ss_3v0_125c), and start-up, power, second-stage current and every margin over eight mismatch
 samples.
