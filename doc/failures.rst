@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Figures are from the schematic.
+Each entry gives what failed, its cause and the fix. Figures are from the schematic unless an entry says that
+they come from the drawn core, extracted.
 
 Cutoff at the edge of its window
 --------------------------------
@@ -112,3 +113,21 @@ Layout fault caught by the build instead of LVS
 The planted layout fault first ran the whole `make build`, whose extraction step already refuses a layout that
 does not match the schematic, so the fault failed in its build and counted as no catch. The fault now builds only
 the GDS, and the LVS check of the core catches it.
+
+Pole-pair window of the core's own row set from the wrong pair
+--------------------------------------------------------------
+
+The first row on the drawn core held the biquad's pair frequency to 0.940 times the cutoff window, 1.786 to
+3.008 MHz, and missed at ff_3v6_m40c with 3.177 MHz extracted. The factor 0.940 belongs to the complex pair of
+the passive pole and the biquad together, while the bench measures the biquad alone, from the core's inputs to
+its outputs, whose pair sits at 1.066 times the cutoff (2.601 against 2.441 MHz on the schematic at
+tt_3v3_27c). The window is now 1.066 times 1.9 to 3.2 MHz, 2.025 to 3.411 MHz.
+
+MIM area above the kit's recommended total for a chip
+-----------------------------------------------------
+
+The kit's DRC deck reports its recommended rule MIM.gR on the drawn core: 230,546 um2 of MIM, against 174,800 um2
+for a whole chip. The 220 active units of Ci and Cx alone are 175,200 um2, and the filter adds about 130,000 um2
+outside the core. The noise row sets the impedance level and with it the capacitance, so no layout change can
+meet the rule. It is not mended and stands in signoff/pending, for the chip's MIM budget to be agreed.
+
