@@ -5,7 +5,7 @@ JOBS ?= 4
 BENCHES := ac noise thd loops step power func chip startup stress overdrive
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all build benches test unit signoff crossings plots clean
+.PHONY: all build benches test unit signoff crossings sweeps plots clean
 
 all: benches
 
@@ -36,9 +36,29 @@ signoff: build
 	signoff run $(CONFIG); \
 	test $$first -eq 0 -a $$? -eq 0
 
-# the layout picture of the datasheet, from the built gds
+# records too long for ci: the model at the locked corners and over temperature, and the distortion of the
+# whole filter against output level at 3.0 v
+LOCKED := tt_3v3_27c,ss_3v0_125c,ss_3v0_m40c,ff_3v6_m40c,ff_3v6_m40c_rhigh_clow
+MODEL_RUNS := build/sweeps/model/spec/model
+comma := ,
+SWEEP_TONES := 200k,2meg
+SWEEP_LEVELS := 0.4,0.6,0.8,1.0,1.2,1.4,1.6,1.8,2.0
+SWEEP_RUNS := $(shell echo $$(( $(words $(subst $(comma), ,$(SWEEP_TONES))) * $(words $(subst $(comma), ,$(SWEEP_LEVELS))) )))
+SWEEP_COMMAND := signoff sim corners/sweeps.toml thd_sweep --corner tt_3v3_27c --samples 0 --at vdd=3.0 --at tone=$(SWEEP_TONES) --at level=$(SWEEP_LEVELS) -j $(JOBS) --out build/sweeps/thd
+
+sweeps: build
+	signoff sim $(CONFIG) model --corner $(LOCKED) --samples 0 -j $(JOBS) --out build/sweeps/model
+	for corner in $(subst $(comma), ,$(LOCKED)); do \
+	  cp $(MODEL_RUNS)/$$corner/model_response.csv build/sweeps/model_response_$$corner.csv || exit 1; \
+	done
+	$(PYTHON) -m grulow.model_sweep --netlist $(MODEL_RUNS)/tt_3v3_27c/cells.spice --header $(MODEL_RUNS)/tt_3v3_27c/header.spice --out build/sweeps --jobs $(JOBS) --command "make sweeps"
+	$(SWEEP_COMMAND)
+	$(PYTHON) -m grulow.thd_record build/sweeps/thd/spec/thd_sweep --count $(SWEEP_RUNS) --command "$(SWEEP_COMMAND)" --out build/sweeps/thd_level.csv
+
+# the datasheet's pictures, from the sign-off run's records and the sweeps
 plots: build
 	$(PYTHON) layout/plot.py
+	$(PYTHON) doc/plots.py
 
 test: unit signoff
 

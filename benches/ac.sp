@@ -21,4 +21,10 @@ let f3db_mhz = f3db/1e6
 let atten_10m_db = -gain_10m
 let passband_db = gain_ref
 print f3db_mhz atten_10m_db passband_db
+
+* gain and group delay record
+let delay_ns = -deriv(cph(v(outp) - v(outn)))/(2*pi)*1e9
+set wr_singlescale
+set wr_vecnames
+wrdata ac_curve.txt gain delay_ns
 .endc

@@ -26,4 +26,8 @@ setplot noise4
 let vout_int_uv = onoise_total*1e6
 let vin_int_uv = inoise_total*1e6
 print vout_int_uv vin_int_uv
+
+* input-referred density record, from the spectrum plot of the same run
+setplot noise3
+wrdata noise_curve.txt inoise_spectrum
 .endc

@@ -151,3 +151,62 @@ in this repository and runs in CI unless it says otherwise.
      - Comment corrected. The bypass was later made 5 pF (pole at 1.1 MHz) so that VOCM follows a fast supply
        ramp, and the comment gives that value.
      - none
+
+Planted faults
+--------------
+
+Each planted fault is a patch under tests/faults/ that the faults check of `signoff run` applies to a copy of
+the project, which it then rebuilds. The fault must make the named row fail at one corner or more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Fault
+     - Slip
+     - Caught by, in the sign-off run
+   * - fault_cx_same_side
+     - Cx returns to its own side's output (K = +1) in the schematic and in the layout script.
+     - row f3db of signoff/grulow.toml, 0.418 to 0.627 MHz at the six corners
+   * - fault_half_miller
+     - ota_in's Miller capacitors at half their area, 3.5 pF in place of 6.9 pF.
+     - row pm_in_dm of signoff/grulow.toml, 42.7 to 57.5 deg at the six corners, five of them below 55
+   * - fault_layout_cx
+     - The layout script connects the Cx array to its own side's output, while the schematic is right.
+     - LVS of signoff/slp_core.toml
+
+fault_half_miller also moves the model's figures for ota_in. The figures without the fault come from the
+sign-off run of signoff/grulow.toml, and those with it from `signoff sim signoff/grulow.toml loops model
+--samples 0` at the six corners on a copy with the patch applied, both with the drawn core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pm_in_dm (deg), without and with
+     - ota_in unity-gain frequency in the model (MHz), without and with
+     - ota_in gain-bandwidth in the model (MHz), without and with
+   * - tt_3v3_27c
+     - 77.8, 51.6
+     - 61.4, 86.3
+     - 64.8, 116.5
+   * - ss_3v0_125c
+     - 81.5, 57.5
+     - 40.9, 61.5
+     - 44.2, 79.6
+   * - ss_3v0_m40c
+     - 75.6, 50.5
+     - 81.6, 102.2
+     - 70.0, 127.5
+   * - ff_3v6_m40c
+     - 70.9, 45.0
+     - 82.5, 110.1
+     - 91.2, 163.6
+   * - ff_3v6_m40c_rhigh_clow
+     - 65.3, 42.7
+     - 101.9, 120.5
+     - 92.5, 166.6
+   * - ss_3v6_m40c
+     - 74.6, 50.1
+     - 85.9, 105.5
+     - 71.6, 130.7

@@ -131,3 +131,50 @@ for a whole chip. The 220 active units of Ci and Cx alone are 175,200 um2, and t
 outside the core. The noise row sets the impedance level and with it the capacitance, so no layout change can
 meet the rule. It is not mended and stands in signoff/pending, for the chip's MIM budget to be agreed.
 
+
+Model's second pole taken at the crossover
+------------------------------------------
+
+The first cut of the filter model fitted each OTA's second pole to the phase of its open-loop gain at the
+unity-gain crossover. With the drawn core extracted at tt_3v3_27c it placed the -3 dB frequency at 2.257 MHz
+against the transistors' 2.451 MHz, 7.9 % low. ota_bq's gain, taken from its gates to its outputs with the
+biquad around it, falls at two poles per decade from about 2 to 10 MHz and recovers above, so its phase at the
+47 MHz crossover says nothing of the 136 deg lag at 2.5 MHz, where the filter's poles sit. Both poles of each
+OTA are now fitted to the magnitude and phase of the measured gain at 2.5 MHz. The model then gave 2.445 MHz,
+0.27 % from the transistors, and is within 0.6 % at every corner.
+
+Amplifier runs opened through an inductor
+-----------------------------------------
+
+The first block runs opened each OTA's loop at its gates with a 1e9 H inductor from the net and a 1 F capacitor
+from the drive, so that the operating point still saw the loop. At ss_3v0_m40c and ff_3v6_m40c ngspice found
+the operating point only through its transient fallback, which the inductor and the capacitor defeat, and
+ota_bq's low-frequency gain read 1.2. The loops now stay closed through the zero-volt probe sources, as in the
+loops bench. The gain is taken from the gates to the outputs, and the input-referred noise is the power of
+the OTA's own devices at its output over the gain from a differential source at its gates, which is where its
+input noise sits. Every corner then gave a result.
+
+Integrated output noise above the stretch limit
+-----------------------------------------------
+
+The stretch row allows 50 uV from 10 kHz to 2.5 MHz at tt_3v3_27c, and the extracted core gives 59.25 uV. The
+model's breakdown at that corner puts ota_bq at 45.6 % of the output noise power, Rq at 21.1 %, Rb at 9.9 %,
+Rfb at 8.9 %, ota_in at 4.3 %, Rin at 3.9 %, Rf at 3.8 % and Ra at 2.6 %. Within ota_bq, its input pair gives
+about 70 % at 2 MHz and its loads the rest. 50 uV needs 29 % less noise power, so ota_bq was attacked first.
+Each attempt changed the schematic alone and was run with the schematic core at tt_3v3_27c, on which the
+unchanged design gives 58.71 uV and 15.35 mW.
+
+- First attempt: ota_bq's tail 1.31 times wider and its loads 1.31 times wider, so the second stage keeps its
+  current. 56.85 uV, 15.72 mW.
+- Second attempt: ota_bq's tail and loads 1.78 times wider, paid for by ota_in's tail 0.77 times as wide
+  (ota_in's noise is 4.3 % of the total). 55.36 uV, 14.93 mW.
+- Third attempt: the second, with ota_bq's input pair twice as wide to hold its gm/id at the larger current.
+  53.47 uV, 14.94 mW. ota_bq's differential margin at ff_3v6_m40c_rhigh_clow fell from 72.5 to 56.2 deg on the
+  schematic, and extraction takes about 8 deg from that loop, so the drawn core would miss the 55 deg row.
+
+By the model, 50 uV from the third attempt needs ota_bq's noise power cut by a further 37 %. That takes about
+0.45 mA more in its tail, 1.5 mW, for about 16.5 mW in all against the 16 mW allowed. The other way is to lower
+the core's resistors (44 % of the noise) by 30 %, which needs 43 % more capacitance in a core that is already
+above the kit's recommended MIM area. No attempt
+was adopted, because none meets the row and the best one loses a margin row. The row stays in signoff/pending
+with the design's 59.25 uV.

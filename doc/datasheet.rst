@@ -1,0 +1,816 @@
+Grulow datasheet
+================
+
+Grulow is a fully differential fourth-order active-RC lowpass that protects the ADC input of a sensor and
+data-acquisition chip from aliasing. It passes its band at unity gain with a -3 dB frequency of 2.45 MHz at the
+typical corner, holds that frequency within 1.9 to 3.2 MHz at every corner without trim, and attenuates 10 MHz
+by at least 35 dB. It runs from one supply of 3.0 to 3.6 V over -40 to 125 C on IHP SG13G2, and every
+transistor is sg13_hv, every resistor rppd and every capacitor cap_cmim. A production test mode, selected by
+static pins, replaces the input with a differential step and routes OUTP to a test pin, and a Python extractor
+turns the recorded step into a cutoff estimate.
+
+The filter follows the Sevastopoulos-LaPorte structure. An inverting input stage sets the gain by Rf/Rin and
+places the first real pole with Cf across Rf. A passive section (Ra on each side, Ca across the two sides) places
+the second real pole, and a differential SLP biquad places the complex pair. In the biquad, Cx returns each E1 node
+to the opposite output, which gives K = -1 without a buffer amplifier (C.-W. Pei, "Macromodeling and
+Demonstration of the LT6600 Amplifier and Lowpass Filter", Appendix A.4). Both amplifiers are two-stage fully
+differential Miller OTAs whose common-mode loop acts on the second-stage current sources.
+
+::
+
+                     +------------------- input_stage --------------------+              +------------ slp_core -------------+
+     INP o--50R--+---+ Rin -- Sin --+-- ota_in --+-- Rf + Sfb || Cf       +--- Ra ---+---+ Rb -- e1 -- Rq -- ota_bq            +--+--o OUTP
+     INN o--50R--+---+ Rin -- Sin --+            +-- Rf + Sfb || Cf       +--- Ra ---+   | Rb -- e1 -- Rq --   Ci, Rfb, Cx (K=-1)+--+--o OUTN
+                     |  Rstep -- Sstep (test) --+                          |          Ca  (across the sides)                     |
+                     +-----------------------------------------------------+                                                  Sout
+     VREF o-- step_ladder -- NMOS polarity gates --> Rstep                                                                      +--o TOUT
+     TEST, STEP o-- mode_decoder (VDDL = 0.9 VDD) --> TM, TMB, SP, SPB       IREF o-- bias --> ota_in, ota_bq   VOCM o-- divider (VDD/2)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Cell
+     - Contents
+   * - grulow
+     - The top level. It holds the blocks below, Ra and Ca, the four NMOS polarity gates, Sout, and an off copy
+       of Sout that gives OUTN the same junction load as OUTP.
+   * - input_stage
+     - ota_in with Rin, Rf, Cf, the input switches Sin, the feedback switches Sfb (always on, matched to Sin),
+       and the step resistors Rstep with their switches Sstep.
+   * - slp_core
+     - ota_bq with Rb, Rq, Rfb, Ci and Cx. This is the one block drawn in layout so far.
+   * - ota_in, ota_bq
+     - One OTA topology in two sizings, with a PMOS input pair, an NMOS second stage, Miller compensation and
+       a resistive common-mode sense.
+   * - bias
+     - The IREF mirror, which gives each OTA 20 uA, and the VOCM divider with its 5 pF bypass to VSS.
+   * - mode_decoder
+     - The local rail VDDL (an rppd divider at 0.9 VDD), the pin inputs with their pull-downs, and the
+       inverters that drive TM, TMB, SP and SPB.
+   * - tgate
+     - One transmission gate. Its NMOS body is at VSS and its PMOS body at VDD.
+   * - step_ladder
+     - A 750 ohm rppd ladder from VREF with taps at 5/8 and 3/8, and an NMOS foot switch that is on only in
+       test mode.
+
+The SLP core (574 by 657 um) places Ci and Cx of both sides in one common-centroid array of 1.19 pF units with a
+ring of dummies, and Rb, Rq and Rfb in one interdigitated row of 0.45 kohm strips. In the core run
+(``signoff run signoff/slp_core.toml``) its LVS matches with 47 devices and 8 ports, its extraction adds 9.9 pF
+of wiring capacitance, and the project's own script for LU.b and the wide-metal spacing rules counts no
+violation. The kit's DRC deck in that run reports one recommended rule, MIM.gR, because the core holds
+230,546 um2 of MIM against the 174,800 um2 recommended for a whole chip. The rest of the filter adds about
+130,000 um2 (Design failures, section MIM area above the kit's recommended total for a chip), so the chip's MIM
+budget must be agreed before the filter is placed. The other blocks have no layout yet.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 38 38
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - INP, INN
+     - input
+     - Common mode at VOCM, 1.6 Vppd differential at full scale, driven from 50 ohm per side
+     - Differential input
+   * - OUTP, OUTN
+     - output
+     - VOCM +-0.4 V per side (1.6 Vppd), 2 pF per side
+     - Differential output to the ADC
+   * - VOCM
+     - input/output
+     - VDD/2 from an internal 30 kohm divider when open, or driven within 1.2 V to VDD - 1.2 V
+     - Output common-mode reference
+   * - IREF
+     - input
+     - 20 uA into the pin
+     - Bias reference current, the only bias source of both OTAs
+   * - VREF
+     - input
+     - 1.2 V
+     - Reference of the test step, loaded only in test mode
+   * - TEST
+     - input
+     - VSS or VDD, open reads low
+     - Test mode when high
+   * - STEP
+     - input
+     - VSS or VDD, open reads low
+     - Selects which ladder tap drives which side in test mode
+   * - TOUT
+     - output
+     - Tester load of 10 pF in parallel with 1 Mohm
+     - OUTP in test mode, open in normal mode
+   * - VDD
+     - supply
+     - 3.0 to 3.6 V
+     - Supply
+   * - VSS
+     - supply
+     - 0 V
+     - Ground
+
+Electrical characteristics
+--------------------------
+
+The figures come from the records of two sign-off runs on the sources of this revision, which sign-off writes to
+spec/table.md and spec/values.csv under build/signoff/grulow/ and build/signoff/slp_core/. The filter run is
+``signoff run signoff/grulow.toml`` and the core run is ``signoff run signoff/slp_core.toml``. The filter run
+ended in SIGNOFF PASS, with its stretch row noise_int missed and printed. The core run ended in SIGNOFF OPEN,
+with its one failure, the kit's recommended rule MIM.gR, on the pending list.
+
+In the filter run the SLP core is its drawn layout, extracted by Magic with capacitance only and read with the
+parallel fingers of each device merged. Every other block is simulated from its schematic with junction areas and
+estimated wire loads. The source column calls this the extracted core. Sign-off's own table marks these rows as
+met on the schematic. Its notes list the blocks that were simulated from their schematics, and the SLP core is
+not among them. The core's netlist in that run is the merged extraction. In the core run the core's unmerged
+extraction is driven alone through Ra and Ca, with VOCM and the bias current from ideal sources.
+
+Unless a row says otherwise, a figure holds at every corner below, in normal mode, with the inputs driven from
+50 ohm per side, 2 pF on each output and the tester load on TOUT. The typical column is tt_3v3_27c. Mismatch rows
+are fixed-seed samples at tt_3v3_27c, and their worst column gives the worst sample. For a window, the worst
+column gives both ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - VDD (V)
+     - Temperature (C)
+     - rppd
+     - cmim
+   * - tt_3v3_27c
+     - tt
+     - 3.3
+     - 27
+     - typical
+     - typical
+   * - ss_3v0_125c
+     - ss
+     - 3.0
+     - 125
+     - wcs (high)
+     - wcs (high)
+   * - ss_3v0_m40c
+     - ss
+     - 3.0
+     - -40
+     - wcs (high)
+     - wcs (high)
+   * - ff_3v6_m40c
+     - ff
+     - 3.6
+     - -40
+     - bcs (low)
+     - bcs (low)
+   * - ff_3v6_m40c_rhigh_clow
+     - ff
+     - 3.6
+     - -40
+     - wcs (high)
+     - bcs (low)
+   * - ss_3v6_m40c
+     - ss
+     - 3.6
+     - -40
+     - wcs (high)
+     - wcs (high)
+
+The first five corners are locked with the specification. The project adds ss_3v6_m40c, where the outputs rise
+last during a fast supply ramp. The core run covers the five locked corners only. The rows marked "project" in
+the last column are the project's own, and the others are locked with the Grulow specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 25 11 9 18 12 8
+
+   * - Row
+     - Condition
+     - Limit
+     - Typical
+     - Worst (corner)
+     - Source
+     - Set by
+   * - ``f3db``
+     - -3 dB frequency, untrimmed
+     - 1.9 to 3.2 MHz
+     - 2.451
+     - 2.009 (ss_3v0_125c), 3.023 (ff_3v6_m40c)
+     - filter run, extracted core
+     - specification
+   * - ``f3db_mismatch``
+     - -3 dB frequency, 20 samples
+     - 1.9 to 3.2 MHz
+     -
+     - 2.417 (sample 8), 2.457 (sample 13)
+     - filter run, extracted core
+     - specification
+   * - ``f3db_vocm_low``
+     - -3 dB frequency, VOCM driven to 1.2 V through 100 ohm
+     - 1.9 to 3.2 MHz
+     - 2.452
+     - 2.010 (ss_3v0_125c), 3.024 (ff_3v6_m40c)
+     - filter run, extracted core
+     - project
+   * - ``f3db_vocm_high``
+     - -3 dB frequency, VOCM driven to VDD - 1.2 V through 100 ohm
+     - 1.9 to 3.2 MHz
+     - 2.451
+     - 2.010 (ss_3v0_125c), 3.022 (ff_3v6_m40c)
+     - filter run, extracted core
+     - project
+   * - ``model_f3db``
+     - -3 dB frequency of the model against the transistors, magnitude of the error
+     - at most 5 %
+     - 0.27
+     - 0.59 (ss_3v0_125c)
+     - filter run, model against the extracted core
+     - specification
+   * - ``f0``
+     - Pole-pair frequency of the biquad alone, core inputs to outputs
+     - 2.025 to 3.411 MHz
+     - 2.596
+     - 2.122 (ss_3v0_125c), 3.190 (ff_3v6_m40c)
+     - core run, extracted core alone
+     - project
+   * - ``passband``
+     - Gain at 10 kHz from the 50 ohm source
+     - -0.1 to 0.1 dB
+     - -0.046
+     - -0.059 (ss_3v0_125c), -0.023 (ff_3v6_m40c_rhigh_clow)
+     - filter run, extracted core
+     - project
+   * - ``atten_10m``
+     - Attenuation at 10 MHz relative to the passband gain
+     - at least 35 dB
+     - 50.7
+     - 43.6 (ff_3v6_m40c)
+     - filter run, extracted core
+     - specification
+   * - ``function``
+     - Transient, 500 kHz tone against a 10 MHz tone of the same input level
+     - at least 35 dB
+     - 50.7
+     - 43.6 (ff_3v6_m40c)
+     - filter run, extracted core
+     - specification
+   * - ``function_tt``
+     - Transient through power-up, test mode and back, 200 kHz gain from the input pins, tt_3v3_27c only
+     - -0.2 to 0.2 dB
+     - 0.186
+     -
+     - filter run, extracted core
+     - specification
+   * - ``noise_100k``
+     - Differential input-referred noise at 100 kHz, source excluded
+     - at most 30 nV/rtHz
+     - 22.3
+     - 28.0 (ss_3v0_125c)
+     - filter run, extracted core
+     - specification
+   * - ``noise_int``
+     - Integrated output noise, 10 kHz to 2.5 MHz, tt_3v3_27c only, stretch row
+     - at most 50 uV
+     - 59.3 (missed)
+     -
+     - filter run, extracted core
+     - specification
+   * - ``thd``
+     - THD of a 1.6 Vppd 200 kHz output, VDD at 3.0 V at every corner
+     - at most -60 dBc
+     - -103.6
+     - -100.0 (ff_3v6_m40c at 3.0 V)
+     - filter run, extracted core
+     - specification
+   * - ``thd_mismatch``
+     - THD as above, 8 samples at 3.0 V
+     - at most -60 dBc
+     -
+     - -85.3 (sample 5)
+     - filter run, extracted core
+     - specification
+   * - ``thd_level``
+     - Output level of the THD run, VDD at 3.0 V
+     - at least 1.6 Vppd
+     - 1.650
+     - 1.646 (ss_3v0_125c at 3.0 V)
+     - filter run, extracted core
+     - project
+   * - ``pm_in_dm``
+     - Phase margin of ota_in, differential loop
+     - at least 55 deg
+     - 77.8
+     - 65.3 (ff_3v6_m40c_rhigh_clow)
+     - filter run, extracted core
+     - specification
+   * - ``pm_in_cm``
+     - Phase margin of ota_in, common-mode loop
+     - at least 55 deg
+     - 129.5
+     - 127.5 (ff_3v6_m40c_rhigh_clow)
+     - filter run, extracted core
+     - specification
+   * - ``pm_bq_dm``
+     - Phase margin of ota_bq, differential loop
+     - at least 55 deg
+     - 74.1
+     - 64.6 (ff_3v6_m40c_rhigh_clow)
+     - filter run, extracted core
+     - specification
+   * - ``pm_bq_cm``
+     - Phase margin of ota_bq, common-mode loop
+     - at least 55 deg
+     - 64.2
+     - 61.3 (ff_3v6_m40c_rhigh_clow)
+     - filter run, extracted core
+     - specification
+   * - ``pm_in_dm_test``
+     - As pm_in_dm, in test mode
+     - at least 55 deg
+     - 79.8
+     - 65.6 (ff_3v6_m40c_rhigh_clow)
+     - filter run, extracted core
+     - project
+   * - ``pm_in_cm_test``
+     - As pm_in_cm, in test mode
+     - at least 55 deg
+     - 132.5
+     - 131.4 (ff_3v6_m40c_rhigh_clow)
+     - filter run, extracted core
+     - project
+   * - ``pm_bq_dm_test``
+     - As pm_bq_dm, in test mode
+     - at least 55 deg
+     - 71.4
+     - 63.4 (ff_3v6_m40c_rhigh_clow)
+     - filter run, extracted core
+     - project
+   * - ``pm_bq_cm_test``
+     - As pm_bq_cm, in test mode
+     - at least 55 deg
+     - 66.1
+     - 63.2 (ff_3v6_m40c_rhigh_clow)
+     - filter run, extracted core
+     - project
+   * - ``pm_in_dm_mismatch``
+     - As pm_in_dm, 8 samples
+     - at least 55 deg
+     -
+     - 77.6 (sample 2)
+     - filter run, extracted core
+     - project
+   * - ``pm_in_cm_mismatch``
+     - As pm_in_cm, 8 samples
+     - at least 55 deg
+     -
+     - 129.2 (sample 3)
+     - filter run, extracted core
+     - project
+   * - ``pm_bq_dm_mismatch``
+     - As pm_bq_dm, 8 samples
+     - at least 55 deg
+     -
+     - 73.4 (sample 1)
+     - filter run, extracted core
+     - project
+   * - ``pm_bq_cm_mismatch``
+     - As pm_bq_cm, 8 samples
+     - at least 55 deg
+     -
+     - 63.8 (sample 6)
+     - filter run, extracted core
+     - project
+   * - ``stage2_bq``
+     - Second-stage current of ota_bq, one side
+     - at least 0.7 mA
+     - 1.000
+     - 0.975 (ss_3v0_125c)
+     - filter run, extracted core
+     - project
+   * - ``stage2_bq_mismatch``
+     - As stage2_bq, 8 samples
+     - at least 0.7 mA
+     -
+     - 0.991 (sample 8)
+     - filter run, extracted core
+     - project
+   * - ``step_cutoff``
+     - Cutoff from the test-mode step against the normal-mode ac cutoff, magnitude of the error
+     - at most 8 %
+     - 1.35
+     - 1.46 (ss_3v0_125c)
+     - filter run, extracted core and extractor
+     - specification
+   * - ``power``
+     - Supply power at 3.3 V, normal mode, no signal, tt_3v3_27c only
+     - at most 16 mW
+     - 15.35
+     -
+     - filter run, extracted core
+     - specification
+   * - ``power_mismatch``
+     - As power, 8 samples
+     - at most 16 mW
+     -
+     - 15.57 (sample 2)
+     - filter run, extracted core
+     - project
+   * - ``startup``
+     - Time from the end of the supply ramp to settled outputs, worst of three starts
+     - at most 20 us
+     - 0.41
+     - 0.53 (ss_3v0_125c)
+     - filter run, extracted core
+     - specification
+   * - ``startup_mismatch``
+     - As startup, 8 samples
+     - at most 20 us
+     -
+     - 1.19 (sample 8)
+     - filter run, extracted core
+     - project
+   * - ``stress``
+     - Largest abs(VGS), abs(VGD) or abs(VDS) of any MOS, at both modes' operating points and during a 1 us
+       supply ramp
+     - at most 3.3 V
+     - 2.97
+     - 3.24 (ff_3v6_m40c, ff_3v6_m40c_rhigh_clow, ss_3v6_m40c)
+     - filter run, extracted core
+     - project
+
+Every row is met except the stretch row noise_int, which is missed, gates nothing and stands on the pending
+list (Design failures, section Integrated output noise above the stretch limit).
+
+The THD rows run at 3.0 V at every process and temperature, so at ss_3v6_m40c they repeat ss_3v0_m40c. Supply
+power includes the 20 uA that the testbench's IREF source draws from VDD, and 15.35 mW is 4.65 mA at 3.3 V. The
+passband row is judged at the corners only. Over the 20 samples of the f3db_mismatch run, the same ac testbench
+read a passband gain of -0.102 dB in sample 10, outside that row's window.
+
+In the filter run, the operating points of the ac, noise, thd, step, func, stress and overdrive testbenches were
+found only by ngspice's transient fallback. Sign-off notes each of these, because a node may then float or be
+unsettled.
+
+Filter model
+------------
+
+The model (python/grulow/model.py) writes the filter as the differential half-circuit equations of its four
+summing nodes, with each OTA as a two-pole amplifier inside its own feedback network:
+
+.. math::
+
+   A(s) = \frac{A_0}{(1 + s/\omega_1)(1 + s/\omega_2)}, \qquad \omega_1 = \mathrm{GBW}/A_0
+
+The input stage gives the real pole of Rf with Cf, the passive section that of Ra with Ca (which lies across the
+two sides and so counts twice in the half circuit), and the biquad the pair of the Sevastopoulos-LaPorte
+equations (C.-W. Pei, "Macromodeling and Demonstration of the LT6600 Amplifier and Lowpass Filter", Appendix A,
+equations A.1 to A.4) with R4 = Rb, R5 = Rfb, R6 = Rq, C3 = Cx, C4 = Ci and K = -1. With ideal OTAs the model
+gives exactly those equations, and the tests in tests/test_model.py hold it to them. The switches Sin and Sfb add
+their on-resistance to Rin and Rf, and the wiring capacitance of each level (the extracted core's among it) is
+lumped at the nodes that it touches.
+
+Every parameter comes from runs at the same corner, by the model bench of the filter run (python/grulow/
+model_bench.py, a command bench of signoff/grulow.toml):
+
+- Each OTA's gain is taken from its gates to its outputs in its place in the filter, with the loop broken at its
+  gates as in the loops bench. A0 is the gain at 10 Hz, and the two poles are fitted to the magnitude and phase
+  of the measured gain at 2.5 MHz, where the filter's poles sit (Design failures, section Model's second pole
+  taken at the crossover). The unity-gain frequency is where the measured gain crosses one.
+- Each OTA's input-referred noise density is the noise power of its own devices at its output, from a .noise run,
+  over the gain from a differential source at its gates.
+- Every rppd, cap_cmim and cparasitic geometry in the netlists that sign-off supplies is measured at the corner
+  in a run of one instance of each, and the capacitors of the extraction are taken as written. The switches'
+  on-resistance is measured at the summing nodes' level, with the gate drive of the operating point.
+- The same command runs the whole filter's ac and .noise on the same netlists for the transistors' figures.
+
+.. list-table:: Model against transistors (filter run, model bench; transistors with the extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - f3db model (MHz)
+     - f3db transistors (MHz)
+     - Error (%)
+     - f3db, ideal OTAs (MHz)
+     - Noise at 100 kHz, model / transistors (nV/rtHz)
+     - Integrated noise, model / transistors (uV)
+   * - tt_3v3_27c
+     - 2.445
+     - 2.451
+     - 0.27
+     - 2.415
+     - 22.4 / 22.3
+     - 61.6 / 59.3
+   * - ss_3v0_125c
+     - 1.997
+     - 2.009
+     - 0.59
+     - 1.973
+     - 28.0 / 28.0
+     - 81.0 / 79.7
+   * - ss_3v0_m40c
+     - 2.025
+     - 2.031
+     - 0.30
+     - 2.015
+     - 19.9 / 19.8
+     - 54.3 / 53.3
+   * - ff_3v6_m40c
+     - 3.022
+     - 3.023
+     - 0.04
+     - 2.978
+     - 18.3 / 18.3
+     - 43.9 / 41.5
+   * - ff_3v6_m40c_rhigh_clow
+     - 2.488
+     - 2.492
+     - 0.15
+     - 2.469
+     - 19.5 / 19.4
+     - 51.7 / 49.7
+   * - ss_3v6_m40c
+     - 2.030
+     - 2.035
+     - 0.28
+     - 2.021
+     - 19.8 / 19.8
+     - 54.1 / 53.1
+
+The OTAs raise the cutoff by 0.4 to 1.5 % over ideal amplifiers. They pull the input stage's real pole down by
+2.6 to 3.7 % and the biquad's pair down by 0.9 to 1.7 %, and they raise the pair's Q from 1.54 to 1.60 to 1.65,
+which lifts the response near the cutoff. The passive pole moves by less than 0.1 %.
+
+.. list-table:: Poles of the model (filter run, model bench, MHz)
+   :header-rows: 1
+
+   * - Corner
+     - Input-stage pole, ideal / OTAs
+     - Passive pole, ideal / OTAs
+     - Pair, ideal / OTAs
+     - Pair Q, ideal / OTAs
+   * - tt_3v3_27c
+     - 2.210 / 2.142
+     - 2.526 / 2.525
+     - 2.299 / 2.270
+     - 1.54 / 1.64
+   * - ss_3v0_125c
+     - 1.776 / 1.710
+     - 2.070 / 2.070
+     - 1.890 / 1.857
+     - 1.54 / 1.65
+   * - ss_3v0_m40c
+     - 1.827 / 1.783
+     - 2.111 / 2.112
+     - 1.924 / 1.903
+     - 1.54 / 1.60
+   * - ff_3v6_m40c
+     - 2.761 / 2.689
+     - 3.111 / 3.110
+     - 2.822 / 2.794
+     - 1.54 / 1.64
+   * - ff_3v6_m40c_rhigh_clow
+     - 2.272 / 2.222
+     - 2.580 / 2.580
+     - 2.347 / 2.325
+     - 1.54 / 1.60
+
+.. list-table:: OTA parameters in the model (filter run, model bench)
+   :header-rows: 1
+
+   * - Corner
+     - ota_in A0 (dB), unity (MHz), GBW (MHz), second pole (MHz), noise at 100 kHz (nV/rtHz)
+     - ota_bq A0 (dB), unity (MHz), GBW (MHz), second pole (MHz), noise at 100 kHz (nV/rtHz)
+   * - tt_3v3_27c
+     - 60.5, 61.4, 64.8, 29.6, 4.73
+     - 72.0, 47.0, 304.5, 2.27, 5.08
+   * - ss_3v0_125c
+     - 58.8, 40.9, 44.2, 36.0, 6.14
+     - 70.1, 33.3, 193.2, 2.08, 6.66
+   * - ff_3v6_m40c
+     - 61.3, 82.5, 91.2, 24.9, 3.77
+     - 72.8, 59.2, 428.8, 2.45, 4.02
+
+ota_bq's fitted second pole near 2.3 MHz and its large GBW describe its gain near the cutoff, with Ci, Cx and
+Rfb around it. Its gain falls at two poles per decade from about 2 to 10 MHz and recovers above, so the measured
+unity-gain frequency lies far below the GBW.
+
+Noise breakdown
+~~~~~~~~~~~~~~~
+
+The model's share of the integrated output noise (10 kHz to 2.5 MHz) at tt_3v3_27c, from the filter run's model
+bench, with a resistor group counting both sides:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Share (%)
+   * - ota_bq
+     - 45.6
+   * - Rq
+     - 21.1
+   * - Rb
+     - 9.9
+   * - Rfb
+     - 8.9
+   * - ota_in
+     - 4.3
+   * - Rin with Sin
+     - 3.9
+   * - Rf with Sfb
+     - 3.8
+   * - Ra
+     - 2.6
+
+The biquad's own OTA and resistors give 85 % of the noise, because their noise gain rises near the pole pair.
+The model reads 61.6 uV against the transistors' 59.3 uV. Within ota_bq, the input pair gives about 55 % of its
+noise at 100 kHz and about 70 % at 2 MHz, and its loads the rest (model bench with the schematic core,
+tt_3v3_27c).
+
+Typical curves
+--------------
+
+.. figure:: magnitude.png
+   :alt: magnitude response at the five locked corners
+
+   Differential gain of the whole filter from 10 kHz to 100 MHz at the five locked corners, from the ac records
+   of the filter run (extracted core).
+
+.. figure:: noise_density.png
+   :alt: input-referred noise density
+
+   Input-referred noise density from 10 kHz to 2.5 MHz at tt_3v3_27c and at ss_3v0_125c, the corner of the
+   highest spot noise, from the noise records of the filter run (extracted core).
+
+.. figure:: step_fit.png
+   :alt: test-mode step on TOUT with the extractor's fit
+
+   The test-mode step on TOUT at tt_3v3_27c, with the crossing times that the extractor uses and its fitted
+   prototype, from the step records of the filter run (extracted core).
+
+.. figure:: thd_level.png
+   :alt: THD against output level
+
+   THD against output level at 200 kHz and 2 MHz at tt_3v3_27c with VDD at 3.0 V, from the THD sweep that runs
+   outside CI on the netlists of the filter run (extracted core).
+
+.. figure:: f3db_temperature.png
+   :alt: model -3 dB frequency against temperature
+
+   The model's -3 dB frequency against temperature for each supply and passive corner, with the transistors'
+   figures at the locked corners of the filter run as points (model, and extracted core for the points).
+
+.. figure:: model_response.png
+   :alt: model magnitude and group delay against the transistors
+
+   The model's magnitude and group delay at the five locked corners, on the same axes as the transistors' curves
+   from the filter run (model, and extracted core for the transistors).
+
+.. figure:: slp_core_layout.png
+   :alt: layout of the SLP core
+
+   The drawn SLP core, plotted from build/layout/slp_core.gds by ``make plots``.
+
+Operation
+---------
+
+Power-up
+~~~~~~~~
+
+Grulow has no enable pin and no power-down mode. Its bias is set by the current into IREF, which an NMOS diode
+takes and a cascoded PMOS mirror copies into 20 uA for each OTA. Both OTAs' common-mode loops act on the
+second-stage current sources, so they pull the outputs to VOCM while the supply rises, even before the input
+pairs conduct. VOCM follows VDD/2 through the internal divider and its 5 pF bypass, whose pole lies at 1.1 MHz.
+The mode decoder runs from VDDL, so the switches' gates swing from VSS to VDDL.
+
+The startup testbench applies IREF, VREF and the input common mode before the supply, holds TEST and STEP low,
+and ramps VDD from 0 V in 1 us and in 100 us. A third start uses the 1 us ramp with the outputs of both stages
+clamped at VDD - 0.2 V until the ramp ends. The start-up time runs from the end of the ramp until the output
+common-mode error and the differential output together stay within 10 mV. In the filter run the slowest start
+took 0.53 us (ss_3v0_125c), the 100 us ramp had settled before it ended at every corner, and the slowest of eight
+mismatch samples took 1.19 us.
+
+The chip testbench ramps VDD in 10 us, then runs normal mode, test mode with a step, and normal mode again at
+tt_3v3_27c. In the filter run the 200 kHz gain from the input pins read 0.1858 dB both before and after test
+mode. Ramps slower than 100 us, a supply that dips, and a power-up with TEST high have not been simulated.
+
+Common mode and the VOCM pin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both OTAs hold their outputs at VOCM. With the pin open, VOCM is VDD/2 from an rppd divider of 30 kohm source
+resistance, bypassed inside by 5 pF to VSS. Every testbench sets the input common mode equal to VOCM, and other
+input common modes have not been simulated. No testbench places capacitance on the pin. A larger bypass (15 pF)
+once made VOCM lag a 1 us supply ramp and raised the drain-source stress at ss_3v6_m40c to 3.43 V (Design
+failures, section Drain-source stress at the end of a fast ramp, slow and cold at 3.6 V), so added capacitance
+on VOCM should be avoided where the supply can ramp fast.
+
+VOCM can be driven from outside within 1.2 V to VDD - 1.2 V, with the input common mode moved to the same level.
+Beyond that range the OTA inputs leave their common-mode range (Design review, case R6). The overdrive
+testbench drives the pin through 100 ohm to both ends of the range at every corner, and in the filter run the
+-3 dB frequency stayed within 2.010 to 3.024 MHz (rows f3db_vocm_low and f3db_vocm_high). The driving source
+must sink or source the divider's current, which reached 22.5 uA at ff_3v6_m40c, where rppd is at its low
+corner. In the crossings run (``make crossings``, recorded in Corner crossings, section VOCM overdrive), the func
+and step testbenches at ss_3v0_m40c with VOCM at 1.2 V and at 1.8 V gave 56.8 dB between the 500 kHz and
+10 MHz tones and a step cutoff error of 1.13 %.
+
+Test mode
+~~~~~~~~~
+
+TEST and STEP are static pins at VDD logic levels, and a weak pull-down holds an open pin low. Each pin enters
+the mode decoder through a series NMOS gated from VDDL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - TEST
+     - STEP
+     - Mode
+   * - low
+     - any
+     - Normal mode. Sin connects the inputs, Sstep and Sout are open, the ladder is off and TOUT is open.
+   * - high
+     - low
+     - Test mode. Sin is open, the ladder's low tap drives the p side and its high tap the n side through
+       Rstep, and Sout connects OUTP to TOUT.
+   * - high
+     - high
+     - Test mode with the taps swapped. TOUT settles 0.264 V higher than with STEP low at tt_3v3_27c (filter
+       run, step testbench).
+
+The ladder divides VREF at 5/8 and 3/8, and the current from the summing nodes lifts the taps to 0.805 V and
+0.519 V at tt_3v3_27c, and to 0.796 to 0.817 V and 0.509 to 0.529 V over the corners (filter run, step
+testbench). Toggling STEP therefore steps the differential input by about 0.57 V. In normal mode the foot switch
+is off and VREF draws 5 pA (filter run, power testbench, tt_3v3_27c).
+
+A tester uses the sequence that the step and chip testbenches simulate:
+
+#. Power the filter with IREF and VREF applied and the tester load (10 pF in parallel with 1 Mohm) on TOUT.
+#. Drive TEST high with STEP low. The chip testbench waits 10 us before the next step.
+#. Drive STEP high. The step testbench uses a 10 ns edge and records TOUT from 5 us before the edge to 10 us
+   after it.
+#. Run the extractor on the record, with the time of the STEP edge.
+
+The extractor needs Python 3 with numpy and runs from the project's root::
+
+    PYTHONPATH=python python3 -m grulow.cutoff tout.txt --after 20e-6
+
+The record is in ngspice's wrdata form with ``wr_vecnames`` and ``wr_singlescale`` set, a line of two names
+followed by time in seconds and TOUT in volts. Time must increase from line to line. The step testbench's record
+at tt_3v3_27c begins::
+
+     time              v(tout)
+     1.5000560000e-05  1.5124089553e+00
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Argument
+     - Meaning
+   * - ``record``
+     - The TOUT record
+   * - ``--after SECONDS``
+     - Time of the STEP edge in the record's time base. Earlier samples are ignored.
+   * - ``--after-file PATH``
+     - A file that holds that time, as a bare number or a line ``name = number``
+   * - ``--reference-mhz F``
+     - A cutoff in MHz to compare the estimate with
+   * - ``--reference-file PATH``
+     - A file that holds that cutoff, in the same forms as ``--after-file``
+
+The extractor prints ``fc_step_mhz``, and ``fc_err_pct`` as well when a reference is given, and exits with 0. The
+first sample at or after the edge gives the initial level and the mean of the last 10 % of the record the final
+level. Between them the record is normalised, and its crossing times at 10 to 90 % in steps of 10 % are fitted by
+least squares to those of the filter's ideal prototype (real poles at 0.903 and 1.023 and a pair at 0.940 with
+Q = 1.60, relative to the -3 dB frequency). The time scale of the fit gives the cutoff, and its offset absorbs
+the switching delay. The extractor writes a message to standard error and exits with 1 for a record that is
+missing, empty, garbled or not increasing in time, one with fewer than 20 samples in all or after the edge, a step
+below 1 mV, an edge whose last 10 % moves by more than 1 % of the step, and an edge whose worst crossing misses
+the prototype by more than 4 % of the 10 to 90 % time.
+
+The sign-off step testbench runs the extractor with the normal-mode ac cutoff of the same circuit and corner as
+its reference. In the filter run the estimate read 0.92 to 1.46 % below the ac cutoff at every corner, for
+example 2.418 MHz against 2.451 MHz at tt_3v3_27c.
+
+Gate stress at 3.6 V
+~~~~~~~~~~~~~~~~~~~~
+
+The switches Sin, Sfb, Sstep and Sout are transmission gates whose PMOS body is tied to VDD, and their gates
+swing between VSS and VDDL. A conducting PMOS therefore has its gate at VSS and the full supply from gate to body.
+At the top of the supply range this is 3.6 V, 9 % above the 3.3 V maximum VGS that the SG13G2 Process
+Specification, Rev. 1.2 (sections 2.4 and 2.5) gives for HV transistors. In normal mode the PMOS of Sfb and Sin
+carry this stress (four devices), and in test mode those of Sfb, Sstep and Sout (five devices). Their channel
+follows the switched node, so gate to source and gate to drain stayed at or below 1.93 V at every 3.6 V corner
+(filter run, stress testbench). The largest of these is Sout's PMOS in test mode.
+
+The stress testbench reads VGS, VGD and VDS of every MOS and does not read gate to body, so no row holds this
+stress. At supplies of 3.3 V and below the gate-to-body voltage does not exceed 3.3 V. Note also that the process
+specification gives its 3.3 V maximum at 27 C for gate lengths of at least 0.6 um (HV-NMOS) and 0.5 um
+(HV-PMOS). The switches, the polarity gates, the ladder's foot switch and most transistors of the mode decoder
+are 0.45 um NMOS and 0.4 um PMOS, and the stress row holds them to the same 3.3 V.

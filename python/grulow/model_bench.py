@@ -1,0 +1,552 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import numpy as np
+
+from grulow import model as equations
+from grulow import noise_shares
+from grulow.model import Filter, ModelError
+from grulow.probe import ProbeError, joined, probed, subcircuits
+
+# the amplifiers in their levels: gate nets after probe.py's break, and output nets, from the top
+OTAS = {"in": ("input_stage_probed", "xdut.xin.in_gate_p", "xdut.xin.in_gate_n", "xdut.stage_p", "xdut.stage_n",
+               "v.xdut.xin.vprobep"),
+        "bq": ("slp_core_probed", "xdut.xcore.bq_gate_p", "xdut.xcore.bq_gate_n", "outp", "outn",
+               "v.xdut.xcore.vprobep")}
+SIDES = {"p": 1, "n": -1}
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def number(text):
+    found = re.fullmatch(rf"({NUMBER})(meg|[fpnumkg])?", text.strip().lower())
+    if not found:
+        raise ModelError(f"not a number: {text}")
+    return float(found.group(1)) * UNITS.get(found.group(2) or "", 1)
+
+
+# netlist reading
+
+class Device:
+    def __init__(self, line):
+        words = line.split()
+        self.name = words[0].lower()
+        self.parameters = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=", 1)
+                self.parameters[key.lower()] = value
+        plain = [word for word in words[1:] if "=" not in word]
+        if self.name.startswith("c"):
+            self.kind, self.nets = "c", plain[:2]
+            self.parameters.setdefault("c", plain[2] if len(plain) > 2 else "")
+        else:
+            self.kind, self.nets = (plain[-1].lower(), plain[:-1]) if plain else ("", [])
+
+    def geometry(self):
+        """(kind, w, l) in nm, or (kind, c) in aF."""
+        keys, scale = (("w", "l"), 1e9) if self.kind in ("rppd", "cap_cmim") else (("c",), 1e18)
+        try:
+            return (self.kind,) + tuple(round(number(self.parameters[key]) * scale) for key in keys)
+        except KeyError as missing:
+            raise ModelError(f"{self.name} has no {missing}") from None
+
+    def count(self):
+        return number(self.parameters.get("m", "1"))
+
+
+def devices(lines):
+    return [Device(line) for line in lines[1:-1] if line[:1].lower() in "xc"]
+
+
+def passives(found):
+    return [d for d in found if d.kind in ("rppd", "cap_cmim", "cparasitic", "c")]
+
+
+def chain(found, start, end):
+    """The rppd devices in series from net start to net end, and the nets between them."""
+    resistors = [d for d in found if d.kind == "rppd"]
+    touching = defaultdict(list)
+    for device in resistors:
+        for net in device.nets[:2]:
+            touching[net.lower()].append(device)
+    start, end = start.lower(), end.lower()
+    paths = []
+    for first in touching[start]:
+        path, nets, here, device = [first], [], start, first
+        while True:
+            ends = [n.lower() for n in device.nets[:2]]
+            here = ends[1] if ends[0] == here else ends[0]
+            if here == end:
+                paths.append((path, nets))
+                break
+            onward = [d for d in touching[here] if d is not device]
+            if len(touching[here]) != 2 or len(onward) != 1 or len(path) > 50:
+                break
+            nets.append(here)
+            device = onward[0]
+            path.append(device)
+    if len(paths) != 1:
+        raise ModelError(f"{len(paths)} rppd chains from {start} to {end}, not one")
+    return paths[0]
+
+
+class Values:
+    """Resistance and capacitance of each geometry at the corner, from the passives run."""
+
+    def __init__(self, table):
+        self.table = table
+
+    def of(self, device):
+        if device.kind == "c":
+            return number(device.parameters["c"])
+        key = device.geometry()
+        if key not in self.table:
+            raise ModelError(f"no value for {key} from the passives run")
+        value = self.table[key]
+        return value / device.count() if device.kind == "rppd" else value * device.count()
+
+    def resistance(self, found, start, end):
+        path, _ = chain(found, start, end)
+        return sum(self.of(d) for d in path)
+
+    def capacitance(self, found, a, b, kinds=("cap_cmim",)):
+        total = sum(self.of(d) for d in found if d.kind in kinds
+                    and sorted(n.lower() for n in d.nets) == sorted([a.lower(), b.lower()]))
+        if not total:
+            raise ModelError(f"no capacitor between {a} and {b}")
+        return total
+
+
+def wiring(found, values, names, chains):
+    """Lumped wiring capacitance of a level: {node: F} to ground, {(a, b): F} same side and across.
+
+    names maps a net to (node, side). A net inside a resistor chain shares its capacitance between the chain's
+    ends by its place along the chain. Every other net is an ac ground."""
+    inside = {}
+    for (start, end), nets in chains.items():
+        for place, net in enumerate(nets, 1):
+            weight = place / (len(nets) + 1)
+            inside[net] = [(start, 1 - weight), (end, weight)]
+    ground, same, cross = defaultdict(float), defaultdict(float), defaultdict(float)
+    for device in found:
+        if device.kind not in ("c", "cparasitic"):
+            continue
+        c = values.of(device)
+        ends = []
+        for net in device.nets:
+            net = net.lower()
+            spread = inside.get(net, [(net, 1.0)])
+            ends.append([(names.get(n.lower()), w) for n, w in spread])
+        for a, wa in ends[0]:
+            for b, wb in ends[1]:
+                part = c * wa * wb
+                if a is None and b is None:
+                    continue
+                if a is None or b is None:
+                    node, _ = a or b
+                    ground[node] += part / 2
+                elif a[0] == b[0] and a[1] == b[1]:
+                    continue
+                elif a[0] == b[0]:
+                    ground[a[0]] += 2 * part
+                elif a[1] == b[1]:
+                    same[tuple(sorted((a[0], b[0])))] += part / 2
+                else:
+                    cross[tuple(sorted((a[0], b[0])))] += part / 2
+    return ground, same, cross
+
+
+def merge(*dicts):
+    total = defaultdict(float)
+    for found in dicts:
+        for key, value in found.items():
+            total[key] += value
+    return dict(total)
+
+
+def network(cells, values, switches, temperature, board):
+    """The filter's element values, from the levels and the cells that sign-off supplies."""
+    stage = devices(cells["input_stage"])
+    top = devices(cells["grulow"])
+    core = devices(cells["slp_core"])
+    source = [line.split() for line in joined(board) if line.lower().startswith("rsourcep ")]
+    if len(source) != 1 or len(source[0]) < 4:
+        raise ModelError("the board holds no single RSOURCEP")
+
+    # the n side of every element is read as well, and each value is the mean of the two sides
+    def mean(function, *pairs):
+        return (function(*pairs[0]) + function(*pairs[1])) / 2
+
+    resistance, capacitance = values.resistance, values.capacitance
+    filt = Filter(
+        r_source=number(source[0][3]),
+        r_in=mean(resistance, (stage, "INP", "input_p"), (stage, "INN", "input_n")),
+        r_f=mean(resistance, (stage, "OUTP", "feedback_p"), (stage, "OUTN", "feedback_n")),
+        c_f=mean(capacitance, (stage, "OUTP", "summing_p"), (stage, "OUTN", "summing_n")),
+        r_a=mean(resistance, (top, "stage_p", "passive_p"), (top, "stage_n", "passive_n")),
+        c_a=capacitance(top, "passive_p", "passive_n"),
+        r_b=mean(resistance, (core, "INP", "e1_p"), (core, "INN", "e1_n")),
+        r_q=mean(resistance, (core, "e1_p", "virtual_p"), (core, "e1_n", "virtual_n")),
+        r_fb=mean(resistance, (core, "OUTP", "e1_p"), (core, "OUTN", "e1_n")),
+        c_i=mean(capacitance, (core, "OUTP", "virtual_p"), (core, "OUTN", "virtual_n")),
+        c_x=mean(capacitance, (core, "OUTN", "e1_p"), (core, "OUTP", "e1_n")),
+        r_switch_in=switches["in"], r_switch_f=switches["f"], temperature=temperature)
+
+    # wiring, level by level
+    def named(table):
+        return {f"{net}_{side}".lower(): (node, SIDES[side]) for net, node in table.items() for side in "pn"}
+
+    lumps = []
+    names = named({"summing": "S"})
+    names.update({"outp": ("U", 1), "outn": ("U", -1)})
+    lumps.append(wiring(stage, values, names, {}))
+    names = named({"stage": "U", "passive": "P"})
+    lumps.append(wiring(top, values, names, {}))
+    names = named({"e1": "E", "virtual": "V"})
+    names.update({"inp": ("P", 1), "inn": ("P", -1), "outp": ("O", 1), "outn": ("O", -1)})
+    chains = {}
+    for side in "pn":
+        for start, end in (("INP" if side == "p" else "INN", f"e1_{side}"), (f"e1_{side}", f"virtual_{side}"),
+                           ("OUTP" if side == "p" else "OUTN", f"e1_{side}")):
+            chains[(start.lower(), end.lower())] = chain(core, start, end)[1]
+    lumps.append(wiring(core, values, names, chains))
+    filt.ground = merge(*(lump[0] for lump in lumps))
+    filt.same = merge(*(lump[1] for lump in lumps))
+    filt.cross = merge(*(lump[2] for lump in lumps))
+    return filt
+
+
+# decks
+
+def deck_head(title, netlist, top, drive=("", "")):
+    return (f"* grulow model: {title}\n.include header.sp\n.include board.sp\n.include {netlist}\n"
+            f"XDUT inp inn outp outn vocm iref vref test step tout vdd 0 {top}\n\n"
+            "VSUPPLY vdd 0 dc {vdd}\nVTEST test 0 dc 0\nVSTEP step 0 dc 0\n"
+            f"VINP source_p 0 dc {{vdd/2}}{drive[0]}\nVINN source_n 0 dc {{vdd/2}}{drive[1]}\n\n")
+
+
+FILTER_CONTROL = """.control
+{runs}save xdut.tm xdut.tmb xdut.vddl xdut.xin.summing_p xdut.xin.summing_n
+op
+print v(xdut.tm) v(xdut.tmb) v(xdut.vddl) v(xdut.xin.summing_p) v(xdut.xin.summing_n)
+.endc
+"""
+
+# noise first: a save list would leave the noise analysis with nothing to keep
+FILTER_RUNS = """alter @vinn[acmag] = 0
+alter @vinp[acmag] = 1
+noise v(outp,outn) vinp lin 3 99k 101k
+setplot noise1
+let vn_100k_tr_nv = inoise_spectrum[1]*1e9
+print vn_100k_tr_nv
+noise v(outp,outn) vinp dec 50 10k 2.5meg
+setplot noise4
+let vout_int_tr_uv = onoise_total*1e6
+print vout_int_tr_uv
+
+alter @vinp[acmag] = 0.5
+alter @vinn[acmag] = -0.5
+save outp outn
+ac dec 100 10k 100meg
+let gain = db(v(outp) - v(outn))
+meas ac gain_ref find gain at=10k
+let gain_rel = gain - gain_ref
+meas ac f3db when gain_rel=-3 fall=1
+let f3db_tr_mhz = f3db/1e6
+print f3db_tr_mhz
+
+"""
+
+AMPLIFIER_CONTROL = """.control
+set wr_vecnames
+set wr_singlescale
+{runs}.endc
+"""
+
+AMPLIFIER_RUN = """
+* {ota}: each device's noise at the amplifier's output, then the gain from its gates
+alterparam {ota}_vp=0.5
+alterparam {ota}_vn=-0.5
+reset
+noise v({out_p},{out_n}) {source} dec 10 1k 10meg 1
+setplot {spectra}
+wrdata noise_{ota}.txt all
+save {out_p} {out_n} {gate_p} {gate_n}
+ac dec 10 1k 10meg
+let through = v({out_p}) - v({out_n})
+wrdata through_{ota}.txt through
+ac dec 20 10 1g
+let gain = (v({out_p}) - v({out_n}))/(v({gate_p}) - v({gate_n}))
+wrdata open_loop_{ota}.txt gain
+alterparam {ota}_vp=0
+alterparam {ota}_vn=0
+save all
+"""
+
+
+def amplifier_noise(path, through, level, filter_devices):
+    """Input-referred density of one amplifier: the power of its own devices at its output, over the gain
+    from a differential source at its gates, where its own input noise sits, to that output."""
+    frequency, gain = through
+    density = []
+    for row in range(len(frequency)):
+        try:
+            spectra = noise_shares.read_spectra(path, row)
+            shares = noise_shares.device_shares(spectra)
+        except noise_shares.SharesError as error:
+            raise ModelError(str(error)) from None
+        if not math.isclose(spectra.get("frequency", -1), frequency[row], rel_tol=1e-6):
+            raise ModelError(f"{path}: row {row} is not at {frequency[row]:g} Hz")
+        power = 0.0
+        for device, value, _ in shares:
+            parts = device.lower().split(".")
+            if parts[:2] == ["xdut", level] and len(parts) == 3 and parts[2] not in filter_devices:
+                power += value
+        if not power:
+            raise ModelError(f"{path}: no device of xdut.{level} makes noise")
+        density.append(math.sqrt(power) / abs(gain[row]))
+    return frequency, np.array(density)
+
+
+def passives_deck(geometries, bias):
+    """One instance of each geometry; resistors at 1 kHz, capacitors at 1 MHz, the switches at their bias."""
+    lines = ["* grulow model: passives and switches at the corner", ".include header.sp", ".include model_netlist.sp"]
+    names = []
+    for index, key in enumerate(sorted(geometries)):
+        kind = key[0]
+        if kind == "rppd":
+            lines.append(f"XP{index} n{index} 0 0 rppd w={key[1]}n l={key[2]}n b=0")
+        elif kind == "cap_cmim":
+            lines.append(f"XP{index} n{index} 0 cap_cmim w={key[1]}n l={key[2]}n")
+        else:
+            lines.append(f"XP{index} n{index} 0 cparasitic c={key[1]}a")
+        lines.append(f"VP{index} n{index} 0 dc 0 ac 1")
+        names.append((key, f"value{index}"))
+
+    # the switches of the input stage, both ends at the summing node's level
+    lines += [f"VCOMMON common 0 dc {bias['summing']:.6g}",
+              "VSIN sin_a common dc 0 ac 1", "XSIN sin_a common sin_en sin_enb vdd 0 tgate",
+              "VSFB sfb_a common dc 0 ac 1", "XSFB sfb_a common sfb_en 0 vdd 0 tgate",
+              f"VSINEN sin_en 0 dc {bias['tmb']:.6g}", f"VSINENB sin_enb 0 dc {bias['tm']:.6g}",
+              f"VSFBEN sfb_en 0 dc {bias['vddl']:.6g}", "VSUPPLY vdd 0 dc {vdd}",
+              ".control", "ac lin 1 1k 1k"]
+    for index, (key, name) in enumerate(names):
+        if key[0] == "rppd":
+            lines.append(f"let {name} = -1/real(i(vp{index}))")
+    lines.append("let switch_in = -1/real(i(vsin))")
+    lines.append("let switch_f = -1/real(i(vsfb))")
+    lines.append("print " + " ".join(name for key, name in names if key[0] == "rppd") + " switch_in switch_f")
+    lines.append("ac lin 1 1meg 1meg")
+    for index, (key, name) in enumerate(names):
+        if key[0] != "rppd":
+            lines.append(f"let {name} = -imag(i(vp{index}))/(2*pi*1e6)")
+    lines.append("print " + " ".join(name for key, name in names if key[0] != "rppd"))
+    lines += [".endc", ""]
+    return "\n".join(lines), names
+
+
+# running
+
+class Runner:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        kit = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+        (self.folder / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
+
+    def run(self, name, deck):
+        (self.folder / f"{name}.sp").write_text(deck)
+        environment = dict(os.environ, PDK="ihp-sg13g2")
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder, env=environment,
+                                capture_output=True, text=True)
+        output = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(output)
+        failed = [line for line in output.splitlines()
+                  if re.search(r"(?i)\berror\b|simulation interrupted|no such vector|meas.*failed", line)]
+        if result.returncode or failed:
+            raise ModelError(f"ngspice failed in {self.folder}/{name}.sp: "
+                             + (failed[0] if failed else f"exit {result.returncode}"))
+        return output
+
+
+def printed(output, names):
+    """Values of 'name = number' lines; each name must be there once, as a number."""
+    found = {}
+    for line in output.splitlines():
+        match = re.match(rf"^\s*([^=\s][^=]*?)\s*=\s*({NUMBER})\s*$", line)
+        if match:
+            found.setdefault(match.group(1).strip().lower(), []).append(float(match.group(2)))
+    values = []
+    for name in names:
+        if len(found.get(name.lower(), [])) != 1:
+            raise ModelError(f"ngspice printed {name} {len(found.get(name.lower(), []))} times, not once")
+        values.append(found[name.lower()][0])
+    return values
+
+
+def read_table(path, columns):
+    """Rows of an ngspice wrdata file: pairs of (scale, value) columns, complex values as two columns."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise ModelError(f"{path}: {error.strerror}") from None
+    if rows and rows[0][0] == "frequency":
+        rows = rows[1:]
+    if len(rows) < 10:
+        raise ModelError(f"{path}: {len(rows)} rows")
+    try:
+        data = np.array([[float(word) for word in row] for row in rows])
+    except ValueError:
+        raise ModelError(f"{path}: a word that is not a number") from None
+    if data.ndim != 2 or data.shape[1] != columns or not np.all(np.isfinite(data)):
+        raise ModelError(f"{path}: not {columns} finite columns on every row")
+    return data
+
+
+def complex_table(path):
+    data = read_table(path, 3)
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def simulate(folder, netlist, header, cells_folder, board, transistors=True):
+    """Every block run at the corner of header; returns the filter, both amplifiers and, unless left out, the
+    whole filter's own figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.sp").write_text(Path(header).read_text())
+    (folder / "board.sp").write_text(Path(board).read_text())
+    text = Path(netlist).read_text()
+    levels = {name: Path(cells_folder, f"{name}.sp").read_text() for name in ("grulow", "input_stage")}
+    try:
+        probe_text = probed(text, levels)
+    except ProbeError as error:
+        raise ModelError(str(error)) from None
+    cells = subcircuits(text)
+    for name, level in levels.items():
+        cells.update(subcircuits(level))
+    plain = "\n\n".join("\n".join(cells[name]) for name in ("input_stage", "grulow"))
+    (folder / "model_netlist.sp").write_text(f"* from {netlist} and the levels in {cells_folder}\n{text}\n{plain}\n")
+    runner = Runner(folder)
+
+    # the whole filter
+    deck = deck_head("the whole filter" + (", ac and noise" if transistors else ", operating point"),
+                     "model_netlist.sp", "grulow", (" ac 0.5", " ac -0.5"))
+    deck += FILTER_CONTROL.format(runs=FILTER_RUNS if transistors else "")
+    output = runner.run("filter", deck)
+    tm, tmb, vddl, summing_p, summing_n = printed(output, ["v(xdut.tm)", "v(xdut.tmb)", "v(xdut.vddl)",
+                                                           "v(xdut.xin.summing_p)", "v(xdut.xin.summing_n)"])
+    figures = {}
+    if transistors:
+        figures = dict(zip(("f3db_tr_mhz", "vn_100k_tr_nv", "vout_int_tr_uv"),
+                           printed(output, ["f3db_tr_mhz", "vn_100k_tr_nv", "vout_int_tr_uv"])))
+
+    # the amplifiers in their places
+    (folder / "model_probed.sp").write_text(text + "\n" + probe_text)
+    # each noise analysis makes two plots, spectra first
+    runs = "".join(AMPLIFIER_RUN.format(ota=ota, out_p=out_p, out_n=out_n, gate_p=gate_p, gate_n=gate_n, source=source,
+                                        spectra=f"noise{2 * index + 1}")
+                   for index, (ota, (_, gate_p, gate_n, out_p, out_n, source)) in enumerate(OTAS.items()))
+    runner.run("amplifiers", deck_head("both amplifiers in their places, loops broken at their gates",
+                                       "model_probed.sp", "grulow_probed") + AMPLIFIER_CONTROL.format(runs=runs))
+    ends = {"in": ("input_stage", [("INP", "input_p"), ("INN", "input_n"), ("OUTP", "feedback_p"),
+                                   ("OUTN", "feedback_n"), ("STP", "step_p"), ("STN", "step_n")]),
+            "bq": ("slp_core", [("INP", "e1_p"), ("INN", "e1_n"), ("e1_p", "virtual_p"), ("e1_n", "virtual_n"),
+                                ("OUTP", "e1_p"), ("OUTN", "e1_n")])}
+    amplifiers = {}
+    for ota, (level, pairs) in ends.items():
+        level_devices = devices(cells[level])
+        filter_devices = {d.name for start, end in pairs for d in chain(level_devices, start, end)[0]}
+        noise_frequency, density = amplifier_noise(folder / f"noise_{ota}.txt",
+                                                   complex_table(folder / f"through_{ota}.txt"),
+                                                   {"in": "xin", "bq": "xcore"}[ota], filter_devices)
+        frequency, gain = complex_table(folder / f"open_loop_{ota}.txt")
+        # the outputs read inverted against the gates: the amplifier's gain is the negative of the ratio
+        amplifiers[ota] = equations.fitted_ota(frequency, -gain, noise_frequency, density)
+
+    # passives and switches
+    geometries = {d.geometry() for name in ("input_stage", "grulow", "slp_core")
+                  for d in devices(cells[name]) if d.kind in ("rppd", "cap_cmim", "cparasitic")}
+    bias = {"tm": tm, "tmb": tmb, "vddl": vddl, "summing": (summing_p + summing_n) / 2}
+    deck, names = passives_deck(geometries, bias)
+    output = runner.run("passives", deck)
+    numbers = printed(output, [name for _, name in names] + ["switch_in", "switch_f"])
+    if not all(value > 0 for value in numbers):
+        raise ModelError("the passives run gave a value at or below zero")
+    values = Values({key: value for (key, _), value in zip(names, numbers)})
+    switches = {"in": numbers[-2], "f": numbers[-1]}
+    temperature = number(re.search(r"(?im)^\.temp\s+(\S+)", Path(header).read_text()).group(1))
+    filt = network(cells, values, switches, temperature, Path(board).read_text())
+    return filt, amplifiers["in"], amplifiers["bq"], figures
+
+
+def figures(filt, ota_in, ota_bq, transistors):
+    """Every figure of the model bench, in order, as (name, value)."""
+    f3db = equations.f3db(filt, ota_in, ota_bq) / 1e6
+    ideal = equations.f3db(filt) / 1e6
+    reference = transistors["f3db_tr_mhz"]
+    noise = equations.noise_figures(filt, ota_in, ota_bq)
+    found = [("f3db_model_mhz", f3db), ("f3db_ideal_mhz", ideal), ("f3db_tr_mhz", reference),
+             ("f3db_err_pct", abs(f3db / reference - 1) * 100),
+             ("vn_100k_model_nv", noise["vn_100k_nv"]), ("vn_100k_tr_nv", transistors["vn_100k_tr_nv"]),
+             ("vout_int_model_uv", noise["vout_int_uv"]), ("vout_int_tr_uv", transistors["vout_int_tr_uv"])]
+    for name, ota in (("in", ota_in), ("bq", ota_bq)):
+        found += [(f"ota_{name}_gain_db", 20 * math.log10(ota.gain)), (f"ota_{name}_ugf_mhz", ota.unity / 1e6),
+                  (f"ota_{name}_gbw_mhz", ota.bandwidth / 1e6), (f"ota_{name}_pole2_mhz", ota.pole2 / 1e6),
+                  (f"ota_{name}_en_100k_nv", float(ota.density(100e3)) * 1e9)]
+    for group, share in noise["shares"].items():
+        found.append((f"noise_share_{group}_pct", share * 100))
+    pairs = equations.pole_pairs(equations.poles(filt, ota_in, ota_bq))
+    ideal_pairs = equations.pole_pairs(equations.poles(filt))
+    for label, found_pairs in (("model", pairs), ("ideal", ideal_pairs)):
+        real = [f for f, q in found_pairs if q is None and f < 10e6]
+        pair = [(f, q) for f, q in found_pairs if q is not None and f < 10e6]
+        if len(real) != 2 or len(pair) != 1:
+            raise ModelError(f"the {label} filter has {len(real)} real poles and {len(pair)} pairs below 10 MHz")
+        found += [(f"pole1_{label}_mhz", real[0] / 1e6), (f"pole2_{label}_mhz", real[1] / 1e6),
+                  (f"pair_{label}_mhz", pair[0][0] / 1e6), (f"pair_q_{label}", pair[0][1])]
+    r = filt
+    found += [("r_in_ohm", r.r_in), ("r_switch_in_ohm", r.r_switch_in), ("r_f_ohm", r.r_f),
+              ("r_switch_f_ohm", r.r_switch_f), ("c_f_pf", r.c_f * 1e12), ("r_a_ohm", r.r_a), ("c_a_pf", r.c_a * 1e12),
+              ("r_b_ohm", r.r_b), ("r_q_ohm", r.r_q), ("r_fb_ohm", r.r_fb), ("c_i_pf", r.c_i * 1e12),
+              ("c_x_pf", r.c_x * 1e12), ("c_wiring_pf", (sum(r.ground.values()) + sum(r.same.values())
+                                                         + sum(r.cross.values())) * 1e12)]
+    return found
+
+
+def write_response(path, filt, ota_in, ota_bq):
+    """The model's magnitude and group delay, 10 kHz to 100 MHz, for the datasheet's plots."""
+    frequency = np.logspace(4, 8, 401)
+    gain, delay = equations.response_table(filt, ota_in, ota_bq, frequency)
+    rows = ["freq_hz,gain_db,delay_ns"] + [f"{f:.6g},{g:.5f},{d:.4f}" for f, g, d in zip(frequency, gain, delay)]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="grulow-model", description="the filter model against the transistors")
+    parser.add_argument("--netlist", required=True, help="the cells as sign-off supplies them")
+    parser.add_argument("--header", required=True, help="models, corner and parameters from sign-off")
+    parser.add_argument("--cells", default="cells", help="the levels input_stage and grulow")
+    parser.add_argument("--board", default="benches/board.sp")
+    parser.add_argument("folder")
+    arguments = parser.parse_args(argv)
+    try:
+        filt, ota_in, ota_bq, transistors = simulate(arguments.folder, arguments.netlist, arguments.header,
+                                                     arguments.cells, arguments.board)
+        found = figures(filt, ota_in, ota_bq, transistors)
+        write_response(Path(arguments.folder) / "model_response.csv", filt, ota_in, ota_bq)
+    except (OSError, KeyError, ModelError) as error:
+        print(f"grulow-model: {error}", file=sys.stderr)
+        return 1
+    for name, value in found:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

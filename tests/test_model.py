@@ -1,0 +1,203 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from grulow import model
+from grulow import model_bench
+from grulow.model import Filter, ModelError, Ota
+
+CASES = Path(__file__).parent / "cases"
+KT4 = 4 * model.BOLTZMANN * (27 + 273.15)
+
+
+def unity_filter(**changes):
+    values = dict(r_source=50, r_in=1750, r_f=1800, c_f=39.4e-12, r_a=900, c_a=95.6e-12, r_b=900, r_q=450,
+                  r_fb=1800, c_i=57.3e-12, c_x=74.1e-12, temperature=27.0)
+    values.update(changes)
+    return Filter(**values)
+
+
+def pair(filt, ota_in=None, ota_bq=None):
+    found = [(f, q) for f, q in model.pole_pairs(model.poles(filt, ota_in, ota_bq)) if q is not None]
+    assert len(found) == 1
+    return found[0]
+
+
+# ideal amplifiers
+
+def test_ideal_core_gives_the_slp_equations():
+    # a vanishing ra and no ca leave the biquad driven from a voltage source, as in the equations
+    filt = unity_filter(r_a=1e-6, c_a=0.0)
+    _, w0, q = model.slp(filt.r_b, filt.r_fb, filt.r_q, filt.c_x, filt.c_i, -1)
+    f0, found_q = pair(filt)
+    assert f0 == pytest.approx(w0 / (2 * math.pi), rel=1e-6)
+    assert found_q == pytest.approx(q, rel=1e-6)
+    real = [f for f, q in model.pole_pairs(model.poles(filt)) if q is None]
+    assert real[0] == pytest.approx(model.input_stage_pole(filt), rel=1e-6)
+
+
+def test_slp_equations_against_numbers():
+    h0, w0, q = model.slp(1e3, 2e3, 1e3, 1e-9, 1e-9, 0)
+    assert h0 == -2
+    assert w0 == pytest.approx(1 / math.sqrt(2e-12))
+    assert q == pytest.approx(1e3 * math.sqrt(2e-12) / (1e-9 * (2e6 + 1e6 + 2e6)))
+
+
+def biquad_roots(filt):
+    """The two roots of the core, once the input stage's real pole is taken out."""
+    roots = list(model.poles(filt))
+    stage = -2 * math.pi * model.input_stage_pole(filt)
+    roots.pop(int(np.argmin([abs(root - stage) for root in roots])))
+    assert len(roots) == 2
+    return roots
+
+
+def test_k_plus_one_lowers_q_as_the_equations_say():
+    # with k = +1 the q falls below one half, so the pair splits into two real roots: w0^2 = s1 s2, w0/q = -(s1 + s2)
+    for k in (-1.0, 1.0):
+        filt = unity_filter(r_a=1e-6, c_a=0.0, k=k)
+        _, w0, q = model.slp(filt.r_b, filt.r_fb, filt.r_q, filt.c_x, filt.c_i, k)
+        first, second = biquad_roots(filt)
+        assert (first * second).real == pytest.approx(w0 ** 2, rel=1e-6)
+        assert -(first + second).real == pytest.approx(w0 / q, rel=1e-6)
+    assert model.slp(900, 1800, 450, 74.1e-12, 57.3e-12, 1.0)[2] < 0.5 < model.slp(900, 1800, 450, 74.1e-12,
+                                                                                    57.3e-12, -1.0)[2]
+
+
+def test_unity_passband():
+    assert abs(model.transfer(unity_filter(r_in=1800, r_source=0.0), 10.0)[0]) == pytest.approx(1, rel=1e-5)
+
+
+# noise
+
+def test_feedback_resistor_noise_is_4ktr():
+    # at low frequency e1 sits at the virtual ground, so rfb's current flows through rfb itself: 4kT rfb a side
+    filt = unity_filter()
+    quiet = Ota(gain=1e9, bandwidth=1e18, pole2=1e18)
+    found = model.output_noise(filt, quiet, quiet, 10.0)
+    assert found["rfb"][0] == pytest.approx(2 * KT4 * filt.r_fb, rel=1e-4)
+    assert found["rb"][0] == pytest.approx(2 * KT4 * filt.r_b * (filt.r_fb / (filt.r_a + filt.r_b)) ** 2, rel=1e-4)
+
+
+def test_amplifier_noise_reaches_the_output_with_its_noise_gain():
+    filt = unity_filter()
+    loud = Ota(gain=1e9, bandwidth=1e18, pole2=1e18, noise_frequency=np.array([1.0, 1e9]),
+               noise_density=np.array([5e-9, 5e-9]))
+    found = model.output_noise(filt, loud, loud, 10.0)
+    # ota_bq sees rfb against rq + (rb + ra) to ground at dc: noise gain 1 + rfb / (ra + rb)
+    assert math.sqrt(found["ota_bq"][0]) == pytest.approx(5e-9 * (1 + filt.r_fb / (filt.r_a + filt.r_b)), rel=1e-4)
+
+
+# finite amplifiers
+
+def test_twice_the_bandwidth_halves_the_pole_error():
+    filt = unity_filter()
+    ideal = pair(filt)
+    slow = Ota(gain=1e4, bandwidth=50e6, pole2=1e12)
+    fast = Ota(gain=1e4, bandwidth=100e6, pole2=1e12)
+    error_slow = pair(filt, slow, slow)[0] / ideal[0] - 1
+    error_fast = pair(filt, fast, fast)[0] / ideal[0] - 1
+    assert error_slow * error_fast > 0
+    assert 0.001 < abs(error_slow) < 0.2
+    assert abs(error_slow / error_fast) == pytest.approx(2, rel=0.25)
+    assert model.f3db(filt, fast, fast) == pytest.approx(model.f3db(filt), rel=abs(error_slow))
+
+
+def test_fitted_ota_recovers_two_poles():
+    frequency = np.logspace(1, 9, 161)
+    known = Ota(gain=2000, bandwidth=80e6, pole2=30e6)
+    fitted = model.fitted_ota(frequency, known.open_loop(frequency))
+    assert fitted.gain == pytest.approx(2000, rel=1e-3)
+    assert fitted.bandwidth == pytest.approx(80e6, rel=1e-3)
+    assert fitted.pole2 == pytest.approx(30e6, rel=1e-3)
+    unity = fitted.unity
+    assert abs(known.open_loop(np.array([unity])))[0] == pytest.approx(1, rel=0.02)
+
+
+def test_fitted_ota_refuses_a_response_without_a_crossing():
+    frequency = np.logspace(1, 9, 161)
+    with pytest.raises(ModelError):
+        model.fitted_ota(frequency, 1000 / (1 + 1j * frequency / 1e9) + 2)
+
+
+def test_fitted_ota_refuses_a_short_response():
+    with pytest.raises(ModelError):
+        model.fitted_ota(np.logspace(1, 3, 20), np.ones(20) * 100)
+
+
+# reading the netlists and the runs
+
+def core_devices():
+    return model_bench.devices(model_bench.subcircuits((CASES / "model_core.sp").read_text())["slp_core"])
+
+
+def test_chain_follows_split_resistors_past_a_branch():
+    path, nets = model_bench.chain(core_devices(), "OUTP", "e1_p")
+    assert [d.name for d in path] == ["x7", "x8"]
+    assert nets == ["n3"]
+
+
+def test_chain_refuses_a_missing_path():
+    with pytest.raises(ModelError):
+        model_bench.chain(core_devices(), "OUTP", "nowhere")
+
+
+def test_wiring_lumps_by_side():
+    values = model_bench.Values({("rppd", 2000, 3212): 450.0})
+    names = {"e1_p": ("E", 1), "e1_n": ("E", -1), "virtual_p": ("V", 1), "virtual_n": ("V", -1),
+             "outp": ("O", 1), "outn": ("O", -1), "inp": ("P", 1), "inn": ("P", -1)}
+    chains = {("inp", "e1_p"): ["n1"], ("inn", "e1_n"): ["n2"]}
+    ground, same, cross = model_bench.wiring(core_devices(), values, names, chains)
+    assert cross[("O", "V")] == pytest.approx(1e-15)
+    assert ground["E"] == pytest.approx(6e-15)
+    assert ground["P"] == pytest.approx(2e-15)
+    assert ground["E"] and not same
+
+
+def test_values_scale_by_count():
+    values = model_bench.Values({("cap_cmim", 28220, 28220): 1.2e-12, ("rppd", 2000, 3212): 450.0})
+    devices = {d.name: d for d in core_devices()}
+    assert values.of(devices["x13"]) == pytest.approx(48 * 1.2e-12)
+    assert values.resistance(core_devices(), "INP", "e1_p") == pytest.approx(900)
+    with pytest.raises(ModelError):
+        values.of(devices["x11"])
+
+
+def test_printed_needs_each_name_once():
+    assert model_bench.printed("f3db_tr_mhz = 2.45\n", ["f3db_tr_mhz"]) == [2.45]
+    with pytest.raises(ModelError):
+        model_bench.printed("f3db_tr_mhz = 2.45\nf3db_tr_mhz = 2.46\n", ["f3db_tr_mhz"])
+    with pytest.raises(ModelError):
+        model_bench.printed("f3db_tr_mhz = nothing\n", ["f3db_tr_mhz"])
+
+
+def test_tables_refuse_garbled_and_missing_files(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("".join(f"{10 ** (k / 10):.6e} 1.0 0.5\n" for k in range(20)))
+    frequency, values = model_bench.complex_table(good)
+    assert values[0] == 1 + 0.5j
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(good.read_text().replace("1.0 0.5", "1.0 nope", 1))
+    with pytest.raises(ModelError):
+        model_bench.complex_table(garbled)
+    with pytest.raises(ModelError):
+        model_bench.complex_table(tmp_path / "missing.txt")
+    short = tmp_path / "short.txt"
+    short.write_text("1 2 3\n")
+    with pytest.raises(ModelError):
+        model_bench.complex_table(short)
+
+
+def test_amplifier_noise_refuses_a_missing_record(tmp_path):
+    with pytest.raises(ModelError):
+        model_bench.amplifier_noise(tmp_path / "missing.txt", (np.array([1e3]), np.array([10.0])), "xcore", set())
+
+
+def test_bench_fails_cleanly_without_its_netlist(tmp_path, capsys):
+    header = tmp_path / "header.sp"
+    header.write_text(".temp 27\n")
+    assert model_bench.main(["--netlist", str(tmp_path / "missing.spice"), "--header", str(header),
+                             str(tmp_path / "run")]) == 1
+    assert "grulow-model" in capsys.readouterr().err

@@ -50,7 +50,7 @@ of ss_3v6_m40c, which the project adds, with the corner in parentheses. Mismatch
 | 500 kHz against 10 MHz at the same input level | at least 35 dB | 50.7 dB | 43.6 dB (ff_3v6_m40c) | met |
 | gain from the pins through power-up, test mode and back, 200 kHz | -0.2 to 0.2 dB | 0.186 dB | | met |
 | start-up time, three starts | at most 20 us | 0.41 us | 0.53 us (ss_3v0_125c), 1.19 us (mismatch sample) | met |
-| model against transistors, -3 dB frequency | at most 5 % | | | not built yet |
+| model against transistors, -3 dB frequency | at most 5 % | 0.27 % | 0.59 % (ss_3v0_125c) | met |
 | integrated output noise, 10 kHz to 2.5 MHz (stretch) | at most 50 uV | 59.3 uV | | missed, gates nothing |
 
 The margins of ota_bq are taken on the extracted core. The loops bench breaks each loop at the gates that read
@@ -77,8 +77,17 @@ and of the wide-metal spacing rules. The kit's DRC deck finds one fault, its rec
 holds 230,546 um2 of MIM, more than the 174,800 um2 recommended for a whole chip, because the noise row sets
 the impedance level and with it the capacitance. It stands in signoff/pending.
 
-Both configurations end in SIGNOFF OPEN: every failure is on the pending list. What is not built yet, and every
-figure not yet met, is listed in signoff/pending, which CI prints. The corners outside the locked set are
+The model of the filter's pole errors and noise (python/grulow/model.py) takes every parameter from block runs
+that its command bench makes at each corner in the netlists that sign-off supplies: each OTA's gain, poles and
+input noise from its gates to its outputs in its place in the filter, and every resistor, capacitor and switch
+at the corner. It places the -3 dB frequency within 0.04 to 0.59 % of the transistors with the extracted core,
+and its noise at 100 kHz within 0.4 %. Its breakdown of the integrated noise at tt_3v3_27c gives ota_bq 45.6 %
+and the biquad's resistors 39.9 % of the total. The datasheet (doc/datasheet.rst) gives the model's figures, its
+sweeps and the typical curves.
+
+signoff/grulow.toml ends in SIGNOFF PASS, with the stretch row printed as missed, and signoff/slp_core.toml in
+SIGNOFF OPEN, its one failure on the pending list. Every figure not yet met is listed in signoff/pending, which
+CI prints. The corners outside the locked set are
 recorded in Corner crossings.
 
 ## Layout of the SLP core
@@ -100,7 +109,7 @@ The project needs `signoff`, the sign-off command installed on the machine, whic
 corner and with mismatch and judges each figure against the specification. Only its last line `SIGNOFF PASS`
 means signed off; `SIGNOFF OPEN` means that every failure is on the pending list. It also needs ngspice with the
 IHP SG13G2 kit under $PDK_ROOT, Magic, netgen, KLayout, GNU make, and Python 3 with numpy, pytest and the klayout
-package.
+package, and matplotlib for the datasheet's curves.
 
 | Command | What it does |
 |---|---|
@@ -108,7 +117,8 @@ package.
 | `make test` | what CI runs: the Python tests, then `signoff run` whole on signoff/slp_core.toml and signoff/grulow.toml |
 | `make build` | the core's GDS and its extraction with merged fingers, under build/ |
 | `make crossings` | the shortest benches at the corner crossings outside CI, recorded in Corner crossings |
-| `make plots` | the layout picture doc/slp_core_layout.png |
+| `make sweeps` | the records too long for CI, under build/sweeps/: the model at the five locked corners and over temperature, and the whole filter's THD against output level |
+| `make plots` | the layout picture and the datasheet's curves in doc/, from the sign-off run's records and the sweeps (needs matplotlib) |
 
 `bash .ci/run` installs the packages, prints signoff/pending and runs `make test`.
 
@@ -119,11 +129,11 @@ package.
 | cells/ | one SPICE subcircuit per block: ota_in, ota_bq, bias, mode_decoder, tgate, step_ladder, the drawn core slp_core, and the levels input_stage and grulow |
 | layout/ | the Magic Tcl scripts of the SLP core and its OTA, the GDS mending step and the layout picture |
 | benches/ | ngspice decks, one per bench, and board.sp with the references, source impedance and loads |
-| python/grulow/ | the cutoff extractor, the readers of the stress and noise benches' records, the loops bench's probes, the merging of parallel fingers and the layout-rule script |
+| python/grulow/ | the cutoff extractor, the filter model with its bench and its temperature sweep, the readers of the stress, noise and THD records, the loops bench's probes, the merging of parallel fingers and the layout-rule script |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| corners/ | the crossing corners, added to the sign-off configuration by `make crossings` |
+| corners/ | the crossing corners, added to the sign-off configuration by `make crossings`, and the THD sweep of `make sweeps` |
 | tests/ | pytest tests of the Python code, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | the design review table, the design failures, the corner crossings and the layout picture |
+| doc/ | the datasheet with its curves and doc/plots.py, which draws them, the design review table, the design failures and the corner crossings |
 
 ## Pins
 
