@@ -632,6 +632,124 @@ The model reads 61.6 uV against the transistors' 59.3 uV. Within ota_bq, the inp
 noise at 100 kHz and about 70 % at 2 MHz, and its loads the rest (model bench with the schematic core,
 tt_3v3_27c).
 
+Records outside CI
+------------------
+
+``make sweeps`` makes the records that CI has no time for, under build/sweeps/. It ran once on the sources of
+this revision, with these commands in turn (JOBS=4), in 38 minutes on 4 cores:
+
+#. ``signoff sim signoff/grulow.toml model --corner tt_3v3_27c,ss_3v0_125c,ss_3v0_m40c,ff_3v6_m40c,ff_3v6_m40c_rhigh_clow --samples 0 -j 4 --out build/sweeps/model``,
+   the model bench at the five locked corners, whose model magnitude and group delay from 10 kHz to 100 MHz
+   are copied to build/sweeps/model_response_CORNER.csv.
+#. ``python3 -m grulow.model_sweep --netlist build/sweeps/model/spec/model/tt_3v3_27c/cells.spice --header build/sweeps/model/spec/model/tt_3v3_27c/header.spice --out build/sweeps --jobs 4``,
+   the model's -3 dB frequency from -40 to 125 C in 5 C steps at 3.0, 3.3 and 3.6 V, with rppd and cmim
+   together at typ, bcs and wcs and the transistors at tt. Each of the 306 points makes its own block runs at
+   its supply, temperature and passives, in the netlists of the first command (extracted core).
+#. ``signoff sim corners/sweeps.toml thd_sweep --corner tt_3v3_27c --samples 0 --at vdd=3.0 --at tone=200k,2meg --at level=0.4,0.6,0.8,1.0,1.2,1.4,1.6,1.8,2.0 -j 4 --out build/sweeps/thd``,
+   the whole filter's THD on transistors with the extracted core, collected by ``python3 -m grulow.thd_record``
+   into build/sweeps/thd_level.csv.
+
+.. list-table:: Model -3 dB frequency over -40 to 125 C, transistors at tt (make sweeps, model)
+   :header-rows: 1
+
+   * - VDD (V)
+     - Passives
+     - Lowest (MHz, at C)
+     - Highest (MHz, at C)
+     - At 25 C (MHz)
+   * - 3.0
+     - typ
+     - 2.425 (125)
+     - 2.448 (-40)
+     - 2.443
+   * - 3.0
+     - bcs
+     - 3.010 (125)
+     - 3.021 (0)
+     - 3.020
+   * - 3.0
+     - wcs
+     - 1.998 (125)
+     - 2.027 (-40)
+     - 2.020
+   * - 3.3
+     - typ
+     - 2.426 (125)
+     - 2.450 (-40)
+     - 2.445
+   * - 3.3
+     - bcs
+     - 3.012 (125)
+     - 3.023 (-5)
+     - 3.022
+   * - 3.3
+     - wcs
+     - 2.000 (125)
+     - 2.029 (-40)
+     - 2.021
+   * - 3.6
+     - typ
+     - 2.426 (125)
+     - 2.451 (-40)
+     - 2.446
+   * - 3.6
+     - bcs
+     - 3.012 (125)
+     - 3.023 (-5)
+     - 3.023
+   * - 3.6
+     - wcs
+     - 2.000 (125)
+     - 2.030 (-40)
+     - 2.022
+
+Over all 306 points the model gives 1.998 to 3.023 MHz, inside the 1.9 to 3.2 MHz window. The supply moves
+the cutoff by about 0.1 %, and the temperature by about 1 % over the range. The passive corners move it by
+-17 % and +24 % at 25 C. The transistors' figures at the locked corners are marked on the plot below. They lie off the
+lines where the corner's process or its mixed passives differ from the sweep's.
+
+Up to 10 MHz the model's magnitude lies within 1.1 dB of the transistors' and its group delay within 9 ns, at
+every locked corner. Above about 10 MHz the two part, because the transistors' response levels off near -80 dB
+at 100 MHz through capacitive feedthrough, which the model does not hold.
+
+.. list-table:: THD against output level, tt_3v3_27c at 3.0 V (make sweeps, extracted core)
+   :header-rows: 1
+
+   * - Output (Vppd)
+     - THD at 200 kHz (dBc)
+     - THD at 2 MHz (dBc)
+   * - 0.4
+     - -126.9
+     - -91.7
+   * - 0.6
+     - -120.2
+     - -86.0
+   * - 0.8
+     - -115.5
+     - -81.6
+   * - 1.0
+     - -111.8
+     - -78.1
+   * - 1.2
+     - -108.7
+     - -75.2
+   * - 1.4
+     - -106.2
+     - -72.7
+   * - 1.6
+     - -104.1
+     - -70.5
+   * - 1.8
+     - -102.3
+     - -68.5
+   * - 2.0
+     - -100.7
+     - -66.8
+
+The output level is the measured fundamental. At 2 MHz the filter attenuates the tone by up to 0.1 % more than
+the small-signal gain that sets the drive, so the level reads up to 0.002 Vppd below its target.
+
+
 Typical curves
 --------------
 
@@ -656,20 +774,21 @@ Typical curves
 .. figure:: thd_level.png
    :alt: THD against output level
 
-   THD against output level at 200 kHz and 2 MHz at tt_3v3_27c with VDD at 3.0 V, from the THD sweep that runs
-   outside CI on the netlists of the filter run (extracted core).
+   THD against output level at 200 kHz and 2 MHz at tt_3v3_27c with VDD at 3.0 V, from ``make sweeps``
+   (extracted core).
 
 .. figure:: f3db_temperature.png
    :alt: model -3 dB frequency against temperature
 
-   The model's -3 dB frequency against temperature for each supply and passive corner, with the transistors'
-   figures at the locked corners of the filter run as points (model, and extracted core for the points).
+   The model's -3 dB frequency against temperature for each supply and passive corner, from ``make sweeps``,
+   with the transistors' figures at the locked corners of the filter run as points (model, and extracted core
+   for the points).
 
 .. figure:: model_response.png
    :alt: model magnitude and group delay against the transistors
 
-   The model's magnitude and group delay at the five locked corners, on the same axes as the transistors' curves
-   from the filter run (model, and extracted core for the transistors).
+   The model's magnitude and group delay at the five locked corners from ``make sweeps``, on the same axes as
+   the transistors' curves from the filter run (model, and extracted core for the transistors).
 
 .. figure:: slp_core_layout.png
    :alt: layout of the SLP core
