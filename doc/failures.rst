@@ -147,12 +147,13 @@ Amplifier runs opened through an inductor
 -----------------------------------------
 
 The first block runs opened each OTA's loop at its gates with a 1e9 H inductor from the net and a 1 F capacitor
-from the drive, so that the operating point still saw the loop. At ss_3v0_m40c and ff_3v6_m40c ngspice found
-the operating point only through its transient fallback, which the inductor and the capacitor defeat, and
-ota_bq's low-frequency gain read 1.2. The loops now stay closed through the zero-volt probe sources, as in the
-loops bench. The gain is taken from the gates to the outputs, and the input-referred noise is the power of
-the OTA's own devices at its output over the gain from a differential source at its gates, which is where its
-input noise sits. Every corner then gave a result.
+from the drive, so that the operating point still saw the loop. With the drawn core extracted, ngspice found the
+operating point of these runs at ss_3v0_m40c and ff_3v6_m40c only through its transient fallback, which the
+inductor and the capacitor defeat. At ff_3v6_m40c ota_bq's low-frequency gain read 1.2, and at ss_3v0_m40c
+ota_in's gain never crossed one. The loops now stay closed through the zero-volt probe sources, as in the loops
+bench. The gain is taken from the gates to the outputs, and the input-referred noise is the power of the OTA's
+own devices at its output over the gain from a differential source at its gates, which is where its input noise
+sits. Every corner then gave a result.
 
 Integrated output noise above the stretch limit
 -----------------------------------------------
