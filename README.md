@@ -50,7 +50,7 @@ of ss_3v6_m40c, which the project adds, with the corner in parentheses. Mismatch
 | 500 kHz against 10 MHz at the same input level | at least 35 dB | 50.7 dB | 43.6 dB (ff_3v6_m40c) | met |
 | gain from the pins through power-up, test mode and back, 200 kHz | -0.2 to 0.2 dB | 0.186 dB | | met |
 | start-up time, three starts | at most 20 us | 0.41 us | 0.53 us (ss_3v0_125c), 1.19 us (mismatch sample) | met |
-| model against transistors, -3 dB frequency | at most 5 % | 0.27 % | 0.59 % (ss_3v0_125c) | met |
+| model against transistors (extracted core), -3 dB frequency | at most 5 % | 0.27 % | 0.59 % (ss_3v0_125c) | met |
 | integrated output noise, 10 kHz to 2.5 MHz (stretch) | at most 50 uV | 59.3 uV | | missed, gates nothing |
 
 The margins of ota_bq are taken on the extracted core. The loops bench breaks each loop at the gates that read
