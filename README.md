@@ -152,7 +152,8 @@ package, and matplotlib for the datasheet's curves.
 
 With TEST high, Sin opens, Sstep connects the two 1.8 kohm step resistors from the ladder taps (5/8 and 3/8 of
 VREF) to the input stage's summing nodes, and Sout connects OUTP to TOUT. STEP swaps the taps, which gives a
-0.6 V differential step at the input. The tester records TOUT, and the extractor fits the crossing times of the
+differential step of about 0.57 V at the input (0.6 V from the unloaded ladder, less the lift of the taps by the
+current from the summing nodes). The tester records TOUT, and the extractor fits the crossing times of the
 normalised record at 10 to 90 % against the prototype's, so that the time scale gives the cutoff and the offset
 absorbs the switching delay:
 
