@@ -172,7 +172,7 @@ the project, which it then rebuilds. The fault must make the named row fail at o
      - ota_in's Miller capacitors at half their area, 3.5 pF in place of 6.9 pF.
      - row pm_in_dm of signoff/grulow.toml, 42.7 to 57.5 deg at the six corners, five of them below 55
    * - fault_layout_cx
-     - The layout script connects the Cx array to its own side's output, while the schematic is right.
+     - One unit of CxP in the corner of the capacitor map is drawn as a unit of CxN, in the layout script alone.
      - LVS of signoff/slp_core.toml
 
 fault_half_miller also moves the model's figures for ota_in. The figures without the fault come from the

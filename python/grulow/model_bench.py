@@ -287,6 +287,7 @@ let gain = (v({out_p}) - v({out_n}))/(v({gate_p}) - v({gate_n}))
 wrdata open_loop_{ota}.txt gain
 alterparam {ota}_vp=0
 alterparam {ota}_vn=0
+* the next noise analysis keeps nothing under the save list of the ac runs
 save all
 """
 
