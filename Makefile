@@ -2,10 +2,10 @@ PYTHON ?= python3
 CONFIG := signoff/grulow.toml
 CORNER ?= tt_3v3_27c
 JOBS ?= 4
-BENCHES := ac noise thd loops model step power func chip startup stress overdrive
+BENCHES := ac noise thd loops model step power func chip startup stress switches overdrive
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all build benches test unit signoff crossings sweeps plots clean
+.PHONY: all build benches test unit signoff crossings sweeps placement plots clean
 
 all: benches
 
@@ -54,6 +54,11 @@ sweeps: build
 	$(PYTHON) -m grulow.model_sweep --netlist $(MODEL_RUNS)/tt_3v3_27c/cells.spice --header $(MODEL_RUNS)/tt_3v3_27c/header.spice --out build/sweeps --jobs $(JOBS) --command "make sweeps"
 	$(SWEEP_COMMAND)
 	$(PYTHON) -m grulow.thd_record build/sweeps/thd/spec/thd_sweep --count $(SWEEP_RUNS) --command "$(SWEEP_COMMAND)" --out build/sweeps/thd_level.csv
+
+# the model's search of the pole placement, from the model bench's runs at the locked corners, outside ci
+placement: build
+	signoff sim $(CONFIG) model --corner $(LOCKED) --samples 0 -j $(JOBS) --out build/placement/model
+	$(PYTHON) -m grulow.placement --runs build/placement/model/spec/model --out build/placement/search --jobs $(JOBS)
 
 # the datasheet's pictures, from the sign-off run's records and the sweeps
 plots: build

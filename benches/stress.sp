@@ -1,4 +1,4 @@
-* grulow device stress: largest |vgs|, |vgd|, |vds| of any mos, at the operating point and through a 1 us supply ramp
+* grulow device stress: largest |vgs|, |vgd|, |vds| and length of every mos, at the operating point and through a 1 us supply ramp
 .include board.sp
 .include ../cells/grulow.sp
 XDUT inp inn outp outn vocm iref vref test step tout vdd 0 grulow
@@ -15,12 +15,12 @@ VINN source_n 0 dc {vdd/2}
 save vdd
 op
 echo "snapshot normal-mode operating point" > stress_show.txt
-show n : vgs vds >> stress_show.txt
+show n : vgs vds l ctype >> stress_show.txt
 alterparam test_on=1
 reset
 op
 echo "snapshot test-mode operating point" >> stress_show.txt
-show n : vgs vds >> stress_show.txt
+show n : vgs vds l ctype >> stress_show.txt
 
 * supply ramp, normal mode, checked along the way
 alterparam test_on=0
@@ -29,6 +29,6 @@ reset
 foreach stop 1.25u 1.5u 1.75u 2u 2.5u 4u 10u
   tran 10n $stop 0 10n uic
   echo "snapshot ramp at $stop" >> stress_show.txt
-  show n : vgs vds >> stress_show.txt
+  show n : vgs vds l ctype >> stress_show.txt
 end
 .endc

@@ -12,15 +12,17 @@ XIN INP INN step_p step_n stage_p stage_n VOCM bias_in tm tmb vddl VDD VSS input
 * test step: ladder taps and nmos-only polarity gates
 * the taps sit at 0.45 to 0.75 v, where a pmos would never conduct
 XLADDER VREF tap_high tap_low tm VSS step_ladder
-XPOL1 tap_high sp step_p VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; a few hundred ohm at most, small against rstep
-XPOL2 tap_low spb step_p VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; matches xpol1
-XPOL3 tap_low sp step_n VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; matches xpol1
-XPOL4 tap_high spb step_n VSS sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; matches xpol1
+XPOL1 tap_high sp step_p VSS sg13_hv_nmos w=20u l=0.6u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 90 to 270 ohm over corners, small against rstep
+XPOL2 tap_low spb step_p VSS sg13_hv_nmos w=20u l=0.6u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; matches xpol1
+XPOL3 tap_low sp step_n VSS sg13_hv_nmos w=20u l=0.6u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; matches xpol1
+XPOL4 tap_high spb step_n VSS sg13_hv_nmos w=20u l=0.6u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; matches xpol1
 
 * passive pole
 XRAP stage_p passive_p VSS rppd w=2u l=6.694u b=0 ; 0.9 kohm
 XRAN stage_n passive_n VSS rppd w=2u l=6.694u b=0 ; matches the p side
-XCA passive_p passive_n cap_cmim w=252.44u l=252.44u ; 95.6 pf across the two sides
+* two antiparallel halves, so each side carries one bottom plate
+XCAP passive_p passive_n cap_cmim w=178.5u l=178.5u ; 47.8 pf, half of the 95.6 pf across the two sides
+XCAN passive_n passive_p cap_cmim w=178.5u l=178.5u ; the other half, bottom plate on the p side
 
 XCORE passive_p passive_n OUTP OUTN VOCM bias_bq VDD VSS slp_core
 
@@ -35,4 +37,8 @@ XWAN passive_n VSS cparasitic c=60f ; estimated routing
 XWSP step_p VSS cparasitic c=30f ; estimated routing
 XWSN step_n VSS cparasitic c=30f ; estimated routing
 XWT TOUT VSS cparasitic c=50f ; estimated routing
+
+* mim bottom plates, 15 ff per 1000 um2 to the substrate
+XBAP passive_p VSS cparasitic c=478f ; bottom plate of xcan
+XBAN passive_n VSS cparasitic c=478f ; bottom plate of xcap
 .ends grulow

@@ -17,8 +17,8 @@ XRFP OUTP feedback_p VSS rppd w=2u l=13.659u b=0 ; 1.8 kohm, 10 % below the plan
 XRFN OUTN feedback_n VSS rppd w=2u l=13.659u b=0 ; matches the p side
 XSFBP feedback_p summing_p VDDL VSS VDD VSS tgate
 XSFBN feedback_n summing_n VDDL VSS VDD VSS tgate
-XCFP OUTP summing_p cap_cmim w=161.98u l=161.98u ; 39.4 pf, real pole at 0.90 f3db, centred at 2.45 mhz on the real otas
-XCFN OUTN summing_n cap_cmim w=161.98u l=161.98u ; matches the p side
+XCFP summing_p OUTP cap_cmim w=161.98u l=161.98u ; 39.4 pf, real pole at 0.90 f3db, centred at 2.45 mhz on the real otas, bottom plate on the ota output
+XCFN summing_n OUTN cap_cmim w=161.98u l=161.98u ; matches the p side
 
 XOTA summing_n summing_p OUTP OUTN VOCM IB VDD VSS ota_in
 
@@ -27,4 +27,8 @@ XWSP summing_p VSS cparasitic c=60f ; estimated routing
 XWSN summing_n VSS cparasitic c=60f ; estimated routing
 XWOP OUTP VSS cparasitic c=80f ; estimated routing
 XWON OUTN VSS cparasitic c=80f ; estimated routing
+
+* mim bottom plates, 15 ff per 1000 um2 to the substrate
+XBOP OUTP VSS cparasitic c=394f ; bottom plate of xcfp
+XBON OUTN VSS cparasitic c=394f ; bottom plate of xcfn
 .ends input_stage

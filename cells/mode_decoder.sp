@@ -15,34 +15,34 @@ XCL1 VDDL VSS cap_cmim w=80u l=80u ; 9.6 pF, with its pair the rail dips 0.3 V a
 XCL2 VDDL VSS cap_cmim w=80u l=80u ; 9.6 pF
 
 * test pin
-XMTI TEST VDDL test_inner VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; clamps the inner node one vth below VDDL
+XMTI TEST VDDL test_inner VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; clamps the inner node one vth below VDDL
 XMTD test_inner VDDL VSS VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.6 to 2.2 uA pull-down, an open pin reads low
 XMT1N test_stage1 test_inner VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; with its pmos, about 1.1 V pin threshold
 XMT1P test_stage1 test_inner VDDL VDDL sg13_hv_pmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, its gate only rises to VDDL minus one vth
-XMT2N test_stage2 test_stage1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; restores a full VDDL swing
-XMT2P test_stage2 test_stage1 VDDL VDDL sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos width for a balanced edge
-XMT3N test_stage3 test_stage2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; restores a full VDDL swing
-XMT3P test_stage3 test_stage2 VDDL VDDL sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos width for a balanced edge
+XMT2N test_stage2 test_stage1 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; restores a full VDDL swing
+XMT2P test_stage2 test_stage1 VDDL VDDL sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the nmos width for a balanced edge
+XMT3N test_stage3 test_stage2 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; restores a full VDDL swing
+XMT3P test_stage3 test_stage2 VDDL VDDL sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the nmos width for a balanced edge
 
 * test mode outputs
-XMTBN TMB test_stage2 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; a few pF of switch gates in tens of ns
-XMTBP TMB test_stage2 VDDL VDDL sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; twice the nmos width for a balanced edge
-XMTMN TM test_stage3 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; a few pF of switch gates in tens of ns
-XMTMP TM test_stage3 VDDL VDDL sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; twice the nmos width for a balanced edge
+XMTBN TMB test_stage2 VSS VSS sg13_hv_nmos w=8u l=0.6u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; a few pF of switch gates in tens of ns
+XMTBP TMB test_stage2 VDDL VDDL sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; twice the nmos width for a balanced edge
+XMTMN TM test_stage3 VSS VSS sg13_hv_nmos w=8u l=0.6u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; a few pF of switch gates in tens of ns
+XMTMP TM test_stage3 VDDL VDDL sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; twice the nmos width for a balanced edge
 
 * step pin
-XMSI STEP VDDL step_inner VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; clamps the inner node one vth below VDDL
+XMSI STEP VDDL step_inner VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; clamps the inner node one vth below VDDL
 XMSD step_inner VDDL VSS VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.6 to 2.2 uA pull-down, an open pin reads low
 XMS1N step_stage1 step_inner VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; with its pmos, about 1.1 V pin threshold
 XMS1P step_stage1 step_inner VDDL VDDL sg13_hv_pmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, its gate only rises to VDDL minus one vth
-XMS2N step_stage2 step_stage1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; restores a full VDDL swing
-XMS2P step_stage2 step_stage1 VDDL VDDL sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos width for a balanced edge
-XMS3N step_stage3 step_stage2 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; restores a full VDDL swing
-XMS3P step_stage3 step_stage2 VDDL VDDL sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the nmos width for a balanced edge
+XMS2N step_stage2 step_stage1 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; restores a full VDDL swing
+XMS2P step_stage2 step_stage1 VDDL VDDL sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the nmos width for a balanced edge
+XMS3N step_stage3 step_stage2 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; restores a full VDDL swing
+XMS3P step_stage3 step_stage2 VDDL VDDL sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the nmos width for a balanced edge
 
 * step sign outputs
-XMSBN SPB step_stage2 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; a few pF of switch gates in tens of ns
-XMSBP SPB step_stage2 VDDL VDDL sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; twice the nmos width for a balanced edge
-XMSPN SP step_stage3 VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; a few pF of switch gates in tens of ns
-XMSPP SP step_stage3 VDDL VDDL sg13_hv_pmos w=8u l=0.4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; twice the nmos width for a balanced edge
+XMSBN SPB step_stage2 VSS VSS sg13_hv_nmos w=8u l=0.6u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; a few pF of switch gates in tens of ns
+XMSBP SPB step_stage2 VDDL VDDL sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; twice the nmos width for a balanced edge
+XMSPN SP step_stage3 VSS VSS sg13_hv_nmos w=8u l=0.6u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; a few pF of switch gates in tens of ns
+XMSPP SP step_stage3 VDDL VDDL sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; twice the nmos width for a balanced edge
 .ends mode_decoder

@@ -29,8 +29,8 @@ XMSOURCEN OUTN cm_gate VDD VDD sg13_hv_pmos w=144u l=0.5u ng=24 as=29.16p ad=27.
 * miller compensation
 XRZEROP first_p zero_p VSS rppd w=2u l=3.3u b=0 ; 464 ohm, keeps the zero above the crossover with fast transistors and high rppd
 XRZERON first_n zero_n VSS rppd w=2u l=3.3u b=0 ; matches RZEROP
-XCMILLERP OUTP zero_p cap_cmim w=68u l=68u ; 6.9 pF, 60 deg or more with the 2 um second stage at the cold corners
-XCMILLERN OUTN zero_n cap_cmim w=68u l=68u ; matches CMILLERP
+XCMILLERP zero_p OUTP cap_cmim w=68u l=68u ; 6.9 pF, 60 deg or more with the 2 um second stage at the cold corners, bottom plate on the output
+XCMILLERN zero_n OUTN cap_cmim w=68u l=68u ; matches CMILLERP
 
 * output common-mode sense
 XRSENSEP OUTP sense_cm VSS rppd w=1u l=115u b=0 ; 30 kohm, light against the filter load
@@ -56,5 +56,11 @@ XCWIRE5 sense_cm VSS cparasitic c=30f ; routing estimate
 XCWIRE6 cm_gate VSS cparasitic c=30f ; routing estimate
 XCWIRE7 cm_other VSS cparasitic c=30f ; routing estimate
 XCWIRE8 cm_tail VSS cparasitic c=30f ; routing estimate
+
+* mim bottom plates, 15 ff per 1000 um2 to the substrate
+XCBOTTOM1 OUTP VSS cparasitic c=69f ; xcmillerp
+XCBOTTOM2 OUTN VSS cparasitic c=69f ; xcmillern
+XCBOTTOM3 first_cm VSS cparasitic c=4f ; xcfirstp and xcfirstn
+XCBOTTOM4 sense_cm VSS cparasitic c=6f ; xcsensep and xcsensen
 
 .ends ota_in

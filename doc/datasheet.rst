@@ -920,16 +920,17 @@ example 2.418 MHz against 2.451 MHz at tt_3v3_27c.
 Gate stress at 3.6 V
 ~~~~~~~~~~~~~~~~~~~~
 
-The switches Sin, Sfb, Sstep and Sout are transmission gates whose PMOS body is tied to VDD, and their gates
-swing between VSS and VDDL. A conducting PMOS therefore has its gate at VSS and the full supply from gate to body.
-At the top of the supply range this is 3.6 V, 9 % above the 3.3 V maximum VGS that the SG13G2 Process
-Specification, Rev. 1.2 (sections 2.4 and 2.5) gives for HV transistors. In normal mode the PMOS of Sfb and Sin
-carry this stress (four devices), and in test mode those of Sfb, Sstep and Sout (five devices). Their channel
-follows the switched node, so gate to source and gate to drain stayed at or below 1.93 V at every 3.6 V corner
-(filter run, stress testbench). The largest of these is Sout's PMOS in test mode.
+The SG13G2 Process Specification, Rev. 1.2 (sections 2.4 and 2.5) rates HV transistors at 3.3 V of VGS, at
+27 C and for gate lengths of at least 0.6 um (HV-NMOS) and 0.5 um (HV-PMOS). Every transistor of the IP is at
+least that long, the switches, the polarity gates, the ladder's foot switch and the mode decoder included. The
+stress testbench reads each device's length and type as simulated, and the row device_length counts the devices
+below their rated length, which must be none.
 
-The stress testbench reads VGS, VGD and VDS of every MOS and does not read gate to body, so no row holds this
-stress. At supplies of 3.3 V and below the gate-to-body voltage does not exceed 3.3 V. Note also that the process
-specification gives its 3.3 V maximum at 27 C for gate lengths of at least 0.6 um (HV-NMOS) and 0.5 um
-(HV-PMOS). The switches, the polarity gates, the ladder's foot switch and most transistors of the mode decoder
-are 0.45 um NMOS and 0.4 um PMOS, and the stress row holds them to the same 3.3 V.
+The gates of the switches Sin, Sfb, Sstep and Sout swing between VSS and VDDL, and the PMOS body is tied to VDD.
+A conducting PMOS therefore has up to the full supply, 3.6 V at the top of the range, from gate to body. In
+inversion, though, the gate faces the channel, not the body, and the channel sits at the potential of the
+switched node. The oxide then carries the voltage from gate to channel, which lies between VGS and VGD, and the
+body's difference to the channel falls across the junction below it. The stress testbench reads VGS, VGD and VDS
+of every transistor, at both modes' operating points and through a 1 us supply ramp, and the rows stress and
+stress_125c hold the largest of them to 3.3 V at every corner, at the corner's own temperature and at 125 C.
+The 3.6 V corners read 3.24 V, from the mode decoder's inverters on VDDL (0.9 VDD).

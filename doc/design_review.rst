@@ -152,6 +152,80 @@ in this repository and runs in CI unless it says otherwise.
        ramp, and the comment gives that value.
      - none
 
+Review of the drawn core and the model
+--------------------------------------
+
+The landed filter, with its core drawn and extracted and its model, was reviewed again by a fresh sign-off run
+in a clean clone, by reading the cells, the layout script, the benches, the stress reader and the documents, and
+by reading the extracted netlist. That gave the cases M1 to M6. A review of the later plan for the 10 MHz range
+added P6, which the prototype's poles answer now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The process specification rates sg13_hv at 3.3 V of VGS only from 0.6 um (NMOS) and 0.5 um (PMOS) of
+       gate length. The mode decoder, the ladder's foot switch, the polarity gates and the transmission gates
+       were 0.45 um and 0.4 um long and took up to 3.24 V. The stress row held every device to 3.3 V whatever
+       its length, and never ran 3.6 V at 125 C.
+     - serious
+     - Every transistor is at least 0.6 um (NMOS) or 0.5 um (PMOS) long. The transmission gate became
+       210 um by 0.6 um (NMOS) and 600 um by 0.5 um (PMOS), which keeps Sin at 51 ohm at ss_3v0_125c, and the
+       foot switch 280 um by 0.6 um. The stress reader takes each device's length and type as simulated and
+       counts those below their rated length.
+     - stress bench, rows stress, stress_125c (each corner at 125 C) and device_length (no short device) at
+       every corner; tests/test_stress.py, in which a 0.45 um NMOS at 3.24 V fails and a 0.6 um one passes
+   * - M2
+     - The input pair's end dummies in the core had every terminal on the first-stage outputs, which gave each
+       output 575 um2 and 3.69 mm of junction against 292 um2 and 1.60 mm in the schematic.
+     - minor
+     - The pair's rows run dummy, AABB groups sharing one drain, dummy, so that every row ends on the tail, and
+       each end dummy has all four terminals on the tail. The extraction now gives the outputs exactly the
+       schematic's 292 um2 and 1.60 mm. The A and B centroids of the two rows together still coincide.
+     - LVS of signoff/slp_core.toml; loops bench on the extracted core. The extraction still takes about
+       8.5 deg from ota_bq's differential loop at ff_3v6_m40c_rhigh_clow, so that loss is not the dummies'.
+   * - M3
+     - MIM bottom plates sat on high-impedance nodes, Ca's whole bottom plate on passive_n, and the schematic
+       blocks carried no bottom-plate load.
+     - minor
+     - Ca is two antiparallel halves. Cf and ota_in's Miller capacitors have their bottom plates on the OTA
+       outputs. Every MIM outside the drawn core has its bottom plate in the wire loads, at 15 fF per
+       1000 um2.
+     - ac, thd, f3db_mismatch and thd_mismatch rows with the halves and the loads in place
+   * - M4
+     - No row held the switches' on-resistance budgets.
+     - minor
+     - A bench of each switch at its operating level, with the mode decoder's gate drive and the terminal
+       levels that the filter gives it.
+     - switches bench, rows ron_sin, ron_sfb and ron_sstep (at most 60 ohm) and ron_sout (at most 200 ohm) at
+       every corner
+   * - M5
+     - Antennas were not checked on the drawn core, and the sign-off tool does not check them.
+     - minor
+     - The kit's KLayout antenna deck runs on the core's GDS as a command bench (python/grulow/antenna.py).
+       It finds no violation.
+     - antenna bench of signoff/slp_core.toml, row antenna (no violation); tests/test_antenna.py
+   * - M6
+     - The datasheet treated gate to body as the oxide stress of a conducting PMOS, and the README's table
+       did not say, row by row, whether a figure came from the schematic or the extracted core.
+     - minor
+     - Both documents corrected.
+     - none
+   * - P6
+     - The extractor's prototype poles were fixed in its own code, so a different placement would read 2.5 to
+       5.4 % high.
+     - minor
+     - One table of the prototype's poles (python/grulow/prototype.py), read by the extractor, the model's
+       synthesis, the placement search and their tests.
+     - tests/test_cutoff.py, in which a step of a Q 1.3 placement reads 2.4 % wrong through the old table and
+       within 0.3 % through its own
+
 Planted faults
 --------------
 

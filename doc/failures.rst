@@ -179,3 +179,70 @@ the core's resistors (44 % of the noise) by 30 %, which needs 43 % more capacita
 above the kit's recommended MIM area. No attempt
 was adopted, because none meets the row and the best one loses a margin row. The row stays in signoff/pending
 with the design's 59.25 uV.
+
+Fourth attempt: the pole placement
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model searched the placement of the two real poles and the pair, the biquad's free ratios and the split of
+the impedance between the stages (``make placement``, 6048 grid points, the 60 quietest judged at the five
+locked corners with each corner's fitted OTAs and passives). Each candidate had to hold the cutoff window with
+the model's own margin of the landed design at both ends, 38 dB at 10 MHz at ff_3v6_m40c, the passband from
+the source within 0.1 dB, no more filter MIM than the landed 291,401 um2, the OTAs unchanged, and Ci and Cx in
+whole units of the core's array. 59 candidates met every constraint. The quietest lowers the pair's Q and
+raises both real poles:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Landed design
+     - Candidate
+   * - placement, relative to f3db (real, real, pair, Q)
+     - 0.903, 1.023, 0.940, 1.60
+     - 1.256, 1.256, 0.966, 1.20
+   * - elements that change
+     - Cf 39.38 pF, Ra 900 ohm, Ca 95.64 pF, Rb 2 units, Ci 48 units
+     - Cf 27.55 pF, Ra 450 ohm, Ca 85.43 pF, Rb 3 units, Ci 57 units
+   * - integrated noise, model
+     - 61.54 uV
+     - 46.22 uV
+   * - integrated noise, schematic, tt_3v3_27c
+     - 58.71 uV
+     - 44.69 uV
+   * - f3db, schematic, five locked corners
+     - 2.007 to 3.025 MHz
+     - 2.022 to 3.036 MHz
+   * - attenuation at 10 MHz, schematic, ff_3v6_m40c
+     - 43.46 dB
+     - 39.00 dB
+   * - least loop margin, ff_3v6_m40c_rhigh_clow and tt_3v3_27c
+     - 61.0 deg (ota_bq's common-mode loop, extracted core)
+     - 64.0 deg (ota_bq's common-mode loop in test mode, schematic)
+
+The schematic figures come from noise, ac, loops, thd (-108.1 dBc at 1.658 Vppd, ss_3v0_125c, 3.0 V) and model
+runs of ``signoff sim`` with ``--schematic`` on a copy of the cells with the candidate's values. Power, step,
+start-up, stress and mismatch were not run on it. The candidate meets the stretch row on the schematic, so it is
+to be adopted, but the core must be redrawn first: Ci and Cx grow to 119 units a side, Rb gains a strip a side,
+and the typical cutoff, 0.55 % high on the transistors, must be centred again. Until the redrawn core is
+extracted and signed off, the landed placement stays, and the row stays in signoff/pending with its figure.
+
+Transmission gates below their rated length
+-------------------------------------------
+
+The switches, the ladder's foot switch, the polarity gates and the mode decoder were drawn at the kit's least
+lengths (0.45 um NMOS, 0.4 um PMOS), below the 0.6 um and 0.5 um for which the process specification rates
+3.3 V of VGS, and the stress row could not see it. Every such device was lengthened, and those with an
+on-resistance budget widened, so the transmission gate is 210 um by 0.6 um and 600 um by 0.5 um (Sin 51 ohm at
+ss_3v0_125c). Its larger junctions at the summing nodes cost ota_in's differential loop 1.0 deg at
+ff_3v6_m40c_rhigh_clow and 4.2 deg at ss_3v0_125c, and its common-mode loop about 2 deg. The stress reader now
+counts the devices below their rated length.
+
+Input-pair dummies that could not leave the outputs
+---------------------------------------------------
+
+In the ABBA finger order of ota_bq's input pair every row ended on a drain strip, so an end dummy had to share
+the diffusion of first_p or first_n, and Magic gave that whole diffusion to the dummy. Each first-stage output
+carried twice the schematic's junction. The rows are now built of finger pairs that share one drain, with a
+source strip at each end, so each end dummy sits wholly on the tail. The lighter outputs raised ota_bq's
+crossover by 3.5 % and lowered its differential margin by 0.6 deg, so the 8.5 deg that extraction takes from that
+loop at ff_3v6_m40c_rhigh_clow comes from the wiring.

@@ -62,8 +62,9 @@ proc ota_abba {count} {
 # roles maps a letter to {gate drain}, and X marks a dummy.  Each source or
 # drain net gets a metal3 bus along the row (levels: net -> {dy width}), and
 # the gates of the letters in top and bottom get a bus above or below.  The
-# ring joins the bus of net ring, when one is named.
-proc ota_mos {name type w l x y pattern roles source levels top bottom ring} {
+# ring joins the bus of net ring, when one is named.  outer names the net of
+# the strips at the ends of the row, the first finger's drain or the source.
+proc ota_mos {name type w l x y pattern roles source levels top bottom ring {outer drain}} {
     global ota_bus ota_ring
     set fingers [string length $pattern]
     set cell [magic::gencell_makecell sg13g2::$type w $w l $l nf $fingers \
@@ -79,11 +80,15 @@ proc ota_mos {name type w l x y pattern roles source levels top bottom ring} {
     set strips {}
     set first [string first [string trimleft $pattern X] $pattern]
     set previous [lindex [dict get $roles [string index $pattern $first]] 1]
+    if {$outer eq "source"} {set previous $source}
     for {set i 0} {$i <= $first} {incr i} {lappend strips $previous}
     for {set i $first} {$i < $fingers} {incr i} {
         set letter [string index $pattern $i]
         if {$letter ne "X"} {
             set drain [lindex [dict get $roles $letter] 1]
+            if {$previous ne $source && $previous ne $drain} {
+                error "$name: finger $i would share the drain strip $previous"
+            }
             set previous [expr {$previous eq $source ? $drain : $source}]
         }
         lappend strips $previous
@@ -270,13 +275,16 @@ proc ota_bq_draw {} {
         {A {VOCM cm_gate} B {sense_cm cm_other}} cm_tail \
         {cm_gate {3 1.5} cm_tail {0 1.5} cm_other {-3 1.5}} A B {}
 
-    # input pair in its own well on the tail, ABBA over BAAB with a dummy at each end
-    set pair X[ota_abba 140]X
+    # input pair in its own well on the tail, ABBA over BAAB in pairs of fingers
+    # that share a drain.  The rows then end on tail strips, so the dummy at each
+    # end has drain, gate and source on the tail and adds no junction to first_p
+    # or first_n, which Magic would otherwise load with the whole shared drain.
+    set pair X[string map {A AA B BB} [ota_abba 70]]X
     set roles {A {INP first_p} B {INN first_n}}
     set levels {first_p {3 2} tail {0 2} first_n {-3 2}}
-    ota_mos pair1 sg13_hv_pmos 10 0.7 144.0 $y_pair1 $pair $roles tail $levels A B tail
+    ota_mos pair1 sg13_hv_pmos 10 0.7 144.0 $y_pair1 $pair $roles tail $levels A B tail source
     ota_mos pair2 sg13_hv_pmos 10 0.7 144.0 $y_pair2 [string map {A B B A} $pair] \
-        $roles tail $levels A B tail
+        $roles tail $levels A B tail source
 
     # tail source, bias diode, second-stage sources, common-mode loads
     ota_mos tail sg13_hv_pmos 10 1 120.0 $y_pmos [string repeat A 36] \

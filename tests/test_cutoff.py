@@ -9,7 +9,6 @@ from grulow.cutoff import (
     RecordError,
     estimate_cutoff,
     error_percent,
-    gain,
     main,
     normalise,
     prototype_crossings,
@@ -19,6 +18,8 @@ from grulow.cutoff import (
     shape_error,
     step_response,
 )
+from grulow import prototype
+from grulow.prototype import Placement, gain
 
 CASES = Path(__file__).parent / "cases"
 
@@ -224,3 +225,42 @@ def test_command_line_fails_with_the_message(tmp_path, capsys, name):
 def test_command_line_refuses_garbled_case(capsys):
     assert main([str(CASES / "garbled.txt")]) != 0
     assert "expected two numbers" in capsys.readouterr().err
+
+
+# the table of prototype poles
+
+LOWER_Q = Placement(real=(1.0, 1.1), pair_frequency=0.96, pair_q=1.3)
+
+
+def placement_record(placement, cutoff_hz, toggle=0.4e-6, length=4e-6, points=3000):
+    time = np.linspace(0.0, length, points)
+    edge = np.clip(time - toggle, 0.0, None) * cutoff_hz
+    return time, 1.65 + 0.4 * step_response(prototype_poles(placement), edge)
+
+
+def test_table_poles_are_the_extractor_prototype():
+    assert np.allclose(prototype_poles(), prototype.TABLE.poles())
+    assert prototype.TABLE.real == (0.903, 1.023)
+    assert (prototype.TABLE.pair_frequency, prototype.TABLE.pair_q) == (0.940, 1.60)
+
+
+def test_extractor_follows_the_table(monkeypatch):
+    time, value = placement_record(LOWER_Q, 2.45e6)
+    today = estimate_cutoff(time, value, after=0.4e-6)
+    assert error_percent(today.cutoff_hz, 2.45e6) > 2
+    monkeypatch.setattr(prototype, "TABLE", LOWER_Q)
+    assert error_percent(estimate_cutoff(time, value, after=0.4e-6).cutoff_hz, 2.45e6) < 0.3
+    monkeypatch.undo()
+    assert estimate_cutoff(time, value, after=0.4e-6).cutoff_hz == pytest.approx(today.cutoff_hz, rel=1e-9)
+
+
+def test_placement_can_be_given_to_the_extractor():
+    time, value = placement_record(LOWER_Q, 1.9e6)
+    assert error_percent(estimate_cutoff(time, value, placement=LOWER_Q).cutoff_hz, 1.9e6) < 0.3
+    time, value = placement_record(prototype.TABLE, 1.9e6)
+    assert error_percent(estimate_cutoff(time, value, placement=LOWER_Q).cutoff_hz, 1.9e6) > 2
+
+
+def test_pair_below_half_q_is_refused():
+    with pytest.raises(prototype.PrototypeError):
+        Placement(real=(1.0, 1.0), pair_frequency=1.0, pair_q=0.4).poles()

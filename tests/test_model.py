@@ -6,6 +6,7 @@ import pytest
 
 from grulow import model
 from grulow import model_bench
+from grulow import prototype
 from grulow.model import Filter, ModelError, Ota
 
 CASES = Path(__file__).parent / "cases"
@@ -201,3 +202,30 @@ def test_bench_fails_cleanly_without_its_netlist(tmp_path, capsys):
     assert model_bench.main(["--netlist", str(tmp_path / "missing.spice"), "--header", str(header),
                              str(tmp_path / "run")]) == 1
     assert "grulow-model" in capsys.readouterr().err
+
+
+# synthesis from the table of prototype poles
+
+def test_section_polynomial_has_the_equations_roots():
+    filt = unity_filter(r_source=0.0, r_a=1100, r_b=700)
+    polynomial = model.section_polynomial(filt.r_a, filt.c_a, filt.r_b, filt.r_q, filt.r_fb, filt.c_i, filt.c_x)
+    stage = -2 * math.pi * model.input_stage_pole(filt)
+    found = [root for root in model.poles(filt) if abs(root - stage) > 1e-6 * abs(stage)]
+    expected = np.real(np.poly(found))[::-1]
+    assert polynomial == pytest.approx(expected / expected[0], rel=1e-6)
+
+
+@pytest.mark.parametrize("placement", [prototype.TABLE,
+                                       prototype.Placement(real=(1.15, 1.05), pair_frequency=0.97, pair_q=1.3)])
+def test_synthesised_filter_has_the_placement(placement):
+    filt = model.synthesised(placement, 2.45e6, 50, 1750, 1800, 900, 900, 450, 1800)
+    assert model.f3db(filt) == pytest.approx(2.45e6, rel=1e-4)
+    expected = placement.poles() * 2.45e6
+    assert model.input_stage_pole(filt) == pytest.approx(-expected[0].real / (2 * math.pi), rel=1e-9)
+    pairs = model.pole_pairs(model.poles(filt))
+    real = sorted(f for f, q in pairs if q is None)
+    assert real == pytest.approx(sorted(-expected[:2].real / (2 * math.pi)), rel=1e-5)
+    (f0, q), = [(f, q) for f, q in pairs if q is not None]
+    assert f0 == pytest.approx(abs(expected[2]) / (2 * math.pi), rel=1e-5)
+    assert q == pytest.approx(placement.pair_q, rel=1e-5)
+

@@ -6,10 +6,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-# prototype poles, relative to the -3 dB frequency
-REAL_POLES = (0.903, 1.023)
-PAIR_FREQUENCY = 0.940
-PAIR_Q = 1.60
+from grulow import prototype
 
 LEVELS = tuple(np.round(np.linspace(0.1, 0.9, 9), 2))
 MIN_SAMPLES = 20
@@ -37,41 +34,9 @@ class Estimate:
 
 # prototype
 
-def pair_poles(frequency, quality):
-    real = -frequency / (2 * quality)
-    imaginary = frequency * math.sqrt(1 - 1 / (4 * quality**2))
-    return [complex(real, imaginary), complex(real, -imaginary)]
-
-
-def gain(poles, omega):
-    s = 1j * np.asarray(omega, dtype=float)
-    response = np.ones_like(s)
-    for pole in poles:
-        response = response * (-pole) / (s - pole)
-    return response
-
-
-def corner_omega(poles):
-    # Take the first downward crossing of -3 dB, because the pair peaks in the passband.
-    grid = np.linspace(1e-3, 5.0, 50001) * np.max(np.abs(poles))
-    below = np.abs(gain(poles, grid)) ** 2 < 0.5
-    if not below.any():
-        raise CutoffError("prototype has no -3 dB point")
-    index = int(np.argmax(below))
-    low, high = grid[index - 1], grid[index]
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if abs(gain(poles, middle)[()]) ** 2 < 0.5:
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
-
-
-def prototype_poles():
-    """Poles in rad/s of the prototype whose -3 dB frequency is exactly 1 Hz."""
-    normalised = np.array([-REAL_POLES[0], -REAL_POLES[1], *pair_poles(PAIR_FREQUENCY, PAIR_Q)])
-    return normalised / corner_omega(normalised) * 2 * math.pi
+def prototype_poles(placement=None):
+    """Poles in rad/s of the table's prototype, or of placement, whose -3 dB frequency is exactly 1 Hz."""
+    return (placement or prototype.TABLE).poles()
 
 
 def step_response(poles, time):
@@ -86,9 +51,14 @@ def step_response(poles, time):
     return response.real
 
 
+def prototype_crossings(levels=LEVELS, placement=None):
+    # the table is read at each call, so a changed entry is never served from the cache
+    return _crossings(tuple(levels), placement or prototype.TABLE)
+
+
 @functools.lru_cache(maxsize=None)
-def prototype_crossings(levels=LEVELS):
-    poles = prototype_poles()
+def _crossings(levels, placement):
+    poles = placement.poles()
     time = np.linspace(0.0, 5.0, 50001)
     response = step_response(poles, time)
     crossings = []
@@ -187,7 +157,7 @@ def shape_error(prototype_times, record_times):
     return float(np.max(np.abs(residual)) / rise)
 
 
-def estimate_cutoff(time, value, after=None):
+def estimate_cutoff(time, value, after=None, placement=None):
     if after is not None:
         keep = time >= after
         time, value = time[keep], value[keep]
@@ -207,7 +177,7 @@ def estimate_cutoff(time, value, after=None):
             f"{ripple / abs(step):.2%} of the step"
         )
 
-    prototype_times = prototype_crossings()
+    prototype_times = prototype_crossings(placement=placement)
     record_times = record_crossings(time, normalise(value, initial, final))
     slope, delay, _ = fit_time_scale(prototype_times, record_times)
     if slope <= 0:

@@ -139,6 +139,77 @@ def slp_of(f):
     return slp(f.r_b, f.r_fb, f.r_q, f.c_x, f.c_i, f.k)
 
 
+def section_polynomial(r_a, c_a, r_b, r_q, r_fb, c_i, c_x):
+    """Denominator of the passive section and the biquad with an ideal amplifier and k = -1, in rising powers
+    of s and scaled to one at dc: node equations at P, E and V with V held at zero."""
+    g = 1 / r_a + 1 / r_b
+    g_fb = 1 / r_fb
+    alpha = r_q * (1 / r_b + 1 / r_fb + 1 / r_q)
+    coefficients = np.array([g * g_fb,
+                             g * (alpha * c_i - c_x) + 2 * c_a * g_fb - r_q * c_i / r_b ** 2,
+                             g * c_i * c_x * r_q + 2 * c_a * (alpha * c_i - c_x),
+                             2 * c_a * c_i * c_x * r_q])
+    return coefficients / coefficients[0]
+
+
+def synthesised(placement, f3db_hz, r_source, r_in, r_f, r_a, r_b, r_q, r_fb, r_switch_in=0.0, r_switch_f=0.0,
+                temperature=27.0):
+    """The filter with ideal amplifiers whose poles are placement's at f3db_hz, for the given resistors.
+
+    Cf takes the first real pole. Ca, Ci and Cx take the second with the pair: the dc term of the section's
+    equation fixes Cx from Ci and Ca, its s cubed term Ci from Ca, and Ca is found where the s squared term
+    agrees, on a scan and then by bisection. Where several values of Ca agree, the smallest is taken.
+    """
+    poles = placement.poles() * f3db_hz
+    stage, passive = poles[0].real, poles[1].real
+    c_f = 1 / (-stage * (r_f + r_switch_f))
+    target = np.real(np.poly([passive, poles[2], poles[3]])[::-1])
+    target = target / target[0]
+    a1, a2, a3 = target[1:]
+
+    g = 1 / r_a + 1 / r_b
+    g_fb = 1 / r_fb
+    alpha = r_q * (1 / r_b + 1 / r_fb + 1 / r_q)
+    beta = alpha - r_q / (g * r_b ** 2)
+
+    def capacitors(c2):
+        # c2 = 2 Ca; the s term gives Cx = beta Ci + (c2 - a1 g) g_fb / g, the s cubed term a quadratic in Ci
+        offset = (c2 - a1 * g) * g_fb / g
+        a, b, c = c2 * r_q * beta, c2 * r_q * offset, -a3 * g * g_fb
+        if a <= 0:
+            return None
+        c_i = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
+        c_x = beta * c_i + offset
+        return (c_i, c_x) if c_i > 0 and c_x > 0 else None
+
+    def mismatch(c2):
+        found = capacitors(c2)
+        if found is None:
+            return None
+        c_i, c_x = found
+        return (g * c_i * c_x * r_q + c2 * (alpha * c_i - c_x)) / (g * g_fb) - a2
+
+    scan = np.logspace(-13, -8, 2001)
+    values = [mismatch(c2) for c2 in scan]
+    for index in range(len(scan) - 1):
+        low, high = values[index], values[index + 1]
+        if low is None or high is None or low * high > 0:
+            continue
+        left, right = scan[index], scan[index + 1]
+        for _ in range(80):
+            middle = math.sqrt(left * right)
+            if mismatch(middle) * low > 0:
+                left = middle
+            else:
+                right = middle
+        c2 = math.sqrt(left * right)
+        c_i, c_x = capacitors(c2)
+        return Filter(r_source=r_source, r_in=r_in, r_f=r_f, c_f=c_f, r_a=r_a, c_a=c2 / 2, r_b=r_b, r_q=r_q,
+                      r_fb=r_fb, c_i=c_i, c_x=c_x, r_switch_in=r_switch_in, r_switch_f=r_switch_f,
+                      temperature=temperature)
+    raise ModelError("no positive Ca, Ci and Cx place these poles with these resistors")
+
+
 class Equations:
     """Differential half-circuit equations, one row a node: KCL at S, P, E and V, the amplifier at U and O."""
 
@@ -201,18 +272,40 @@ def solve(filt, frequency, ota_in=None, ota_bq=None, injection=None):
     """Node voltages for a 1 V differential source, or for one noise injection {(kind, node): value}."""
     s = 2j * math.pi * frequency
     equations = Equations(filt, s, ota_in, ota_bq)
-    drive = np.zeros(len(NODES), dtype=complex)
+    return np.linalg.solve(equations.matrix, drive(equations, filt, ota_in, ota_bq, injection))
+
+
+def drive(equations, filt, ota_in=None, ota_bq=None, injection=None):
+    """The right-hand side of the equations for the source or for one noise injection."""
+    vector = np.zeros(len(NODES), dtype=complex)
     if injection is None:
-        drive[equations.index["S"]] = -1 / (filt.r_source + filt.r_in + filt.r_switch_in)
+        vector[equations.index["S"]] = -1 / (filt.r_source + filt.r_in + filt.r_switch_in)
     else:
         for (kind, node), value in injection.items():
             row = equations.index[node]
             if kind == "current" and node not in DRIVEN:
-                drive[row] -= value
+                vector[row] -= value
             elif kind == "voltage":
                 ota = ota_in if node == "U" else ota_bq
-                drive[row] = -(ota.gain if ota else 0) * value
-    return np.linalg.solve(equations.matrix, drive)
+                vector[row] = -(ota.gain if ota else 0) * value
+    return vector
+
+
+def responses(filt, frequency, ota_in=None, ota_bq=None):
+    """Output for the source and for each noise source at once, one matrix a frequency: (gain array,
+    {group: noise gain array}, {group: PSD function})."""
+    frequency = np.atleast_1d(frequency)
+    sources = noise_sources(filt, ota_in, ota_bq)
+    matrices, drives = [], []
+    for f in frequency:
+        equations = Equations(filt, 2j * math.pi * f, ota_in, ota_bq)
+        matrices.append(equations.matrix)
+        drives.append(np.stack([drive(equations, filt, ota_in, ota_bq)]
+                               + [drive(equations, filt, ota_in, ota_bq, injection) for _, injection, _ in sources],
+                               axis=1))
+    output = np.linalg.solve(np.array(matrices), np.array(drives))[:, NODES.index("O"), :]
+    return (output[:, 0], {group: output[:, k + 1] for k, (group, _, _) in enumerate(sources)},
+            {group: psd for group, _, psd in sources})
 
 
 def transfer(filt, frequency, ota_in=None, ota_bq=None):
