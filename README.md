@@ -27,68 +27,91 @@ Every transistor is sg13_hv, every resistor rppd and every capacitor cap_cmim.
 
 The figures of the whole filter come from the sign-off run `signoff run signoff/grulow.toml` of the sources in
 this commit, whose table is written to build/signoff/grulow/spec/table.md. In that run the SLP core is its drawn
-layout, extracted by Magic with capacitance only, and the other blocks are schematics with junction areas and
-estimated wire loads. The benches read the extraction with the parallel fingers of each device merged
-(python/grulow/parallel.py), which sign-off matches against the schematic. The typical column is tt_3v3_27c. The
-worst column is the worst of tt_3v3_27c, ss_3v0_125c, ss_3v0_m40c, ff_3v6_m40c and ff_3v6_m40c_rhigh_clow, and
-of ss_3v6_m40c, which the project adds, with the corner in parentheses. Mismatch rows are eight or twenty fixed-seed samples at tt_3v3_27c.
+layout, extracted by Magic with capacitance only, and the other blocks (ota_in, bias, mode decoder, switches,
+ladder, Cf, Ra, Ca) are schematics with junction areas, estimated wire loads and MIM bottom-plate loads. The
+benches read the extraction with the parallel fingers of each device merged (python/grulow/parallel.py), which
+sign-off matches against the schematic. Sign-off's own table labels every row "schematic"; the source column
+below says what was simulated. The typical column is tt_3v3_27c. The worst column is the worst of tt_3v3_27c,
+ss_3v0_125c, ss_3v0_m40c, ff_3v6_m40c and ff_3v6_m40c_rhigh_clow, and of ss_3v6_m40c, which the project adds,
+with the corner in parentheses. Mismatch rows are eight or twenty fixed-seed samples at tt_3v3_27c.
 
-| Row | Limit | Typical | Worst | Status |
-|---|---|---|---|---|
-| -3 dB frequency, untrimmed | 1.9 to 3.2 MHz | 2.451 MHz | 2.009 (ss_3v0_125c), 3.023 (ff_3v6_m40c) | met |
-| -3 dB frequency, 20 mismatch samples | 1.9 to 3.2 MHz | | 2.417 to 2.457 MHz | met |
-| attenuation at 10 MHz | at least 35 dB | 50.7 dB | 43.6 dB (ff_3v6_m40c) | met |
-| input-referred noise at 100 kHz | at most 30 nV/rtHz | 22.3 nV/rtHz | 28.0 nV/rtHz (ss_3v0_125c) | met |
-| THD, 1.6 Vppd at 200 kHz, 3.0 V | at most -60 dBc | -103.6 dBc | -100.0 dBc (ff_3v6_m40c) | met |
-| THD, 8 mismatch samples, 3.0 V | at most -60 dBc | | -85.3 dBc | met |
-| phase margin, ota_in differential | at least 55 deg | 77.8 deg | 65.3 deg (ff_3v6_m40c_rhigh_clow) | met |
-| phase margin, ota_in common mode | at least 55 deg | 129.5 deg | 127.5 deg (ff_3v6_m40c_rhigh_clow) | met |
-| phase margin, ota_bq differential | at least 55 deg | 74.1 deg | 64.6 deg (ff_3v6_m40c_rhigh_clow) | met |
-| phase margin, ota_bq common mode | at least 55 deg | 64.2 deg | 61.3 deg (ff_3v6_m40c_rhigh_clow) | met |
-| test-mode step cutoff against the .ac cutoff | at most 8 % | 1.35 % | 1.46 % (ss_3v0_125c) | met |
-| supply power, 3.3 V, normal mode | at most 16 mW | 15.35 mW | 15.57 mW (mismatch sample) | met |
-| 500 kHz against 10 MHz at the same input level | at least 35 dB | 50.7 dB | 43.6 dB (ff_3v6_m40c) | met |
-| gain from the pins through power-up, test mode and back, 200 kHz | -0.2 to 0.2 dB | 0.186 dB | | met |
-| start-up time, three starts | at most 20 us | 0.41 us | 0.53 us (ss_3v0_125c), 1.19 us (mismatch sample) | met |
-| model against transistors (extracted core), -3 dB frequency | at most 5 % | 0.27 % | 0.59 % (ss_3v0_125c) | met |
-| integrated output noise, 10 kHz to 2.5 MHz (stretch) | at most 50 uV | 59.3 uV | | missed, gates nothing |
+| Row | Limit | Typical | Worst | Source | Status |
+|---|---|---|---|---|---|
+| -3 dB frequency, untrimmed | 1.9 to 3.2 MHz | 2.448 MHz | 2.006 (ss_3v0_125c), 3.020 (ff_3v6_m40c) | extracted core | met |
+| -3 dB frequency, 20 mismatch samples | 1.9 to 3.2 MHz | | 2.420 to 2.453 MHz | extracted core | met |
+| attenuation at 10 MHz | at least 35 dB | 50.6 dB | 43.5 dB (ff_3v6_m40c) | extracted core | met |
+| input-referred noise at 100 kHz | at most 30 nV/rtHz | 22.3 nV/rtHz | 28.0 nV/rtHz (ss_3v0_125c) | extracted core | met |
+| THD, 1.6 Vppd at 200 kHz, 3.0 V | at most -60 dBc | -104.0 dBc | -100.7 dBc (ff_3v6_m40c) | extracted core | met |
+| THD, 8 mismatch samples, 3.0 V | at most -60 dBc | | -79.8 dBc | extracted core | met |
+| phase margin, ota_in differential | at least 55 deg | 72.1 deg | 63.3 deg (ff_3v6_m40c_rhigh_clow) | ota_in schematic, loaded by the extracted core | met |
+| phase margin, ota_in common mode | at least 55 deg | 126.9 deg | 124.6 deg (ff_3v6_m40c_rhigh_clow) | ota_in schematic, loaded by the extracted core | met |
+| phase margin, ota_bq differential | at least 55 deg | 73.5 deg | 63.9 deg (ff_3v6_m40c_rhigh_clow) | extracted core | met |
+| phase margin, ota_bq common mode | at least 55 deg | 63.9 deg | 61.0 deg (ff_3v6_m40c_rhigh_clow) | extracted core | met |
+| test-mode step cutoff against the .ac cutoff | at most 8 % | 1.44 % | 1.56 % (ss_3v0_125c) | extracted core and extractor | met |
+| supply power, 3.3 V, normal mode | at most 16 mW | 15.35 mW | 15.60 mW (mismatch sample) | extracted core | met |
+| 500 kHz against 10 MHz at the same input level | at least 35 dB | 50.6 dB | 43.6 dB (ff_3v6_m40c) | extracted core | met |
+| gain from the pins through power-up, test mode and back, 200 kHz | -0.2 to 0.2 dB | 0.186 dB | | extracted core | met |
+| start-up time, three starts | at most 20 us | 0.41 us | 0.53 us (ss_3v0_125c), 0.90 us (mismatch sample) | extracted core | met |
+| model against transistors, -3 dB frequency | at most 5 % | 0.31 % | 0.63 % (ss_3v0_125c) | model against the extracted core | met |
+| integrated output noise, 10 kHz to 2.5 MHz (stretch) | at most 50 uV | 59.1 uV | | extracted core | missed, gates nothing |
 
-The margins of ota_bq are taken on the extracted core. The loops bench breaks each loop at the gates that read
-it, in the netlists that sign-off supplies, and takes the loop gain from a voltage and a current injection. On
-the schematic at the five corners this gives the same margins, to the printed digit, as a break at the OTA's
-outputs. The margins of ota_in are schematic figures of that OTA, loaded by the extracted core. The extraction
-takes about 8 deg from ota_bq's loops (its differential margin at ff_3v6_m40c_rhigh_clow is 72.5 deg on the
-schematic and 64.6 deg extracted) and moves the cutoff by less than 0.2 % (at ss_3v0_125c from 2.007 MHz on the
-schematic to 2.009 MHz extracted, at tt_3v3_27c from 2.4514 to 2.4511 MHz).
+The THD typical figure is at 3.0 V. The margins of ota_bq are taken on the extracted core. The loops bench
+breaks each loop at the gates that read it, in the netlists that sign-off supplies, and takes the loop gain from
+a voltage and a current injection. The margins of ota_in are schematic figures of that OTA, loaded by the
+extracted core. The input pair's end dummies in the core sit wholly on the tail, so the extraction gives the
+first-stage outputs the schematic's junction exactly. Extraction still takes about 8.5 deg from ota_bq's
+differential loop at ff_3v6_m40c_rhigh_clow (72.4 deg on the schematic, 63.9 deg extracted) and about 8 deg
+from its common-mode loop (69.3 and 61.0 deg), which is the wiring's cost, not the dummies'.
 
-The project adds rows of its own, each met in the same run. They hold the passband gain from the 50 ohm source
-within 0.1 dB (-0.023 to -0.059 dB), the output level of the distortion run at 1.6 Vppd or more (1.646 Vppd at
-least), the four test-mode margins at 55 deg (63.2 deg at least, ota_bq's common-mode loop), and the largest
-|VGS|, |VGD| or |VDS| of any MOS at 3.3 V (3.24 V at ff_3v6_m40c). They also hold the cutoff with VOCM
-overdriven to 1.2 V and to VDD - 1.2 V (2.010 to 3.024 MHz), ota_bq's second-stage current at 0.7 mA or more
-(0.975 mA at ss_3v0_125c), and start-up, power, second-stage current and every margin over eight mismatch
-samples.
+The project adds rows of its own, each met in the same run, at every corner unless said otherwise:
 
-The drawn core has a configuration of its own, `signoff run signoff/slp_core.toml`. Its LVS matches and its
-extraction gives 9.9 pF of wiring capacitance. On the extracted core alone, driven through Ra and Ca, the
-biquad's pole pair lies at 2.122 to 3.190 MHz over the five corners (2.596 MHz at tt_3v3_27c, Q 1.34), within
-the 2.025 to 3.411 MHz that the cutoff window allows. The project's own script counts zero violations of LU.b
-and of the wide-metal spacing rules. The kit's DRC deck finds one fault, its recommended rule MIM.gR: the core
-holds 230,546 um2 of MIM, more than the 174,800 um2 recommended for a whole chip, because the noise row sets
-the impedance level and with it the capacitance. It stands in signoff/pending.
+| Row | Limit | Worst | Source |
+|---|---|---|---|
+| passband gain from the 50 ohm source | -0.1 to 0.1 dB | -0.023 to -0.059 dB | extracted core |
+| output level of the distortion run, 3.0 V | at least 1.6 Vppd | 1.646 Vppd | extracted core |
+| the four test-mode margins | at least 55 deg | 63.2 deg (ota_bq differential, ff_3v6_m40c_rhigh_clow) | as the normal-mode margins |
+| largest abs(VGS), abs(VGD) or abs(VDS) of any MOS | at most 3.3 V | 3.24 V (the 3.6 V corners) | schematic blocks and the extracted core |
+| the same, every corner at 125 C | at most 3.3 V | 3.24 V (the 3.6 V corners) | schematic blocks and the extracted core |
+| MOS below the rated length (0.6 um NMOS, 0.5 um PMOS) | none | none | every netlist simulated |
+| on-resistance of Sin and of Sfb | at most 60 ohm | 51.5 ohm (ss_3v0_m40c) | schematic |
+| on-resistance of Sstep | at most 60 ohm | 39.2 ohm (ss_3v0_125c) | schematic |
+| on-resistance of Sout | at most 200 ohm | 48.1 ohm (ss_3v0_125c) | schematic |
+| cutoff with VOCM overdriven to 1.2 V and to VDD - 1.2 V | 1.9 to 3.2 MHz | 2.006 to 3.020 MHz | extracted core |
+| ota_bq's second-stage current | at least 0.7 mA | 0.975 mA (ss_3v0_125c) | extracted core |
+| start-up, power, second-stage current and every margin, 8 mismatch samples | as above | 0.90 us, 15.60 mW, 0.968 mA, 62.9 deg | as above |
+
+The drawn core has a configuration of its own, `signoff run signoff/slp_core.toml`, whose table is written to
+build/signoff/slp_core/spec/table.md. Its LVS matches and its extraction gives 9.85 pF of wiring capacitance.
+On the extracted core alone, driven through Ra and Ca, the biquad's pole pair lies at 2.125 to 3.193 MHz over
+the five corners (2.599 MHz at tt_3v3_27c), within the 2.025 to 3.411 MHz that the cutoff window allows. The
+project's own script counts zero violations of LU.b and of the wide-metal spacing rules, and the kit's KLayout
+antenna deck, run by python/grulow/antenna.py, finds no violation. The kit's DRC deck finds one fault, its
+recommended rule MIM.gR: the core holds 230,546 um2 of MIM, more than the 174,800 um2 recommended for a whole
+chip, because the noise row sets the impedance level and with it the capacitance. It stands in signoff/pending.
 
 The model of the filter's pole errors and noise (python/grulow/model.py) takes every parameter from block runs
 that its command bench makes at each corner in the netlists that sign-off supplies: each OTA's gain, poles and
 input noise from its gates to its outputs in its place in the filter, and every resistor, capacitor and switch
-at the corner. It places the -3 dB frequency within 0.04 to 0.59 % of the transistors with the extracted core,
+at the corner. It places the -3 dB frequency within 0.11 to 0.63 % of the transistors with the extracted core,
 and its noise at 100 kHz within 0.4 %. Its breakdown of the integrated noise at tt_3v3_27c gives ota_bq 45.6 %
-and the biquad's resistors 39.9 % of the total. The datasheet (doc/datasheet.rst) gives the model's figures, its
-sweeps and the typical curves.
+and the biquad's resistors 39.9 % of the total. The prototype's poles, which the model's synthesis and the step
+extractor share, are one table in python/grulow/prototype.py. The datasheet (doc/datasheet.rst) gives the
+model's figures, its sweeps and the typical curves.
+
+The model's search of the pole placement (`make placement`) found a placement with a pair Q of 1.20 and both
+real poles at 1.256 f3db that gives 44.69 uV of integrated noise on the schematic against 58.71 uV, with every
+row run on it met. It needs the core's capacitor array and resistor row redrawn, so the landed placement
+stands until then, and the stretch row stays missed (Design failures, section Fourth attempt: the pole
+placement).
 
 signoff/grulow.toml ends in SIGNOFF PASS, with the stretch row printed as missed, and signoff/slp_core.toml in
 SIGNOFF OPEN, its one failure on the pending list. Every figure not yet met is listed in signoff/pending, which
-CI prints. The corners outside the locked set are
-recorded in Corner crossings.
+CI prints. The corners outside the locked set are recorded in Corner crossings.
+
+In a clean clone with an empty HOME, `bash .ci/run` passed on these sources in 1,105 s (18.4 minutes) on
+8 cores, with 224 tests passed, grulow in SIGNOFF PASS and slp_core in SIGNOFF OPEN. The run restricted to two
+cores (`taskset -c 0,1 bash .ci/run`) was started on the same sources and is not recorded here yet; the last
+recorded two-core time, for the first drawn core, was 63 minutes.
 
 ## Layout of the SLP core
 
@@ -117,6 +140,7 @@ package, and matplotlib for the datasheet's curves.
 | `make test` | what CI runs: the Python tests, then `signoff run` whole on signoff/slp_core.toml and signoff/grulow.toml |
 | `make build` | the core's GDS and its extraction with merged fingers, under build/ |
 | `make crossings` | the shortest benches at the corner crossings outside CI, recorded in Corner crossings |
+| `make placement` | the model's search of the pole placement, from the model bench's runs at the five locked corners, under build/placement/ |
 | `make sweeps` | the records too long for CI, under build/sweeps/: the model at the five locked corners and over temperature, and the whole filter's THD against output level |
 | `make plots` | the layout picture and the datasheet's curves in doc/, from the sign-off run's records and the sweeps (needs matplotlib) |
 
