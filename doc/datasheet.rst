@@ -200,43 +200,43 @@ the last column are the project's own, and the others are locked with the Grulow
    * - ``f3db``
      - -3 dB frequency, untrimmed
      - 1.9 to 3.2 MHz
-     - 2.451
-     - 2.009 (ss_3v0_125c), 3.023 (ff_3v6_m40c)
+     - 2.448
+     - 2.006 (ss_3v0_125c), 3.020 (ff_3v6_m40c)
      - filter run, extracted core
      - specification
    * - ``f3db_mismatch``
      - -3 dB frequency, 20 samples
      - 1.9 to 3.2 MHz
      -
-     - 2.417 (sample 8), 2.457 (sample 13)
+     - 2.420 (sample 14), 2.453 (sample 12)
      - filter run, extracted core
      - specification
    * - ``f3db_vocm_low``
      - -3 dB frequency, VOCM driven to 1.2 V through 100 ohm
      - 1.9 to 3.2 MHz
-     - 2.452
-     - 2.010 (ss_3v0_125c), 3.024 (ff_3v6_m40c)
+     - 2.448
+     - 2.006 (ss_3v0_125c), 3.020 (ff_3v6_m40c)
      - filter run, extracted core
      - project
    * - ``f3db_vocm_high``
      - -3 dB frequency, VOCM driven to VDD - 1.2 V through 100 ohm
      - 1.9 to 3.2 MHz
-     - 2.451
-     - 2.010 (ss_3v0_125c), 3.022 (ff_3v6_m40c)
+     - 2.449
+     - 2.008 (ss_3v0_125c), 3.020 (ff_3v6_m40c)
      - filter run, extracted core
      - project
    * - ``model_f3db``
      - -3 dB frequency of the model against the transistors, magnitude of the error
      - at most 5 %
-     - 0.27
-     - 0.59 (ss_3v0_125c)
+     - 0.31
+     - 0.63 (ss_3v0_125c)
      - filter run, model against the extracted core
      - specification
    * - ``f0``
      - Pole-pair frequency of the biquad alone, core inputs to outputs
      - 2.025 to 3.411 MHz
-     - 2.596
-     - 2.122 (ss_3v0_125c), 3.190 (ff_3v6_m40c)
+     - 2.599
+     - 2.125 (ss_3v0_125c), 3.193 (ff_3v6_m40c)
      - core run, extracted core alone
      - project
    * - ``passband``
@@ -249,14 +249,14 @@ the last column are the project's own, and the others are locked with the Grulow
    * - ``atten_10m``
      - Attenuation at 10 MHz relative to the passband gain
      - at least 35 dB
-     - 50.7
-     - 43.6 (ff_3v6_m40c)
+     - 50.6
+     - 43.5 (ff_3v6_m40c)
      - filter run, extracted core
      - specification
    * - ``function``
      - Transient, 500 kHz tone against a 10 MHz tone of the same input level
      - at least 35 dB
-     - 50.7
+     - 50.6
      - 43.6 (ff_3v6_m40c)
      - filter run, extracted core
      - specification
@@ -277,113 +277,113 @@ the last column are the project's own, and the others are locked with the Grulow
    * - ``noise_int``
      - Integrated output noise, 10 kHz to 2.5 MHz, tt_3v3_27c only, stretch row
      - at most 50 uV
-     - 59.3 (missed)
+     - 59.1 (missed)
      -
      - filter run, extracted core
      - specification
    * - ``thd``
      - THD of a 1.6 Vppd 200 kHz output, VDD at 3.0 V at every corner
      - at most -60 dBc
-     - -103.6
-     - -100.0 (ff_3v6_m40c at 3.0 V)
+     - -105.9
+     - -100.7 (ff_3v6_m40c at 3.0 V)
      - filter run, extracted core
      - specification
    * - ``thd_mismatch``
      - THD as above, 8 samples at 3.0 V
      - at most -60 dBc
      -
-     - -85.3 (sample 5)
+     - -79.8 (sample 7)
      - filter run, extracted core
      - specification
    * - ``thd_level``
      - Output level of the THD run, VDD at 3.0 V
      - at least 1.6 Vppd
-     - 1.650
+     - 1.649
      - 1.646 (ss_3v0_125c at 3.0 V)
      - filter run, extracted core
      - project
    * - ``pm_in_dm``
      - Phase margin of ota_in, differential loop
      - at least 55 deg
-     - 77.8
-     - 65.3 (ff_3v6_m40c_rhigh_clow)
+     - 72.1
+     - 63.3 (ff_3v6_m40c_rhigh_clow)
      - filter run, extracted core
      - specification
    * - ``pm_in_cm``
      - Phase margin of ota_in, common-mode loop
      - at least 55 deg
-     - 129.5
-     - 127.5 (ff_3v6_m40c_rhigh_clow)
+     - 126.9
+     - 124.6 (ff_3v6_m40c_rhigh_clow)
      - filter run, extracted core
      - specification
    * - ``pm_bq_dm``
      - Phase margin of ota_bq, differential loop
      - at least 55 deg
-     - 74.1
-     - 64.6 (ff_3v6_m40c_rhigh_clow)
+     - 73.5
+     - 63.9 (ff_3v6_m40c_rhigh_clow)
      - filter run, extracted core
      - specification
    * - ``pm_bq_cm``
      - Phase margin of ota_bq, common-mode loop
      - at least 55 deg
-     - 64.2
-     - 61.3 (ff_3v6_m40c_rhigh_clow)
+     - 63.9
+     - 61.0 (ff_3v6_m40c_rhigh_clow)
      - filter run, extracted core
      - specification
    * - ``pm_in_dm_test``
      - As pm_in_dm, in test mode
      - at least 55 deg
-     - 79.8
-     - 65.6 (ff_3v6_m40c_rhigh_clow)
+     - 75.9
+     - 64.2 (ff_3v6_m40c_rhigh_clow)
      - filter run, extracted core
      - project
    * - ``pm_in_cm_test``
      - As pm_in_cm, in test mode
      - at least 55 deg
-     - 132.5
-     - 131.4 (ff_3v6_m40c_rhigh_clow)
+     - 130.9
+     - 129.7 (ff_3v6_m40c_rhigh_clow)
      - filter run, extracted core
      - project
    * - ``pm_bq_dm_test``
      - As pm_bq_dm, in test mode
      - at least 55 deg
-     - 71.4
-     - 63.4 (ff_3v6_m40c_rhigh_clow)
+     - 70.9
+     - 63.2 (ff_3v6_m40c_rhigh_clow)
      - filter run, extracted core
      - project
    * - ``pm_bq_cm_test``
      - As pm_bq_cm, in test mode
      - at least 55 deg
-     - 66.1
-     - 63.2 (ff_3v6_m40c_rhigh_clow)
+     - 66.3
+     - 63.5 (ff_3v6_m40c_rhigh_clow)
      - filter run, extracted core
      - project
    * - ``pm_in_dm_mismatch``
      - As pm_in_dm, 8 samples
      - at least 55 deg
      -
-     - 77.6 (sample 2)
+     - 72.0 (sample 2)
      - filter run, extracted core
      - project
    * - ``pm_in_cm_mismatch``
      - As pm_in_cm, 8 samples
      - at least 55 deg
      -
-     - 129.2 (sample 3)
+     - 126.7 (sample 3)
      - filter run, extracted core
      - project
    * - ``pm_bq_dm_mismatch``
      - As pm_bq_dm, 8 samples
      - at least 55 deg
      -
-     - 73.4 (sample 1)
+     - 73.0 (sample 4)
      - filter run, extracted core
      - project
    * - ``pm_bq_cm_mismatch``
      - As pm_bq_cm, 8 samples
      - at least 55 deg
      -
-     - 63.8 (sample 6)
+     - 62.9 (sample 8)
      - filter run, extracted core
      - project
    * - ``stage2_bq``
@@ -397,14 +397,14 @@ the last column are the project's own, and the others are locked with the Grulow
      - As stage2_bq, 8 samples
      - at least 0.7 mA
      -
-     - 0.991 (sample 8)
+     - 0.968 (sample 8)
      - filter run, extracted core
      - project
    * - ``step_cutoff``
      - Cutoff from the test-mode step against the normal-mode ac cutoff, magnitude of the error
      - at most 8 %
-     - 1.35
-     - 1.46 (ss_3v0_125c)
+     - 1.44
+     - 1.56 (ss_3v0_125c)
      - filter run, extracted core and extractor
      - specification
    * - ``power``
@@ -418,7 +418,7 @@ the last column are the project's own, and the others are locked with the Grulow
      - As power, 8 samples
      - at most 16 mW
      -
-     - 15.57 (sample 2)
+     - 15.60 (sample 2)
      - filter run, extracted core
      - project
    * - ``startup``
@@ -432,7 +432,7 @@ the last column are the project's own, and the others are locked with the Grulow
      - As startup, 8 samples
      - at most 20 us
      -
-     - 1.19 (sample 8)
+     - 0.90 (sample 3)
      - filter run, extracted core
      - project
    * - ``stress``
@@ -442,6 +442,48 @@ the last column are the project's own, and the others are locked with the Grulow
      - 2.97
      - 3.24 (ff_3v6_m40c, ff_3v6_m40c_rhigh_clow, ss_3v6_m40c)
      - filter run, extracted core
+     - project
+   * - ``stress_125c``
+     - As stress, every corner at 125 C
+     - at most 3.3 V
+     - 2.97
+     - 3.24 (ff_3v6_m40c, ff_3v6_m40c_rhigh_clow, ss_3v6_m40c at 125 C)
+     - filter run, extracted core
+     - project
+   * - ``device_length``
+     - MOS shorter than 0.6 um (NMOS) or 0.5 um (PMOS)
+     - none
+     - 0
+     - 0
+     - filter run, every netlist
+     - project
+   * - ``ron_sin``, ``ron_sfb``
+     - On-resistance of Sin and of Sfb, normal mode, at the summing node's level
+     - at most 60 ohm
+     - 27.2
+     - 51.5 (ss_3v0_m40c)
+     - filter run, schematic switches
+     - project
+   * - ``ron_sstep``
+     - On-resistance of Sstep, test mode, at the summing node's level
+     - at most 60 ohm
+     - 19.9
+     - 39.2 (ss_3v0_125c)
+     - filter run, schematic switches
+     - project
+   * - ``ron_sout``
+     - On-resistance of Sout, test mode, at the level of OUTP
+     - at most 200 ohm
+     - 27.7
+     - 48.1 (ss_3v0_125c)
+     - filter run, schematic switches
+     - project
+   * - ``antenna``
+     - Violations of the kit's KLayout antenna deck on the drawn core
+     - none
+     - 0
+     -
+     - core run, drawn core
      - project
 
 Every row is met except the stretch row noise_int, which is missed, gates nothing and stands on the pending

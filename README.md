@@ -41,7 +41,7 @@ with the corner in parentheses. Mismatch rows are eight or twenty fixed-seed sam
 | -3 dB frequency, 20 mismatch samples | 1.9 to 3.2 MHz | | 2.420 to 2.453 MHz | extracted core | met |
 | attenuation at 10 MHz | at least 35 dB | 50.6 dB | 43.5 dB (ff_3v6_m40c) | extracted core | met |
 | input-referred noise at 100 kHz | at most 30 nV/rtHz | 22.3 nV/rtHz | 28.0 nV/rtHz (ss_3v0_125c) | extracted core | met |
-| THD, 1.6 Vppd at 200 kHz, 3.0 V | at most -60 dBc | -104.0 dBc | -100.7 dBc (ff_3v6_m40c) | extracted core | met |
+| THD, 1.6 Vppd at 200 kHz, 3.0 V | at most -60 dBc | -105.9 dBc | -100.7 dBc (ff_3v6_m40c) | extracted core | met |
 | THD, 8 mismatch samples, 3.0 V | at most -60 dBc | | -79.8 dBc | extracted core | met |
 | phase margin, ota_in differential | at least 55 deg | 72.1 deg | 63.3 deg (ff_3v6_m40c_rhigh_clow) | ota_in schematic, loaded by the extracted core | met |
 | phase margin, ota_in common mode | at least 55 deg | 126.9 deg | 124.6 deg (ff_3v6_m40c_rhigh_clow) | ota_in schematic, loaded by the extracted core | met |
