@@ -56,7 +56,7 @@ differential Miller OTAs whose common-mode loop acts on the second-stage current
 
 The SLP core (574 by 657 um) places Ci and Cx of both sides in one common-centroid array of 1.19 pF units with a
 ring of dummies, and Rb, Rq and Rfb in one interdigitated row of 0.45 kohm strips. In the core run
-(``signoff run signoff/slp_core.toml``) its LVS matches with 47 devices and 8 ports, its extraction adds 9.9 pF
+(``signoff run signoff/slp_core.toml``) its LVS matches with 47 devices and 8 ports, its extraction adds 9.85 pF
 of wiring capacitance, and the project's own script for LU.b and the wide-metal spacing rules counts no
 violation. The kit's DRC deck in that run reports one recommended rule, MIM.gR, because the core holds
 230,546 um2 of MIM against the 174,800 um2 recommended for a whole chip. The rest of the filter adds about
@@ -956,8 +956,8 @@ below 1 mV, an edge whose last 10 % moves by more than 1 % of the step, and an e
 the prototype by more than 4 % of the 10 to 90 % time.
 
 The sign-off step testbench runs the extractor with the normal-mode ac cutoff of the same circuit and corner as
-its reference. In the filter run the estimate read 0.92 to 1.46 % below the ac cutoff at every corner, for
-example 2.418 MHz against 2.451 MHz at tt_3v3_27c.
+its reference. In the filter run the estimate read 0.98 to 1.56 % below the ac cutoff at every corner, for
+example 2.413 MHz against 2.448 MHz at tt_3v3_27c.
 
 Gate stress at 3.6 V
 ~~~~~~~~~~~~~~~~~~~~
