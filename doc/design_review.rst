@@ -244,12 +244,13 @@ the project, which it then rebuilds. The fault must make the named row fail at o
      - row f3db of signoff/grulow.toml, 0.418 to 0.627 MHz at the six corners
    * - fault_half_miller
      - ota_in's Miller capacitors at half their area, 3.5 pF in place of 6.9 pF.
-     - row pm_in_dm of signoff/grulow.toml, 42.7 to 57.5 deg at the six corners, five of them below 55
+     - row pm_in_dm of signoff/grulow.toml, 39.8 to 51.8 deg at the six corners, every one below 55
    * - fault_layout_cx
      - One unit of CxP in the corner of the capacitor map is drawn as a unit of CxN, in the layout script alone.
      - LVS of signoff/slp_core.toml
 
-fault_half_miller also moves the model's figures for ota_in. The figures without the fault come from the
+fault_half_miller also moves the model's figures for ota_in. The table below was made on the revision before
+the switches were lengthened, whose ota_in margins were up to 5 deg higher. The figures without the fault come from the
 sign-off run of signoff/grulow.toml, and those with it from `signoff sim signoff/grulow.toml loops model
 --samples 0` at the six corners on a copy with the patch applied, both with the drawn core extracted.
 
