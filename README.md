@@ -109,9 +109,9 @@ SIGNOFF OPEN, its one failure on the pending list. Every figure not yet met is l
 CI prints. The corners outside the locked set are recorded in Corner crossings.
 
 In a clean clone with an empty HOME, `bash .ci/run` passed on these sources in 1,105 s (18.4 minutes) on
-8 cores, with 224 tests passed, grulow in SIGNOFF PASS and slp_core in SIGNOFF OPEN. The run restricted to two
-cores (`taskset -c 0,1 bash .ci/run`) was started on the same sources and is not recorded here yet; the last
-recorded two-core time, for the first drawn core, was 63 minutes.
+8 cores, with 224 tests passed, grulow in SIGNOFF PASS and slp_core in SIGNOFF OPEN. Restricted to two cores
+(`taskset -c 0,1 bash .ci/run`), again in a clean clone with an empty HOME, it passed in 3,303 s (55.1 minutes)
+with the same verdicts.
 
 ## Layout of the SLP core
 
