@@ -975,4 +975,5 @@ switched node. The oxide then carries the voltage from gate to channel, which li
 body's difference to the channel falls across the junction below it. The stress testbench reads VGS, VGD and VDS
 of every transistor, at both modes' operating points and through a 1 us supply ramp, and the rows stress and
 stress_125c hold the largest of them to 3.3 V at every corner, at the corner's own temperature and at 125 C.
-The 3.6 V corners read 3.24 V, from the mode decoder's inverters on VDDL (0.9 VDD).
+The 3.6 V corners read 3.24 V, which is VDDL (0.9 VDD) across a mode-decoder transistor or across the
+gate of the off copy of Sout, whose gate sits at VDDL and its far side at VSS.

@@ -250,9 +250,10 @@ the project, which it then rebuilds. The fault must make the named row fail at o
      - LVS of signoff/slp_core.toml
 
 fault_half_miller also moves the model's figures for ota_in. The table below was made on the revision before
-the switches were lengthened, whose ota_in margins were up to 5 deg higher. The figures without the fault come from the
-sign-off run of signoff/grulow.toml, and those with it from `signoff sim signoff/grulow.toml loops model
---samples 0` at the six corners on a copy with the patch applied, both with the drawn core extracted.
+the switches were lengthened, whose ota_in margins were up to 6 deg higher, and was not made again. Its figures
+without the fault come from that revision's sign-off run of signoff/grulow.toml, and those with it from
+`signoff sim signoff/grulow.toml loops model --samples 0` at the six corners on a copy with the patch applied,
+both with the drawn core extracted.
 
 .. list-table::
    :header-rows: 1

@@ -61,7 +61,8 @@ a voltage and a current injection. The margins of ota_in are schematic figures o
 extracted core. The input pair's end dummies in the core sit wholly on the tail, so the extraction gives the
 first-stage outputs the schematic's junction exactly. Extraction still takes about 8.5 deg from ota_bq's
 differential loop at ff_3v6_m40c_rhigh_clow (72.4 deg on the schematic, 63.9 deg extracted) and about 8 deg
-from its common-mode loop (69.3 and 61.0 deg), which is the wiring's cost, not the dummies'.
+from its common-mode loop (69.3 and 61.0 deg), which is the wiring's cost, not the dummies'. The schematic
+figures come from the loops bench run alone by `signoff sim` with `--schematic` at that corner.
 
 The project adds rows of its own, each met in the same run, at every corner unless said otherwise:
 
