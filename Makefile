@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/grulow.toml
 CORNER ?= tt_3v3_27c
 JOBS ?= 4
-BENCHES := ac noise thd loops model step power func chip startup stress switches overdrive
+BENCHES := ac noise thd stage loops model step power func chip startup stress switches overdrive
 export PYTHONPATH := $(CURDIR)/python
 
 .PHONY: all build benches test unit signoff crossings sweeps placement plots clean

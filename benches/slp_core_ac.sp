@@ -12,7 +12,7 @@ VINN source_n 0 dc {vdd/2} ac -0.5
 * passive pole of the filter ahead of the core, and the adc load
 XRAP source_p core_p 0 rppd w=2u l=6.694u b=0
 XRAN source_n core_n 0 rppd w=2u l=6.694u b=0
-XCA core_p core_n cap_cmim w=252.44u l=252.44u
+XCA core_p core_n cap_cmim w=238.34u l=238.34u
 CLOADP outp 0 2p
 CLOADN outn 0 2p
 

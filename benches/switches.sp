@@ -36,7 +36,7 @@ VSOUTEN sout_en 0 dc 0
 VSOUTENB sout_enb 0 dc 0
 
 .control
-save xdut.vddl xdut.tm xdut.tmb xdut.xin.summing_p outp vsinb#branch vsfbb#branch vsstepb#branch vsoutb#branch
+save vocm xdut.vddl xdut.tm xdut.tmb xdut.xin.summing_p xdut.xin.summing_n outp vsinb#branch vsfbb#branch vsstepb#branch vsoutb#branch
 
 * normal mode levels
 op
@@ -48,6 +48,12 @@ set vddl_normal = "$&vddl_normal"
 set tm_normal = "$&tm_normal"
 set tmb_normal = "$&tmb_normal"
 set summing_normal = "$&summing_normal"
+let summing_vocm_mv = 1000*max(abs(v(xdut.xin.summing_p) - v(vocm)), abs(v(xdut.xin.summing_n) - v(vocm)))
+let tm_normal_mv = 1000*abs(v(xdut.tm))
+let tmb_normal_mv = 1000*abs(v(xdut.vddl) - v(xdut.tmb))
+print summing_vocm_mv
+set tm_normal_mv = "$&tm_normal_mv"
+set tmb_normal_mv = "$&tmb_normal_mv"
 
 * test mode levels
 alterparam test_on=1
@@ -62,6 +68,11 @@ set tmb_test = "$&tmb_test"
 set summing_test = "$&summing_test"
 set outp_test = "$&outp_test"
 echo "levels: vddl $vddl_normal, summing $summing_normal normal and $summing_test test, outp $outp_test test"
+
+* gate drive off its rail, worst of the two modes
+let tm_rail_mv = max($tm_normal_mv, 1000*abs(v(xdut.vddl) - v(xdut.tm)))
+let tmb_rail_mv = max($tmb_normal_mv, 1000*abs(v(xdut.tmb)))
+print tm_rail_mv tmb_rail_mv
 
 * sin and sfb in normal mode, sstep and sout in test mode
 alter vsina dc = $summing_normal

@@ -7,8 +7,8 @@ XDUT inp inn outp outn vocm iref vref test step tout vdd 0 grulow
 VSUPPLY vdd 0 dc {vdd}
 VTEST test 0 dc 0
 VSTEP step 0 dc 0
-VINP source_p 0 dc {vdd/2} sin({vdd/2} {amplitude} {tone} 0 0 0)
-VINN source_n 0 dc {vdd/2} sin({vdd/2} {amplitude} {tone} 0 0 180)
+VINP source_p 0 dc {vdd/2} ac 0.5 sin({vdd/2} {amplitude} {tone} 0 0 0)
+VINN source_n 0 dc {vdd/2} ac 0.5 180 sin({vdd/2} {amplitude} {tone} 0 0 180)
 
 .control
 save outp outn
@@ -30,9 +30,14 @@ let thd_db = 10*log10(harmonics/fundamental)
 let out_vppd = 2*sqrt(fundamental)/10u*2
 print thd_db out_vppd
 
-* full-scale 2 mhz, recorded only
+* full-scale 2 mhz, drive set from the corner's gain
+ac lin 1 2meg 2meg
+let gain_2m = mag(v(outp) - v(outn))
+let drive_2m_v = 1.65/4/gain_2m
+print drive_2m_v
+set drive_2m_v = "$&drive_2m_v"
 alterparam tone=2meg
-alterparam amplitude=0.43
+alterparam amplitude=$drive_2m_v
 reset
 tran 0.5n 6u 0 0.5n
 let differential = v(outp) - v(outn)

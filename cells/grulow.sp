@@ -21,8 +21,8 @@ XPOL4 tap_high spb step_n VSS sg13_hv_nmos w=20u l=0.6u ng=4 as=5.3p ad=3.8p ps=
 XRAP stage_p passive_p VSS rppd w=2u l=6.694u b=0 ; 0.9 kohm
 XRAN stage_n passive_n VSS rppd w=2u l=6.694u b=0 ; matches the p side
 * two antiparallel halves, so each side carries one bottom plate
-XCAP passive_p passive_n cap_cmim w=178.5u l=178.5u ; 47.8 pf, half of the 95.6 pf across the two sides
-XCAN passive_n passive_p cap_cmim w=178.5u l=178.5u ; the other half, bottom plate on the p side
+XCAP passive_p passive_n cap_cmim w=168.52u l=168.52u ; 42.6 pf, half of the 85.3 pf across the two sides, centres the cutoff with cf
+XCAN passive_n passive_p cap_cmim w=168.52u l=168.52u ; the other half, bottom plate on the p side
 
 XCORE passive_p passive_n OUTP OUTN VOCM bias_bq VDD VSS slp_core
 
@@ -39,6 +39,6 @@ XWSN step_n VSS cparasitic c=30f ; estimated routing
 XWT TOUT VSS cparasitic c=50f ; estimated routing
 
 * mim bottom plates, 15 ff per 1000 um2 to the substrate
-XBAP passive_p VSS cparasitic c=478f ; bottom plate of xcan
-XBAN passive_n VSS cparasitic c=478f ; bottom plate of xcap
+XBAP passive_p VSS cparasitic c=426f ; bottom plate of xcan
+XBAN passive_n VSS cparasitic c=426f ; bottom plate of xcap
 .ends grulow

@@ -25,13 +25,13 @@ XRFBN4 rfb_n3 e1_n VSS rppd w=2u l=3.212u b=0 ; matches the p side
 
 * integrating capacitors, 1.19 pf units of the common-centroid array
 * ngspice honours m on the kit's cap_cmim: one m=4 instance draws the ac current of four
-XCIP OUTP virtual_p cap_cmim w=28.22u l=28.22u m=48 ; 48 units, 57.3 pf
-XCIN OUTN virtual_n cap_cmim w=28.22u l=28.22u m=48 ; matches the p side
+XCIP OUTP virtual_p cap_cmim w=28.22u l=28.22u m=46 ; 46 units, 55.2 pf, an even count so the array keeps its half-turn symmetry
+XCIN OUTN virtual_n cap_cmim w=28.22u l=28.22u m=46 ; matches the p side
 
 * cross-coupled capacitors, k = -1
 * each cx returns to the opposite output, which raises q without a buffer amplifier
-XCXP OUTN e1_p cap_cmim w=28.22u l=28.22u m=62 ; 62 units, 74.1 pf
-XCXN OUTP e1_n cap_cmim w=28.22u l=28.22u m=62 ; matches the p side
+XCXP OUTN e1_p cap_cmim w=28.22u l=28.22u m=54 ; 54 units, 64.8 pf, pair q near 1.2
+XCXN OUTP e1_n cap_cmim w=28.22u l=28.22u m=54 ; matches the p side
 
 XOTA virtual_n virtual_p OUTP OUTN VOCM IB VDD VSS ota_bq
 .ends slp_core

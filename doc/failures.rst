@@ -123,11 +123,29 @@ the passive pole and the biquad together, while the bench measures the biquad al
 its outputs, whose pair sits at 1.066 times the cutoff (2.601 against 2.441 MHz on the schematic at
 tt_3v3_27c). The window is now 1.066 times 1.9 to 3.2 MHz, 2.025 to 3.411 MHz.
 
+Core's pair window after the placement change
+---------------------------------------------
+
+With the adopted placement the first run of signoff/slp_core.toml missed its f0 row at ff_3v6_m40c, 3.485 MHz
+extracted against the 3.411 MHz that the landed placement's factor of 1.066 gives. The lower pair Q puts the
+biquad's own pair at 1.166 times the cutoff (2.852 against 2.446 MHz on the schematic at tt_3v3_27c), so the
+window that the cutoff window of 1.9 to 3.2 MHz allows is now 2.215 to 3.730 MHz. The factor is taken again from
+the schematic whenever the placement changes.
+
+Layout fault stopped by the map check
+-------------------------------------
+
+The layout script refuses a capacitor map that a half turn does not map onto itself, before it draws anything.
+The planted layout fault, one CxP unit drawn as CxN, then stopped the build instead of reaching LVS, which the
+faults check counts as no catch. The fault now draws two CxP units at opposite corners as CxN, a slip that keeps
+the symmetry, and LVS catches the two units on the wrong side.
+
 MIM area above the kit's recommended total for a chip
 -----------------------------------------------------
 
-The kit's DRC deck reports its recommended rule MIM.gR on the drawn core: 230,546 um2 of MIM, against 174,800 um2
-for a whole chip. The 220 active units of Ci and Cx alone are 175,200 um2, and the filter adds about 130,000 um2
+The kit's DRC deck reports its recommended rule MIM.gR on the drawn core: 216,211 um2 of MIM with the adopted
+placement (230,546 um2 before it), against 174,800 um2 for a whole chip. The 200 active units of Ci and Cx are
+159,280 um2, the dummy ring and ota_bq's capacitors make up the rest, and the filter adds about 114,000 um2
 outside the core. The noise row sets the impedance level and with it the capacitance, so no layout change can
 meet the rule. It is not mended and stands in signoff/pending, for the chip's MIM budget to be agreed.
 
@@ -221,10 +239,57 @@ raises both real poles:
 
 The schematic figures come from noise, ac, loops, thd (-108.1 dBc at 1.658 Vppd, ss_3v0_125c, 3.0 V) and model
 runs of ``signoff sim`` with ``--schematic`` on a copy of the cells with the candidate's values. Power, step,
-start-up, stress and mismatch were not run on it. The candidate meets the stretch row on the schematic, so it is
-to be adopted, but the core must be redrawn first: Ci and Cx grow to 119 units a side, Rb gains a strip a side,
-and the typical cutoff, 0.55 % high on the transistors, must be centred again. Until the redrawn core is
-extracted and signed off, the landed placement stays, and the row stays in signoff/pending with its figure.
+start-up, stress and mismatch were not run on it. It was not adopted, for two reasons that the next attempt
+mends.
+
+Fifth attempt: the placement constrained and adopted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The fourth attempt's candidate has two faults, found by the design review (Review of the rated lengths and the
+placement candidate). With Ra at 450 ohm, Ca loads ota_in near the cutoff, and ota_in's full-scale peak output
+current is about 0.74 mA a side against a second-stage bias of about 0.71 mA, so the input stage distorts
+full-scale signals just above the cutoff. Its Ci of 57 units also breaks
+the half-turn symmetry of the core's array. The search now rounds Ci and Cx to even unit counts, so that every
+group of the array keeps its centroid on the centre, and lets Cf and Ca take the centring. It holds ota_in's
+peak output current for a 1.6 Vppd input between 0.5 and 20 MHz to the landed design's at tt_3v3_27c
+(0.481 mA by the model), and the model's 100 kHz noise at ss_3v0_125c to 29 nV/rtHz. Raising ota_in's second
+stage instead was not possible, because the 0.65 mW left under the power row gives about 0.1 mA a side where
+the candidate needs about 0.38 mA more for the landed ratio of peak to bias.
+
+The constrained search kept 58 of its 60 quietest points. The best keeps Ra at 900 ohm and the core's resistor
+row, and lowers the pair's Q (model poles at tt_3v3_27c: real 1.18 and 1.26, pair 0.98 with Q 1.19, relative
+to f3db). A finer grid of 22,680 points (Q in steps of 0.05, real poles in steps of 0.1, five values of Rf),
+run once outside ``make placement``, found nothing quieter than 51.17 uV by the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Landed design
+     - Adopted placement
+   * - elements that change
+     - Rin 1753 ohm, Rf 1800 ohm, Cf 39.38 pF, Ca 95.64 pF, Ci 48 units, Cx 62 units
+     - Rin 2203 ohm, Rf 2250 ohm, Cf 23.24 pF, Ca 85.25 pF, Ci 46 units, Cx 54 units
+   * - integrated noise, model, tt_3v3_27c
+     - 61.43 uV
+     - 51.16 uV
+   * - ota_in's peak output current at full scale, model, over the five locked corners
+     - 0.426 to 0.540 mA
+     - 0.413 to 0.522 mA
+   * - filter MIM, both sides
+     - 291,401 um2
+     - 247,046 um2
+   * - integrated noise, schematic, tt_3v3_27c
+     - 58.71 uV
+     - 49.07 uV
+   * - f3db, schematic, tt_3v3_27c
+     - 2.451 MHz
+     - 2.446 MHz
+
+The model figures come from ``make placement``. The schematic figures come from the ac and noise benches run by
+``signoff sim`` with ``--schematic`` at tt_3v3_27c. The search's centring put the cutoff at 2.447 MHz with the
+redrawn core extracted, 0.1 % below the 2.45 MHz centre, so no further centring was made. The extracted figures
+of every row are in the README's table of results.
 
 Transmission gates below their rated length
 -------------------------------------------

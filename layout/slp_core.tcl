@@ -3,27 +3,27 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 # capacitor array, um
 set pitch 31.0
 set columns 16
-set rows 14
+set rows 13
 
 # inner units, top row first: a CiP, b CiN, c CxP, d CxN, x dummy
-# Ci and Cx of one side share a column and the sides alternate in pairs of columns,
-# so that no e1 plate faces the other side's e1. The map is unchanged by a half
-# turn, which puts the centroids of all four groups on the centre of the array.
+# Each column holds one side, and the sides alternate in pairs of columns. Wherever
+# two sides meet, a row puts Cx against the other side's Ci or Ci against its Cx,
+# so that no e1 plate faces the other side's e1. Every group is unchanged by a half
+# turn, which puts its centroid on the centre of the array.
 set map {
-    ccbbccbxddaaddax
-    caddaaddbbccbbcc
-    ccbbccbdddaaddaa
-    aaddaadddbccbbcc
-    ccbbccbbddaaddac
-    caddaaddbbccbbcc
-    ccbbccbdddaaddaa
-    aaddaadddbccbbcc
-    ccbbccbbddaaddac
-    caddaaddbbccbbcc
-    ccbbccbdddaaddaa
-    aaddaadddbccbbcc
-    ccbbccbbddaaddac
-    xaddaaddxbccbbcc
+    xcbbccbxxbccbbcx
+    caddaaddddaaddac
+    acbbccbddbccbbca
+    caddaadbbdaaddac
+    acbbccbddbccbbca
+    caddaaddddaaddac
+    acbbccbddbccbbca
+    caddaaddddaaddac
+    acbbccbddbccbbca
+    caddaadbbdaaddac
+    acbbccbddbccbbca
+    caddaaddddaaddac
+    xcbbccbxxbccbbcx
 }
 set top_net {a OUTP b OUTN c OUTN d OUTP}
 set bottom_net {a virtual_p b virtual_n c e1_p d e1_n}
@@ -88,6 +88,16 @@ proc track_y {net} {
     global north_track south_track row_y
     if {[dict exists $north_track $net]} {return [expr {$row_y + 2 + 2.5 * [dict get $north_track $net]}]}
     return [expr {$row_y - 2 - 2.5 * [dict get $south_track $net]}]
+}
+
+# half-turn check, group by group, before anything is drawn
+for {set column 1} {$column <= $columns} {incr column} {
+    for {set row 1} {$row <= $rows} {incr row} {
+        set turned [unit_kind [expr {$columns + 1 - $column}] [expr {$rows + 1 - $row}]]
+        if {[unit_kind $column $row] ne $turned} {
+            error "capacitor map: unit $column,$row is not matched by a half turn"
+        }
+    }
 }
 
 # amplifier, with its stubs and rails where its own labels are

@@ -66,11 +66,18 @@ def test_falling_step():
     assert estimate.step_v == pytest.approx(-0.4, rel=1e-3)
 
 
+OTHER_Q = Placement(real=(0.903, 1.023), pair_frequency=0.940, pair_q=1.60)
+
+
+# a record of the first placement (pair Q 1.60), read through that placement's poles
 def test_fixed_case_file(capsys):
     assert main([str(CASES / "falling_2p45mhz.txt"), "--after", "0.5e-6", "--reference-mhz", "2.45"]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].startswith("fc_step_mhz = ")
-    assert float(lines[1].split("=")[1]) < 1
+    assert lines[1].startswith("fc_err_pct = ")
+    time, value = read_record(CASES / "falling_2p45mhz.txt")
+    found = estimate_cutoff(time, value, after=0.5e-6, placement=OTHER_Q)
+    assert error_percent(found.cutoff_hz, 2.45e6) < 1
 
 
 def test_after_skips_the_record_before_the_toggle():
@@ -229,7 +236,6 @@ def test_command_line_refuses_garbled_case(capsys):
 
 # the table of prototype poles
 
-LOWER_Q = Placement(real=(1.0, 1.1), pair_frequency=0.96, pair_q=1.3)
 
 
 def placement_record(placement, cutoff_hz, toggle=0.4e-6, length=4e-6, points=3000):
@@ -240,25 +246,25 @@ def placement_record(placement, cutoff_hz, toggle=0.4e-6, length=4e-6, points=30
 
 def test_table_poles_are_the_extractor_prototype():
     assert np.allclose(prototype_poles(), prototype.TABLE.poles())
-    assert prototype.TABLE.real == (0.903, 1.023)
-    assert (prototype.TABLE.pair_frequency, prototype.TABLE.pair_q) == (0.940, 1.60)
+    assert prototype.TABLE.real == (1.183, 1.263)
+    assert (prototype.TABLE.pair_frequency, prototype.TABLE.pair_q) == (0.981, 1.19)
 
 
 def test_extractor_follows_the_table(monkeypatch):
-    time, value = placement_record(LOWER_Q, 2.45e6)
+    time, value = placement_record(OTHER_Q, 2.45e6)
     today = estimate_cutoff(time, value, after=0.4e-6)
     assert error_percent(today.cutoff_hz, 2.45e6) > 2
-    monkeypatch.setattr(prototype, "TABLE", LOWER_Q)
+    monkeypatch.setattr(prototype, "TABLE", OTHER_Q)
     assert error_percent(estimate_cutoff(time, value, after=0.4e-6).cutoff_hz, 2.45e6) < 0.3
     monkeypatch.undo()
     assert estimate_cutoff(time, value, after=0.4e-6).cutoff_hz == pytest.approx(today.cutoff_hz, rel=1e-9)
 
 
 def test_placement_can_be_given_to_the_extractor():
-    time, value = placement_record(LOWER_Q, 1.9e6)
-    assert error_percent(estimate_cutoff(time, value, placement=LOWER_Q).cutoff_hz, 1.9e6) < 0.3
+    time, value = placement_record(OTHER_Q, 1.9e6)
+    assert error_percent(estimate_cutoff(time, value, placement=OTHER_Q).cutoff_hz, 1.9e6) < 0.3
     time, value = placement_record(prototype.TABLE, 1.9e6)
-    assert error_percent(estimate_cutoff(time, value, placement=LOWER_Q).cutoff_hz, 1.9e6) > 2
+    assert error_percent(estimate_cutoff(time, value, placement=OTHER_Q).cutoff_hz, 1.9e6) > 2
 
 
 def test_pair_below_half_q_is_refused():

@@ -229,3 +229,17 @@ def test_synthesised_filter_has_the_placement(placement):
     assert f0 == pytest.approx(abs(expected[2]) / (2 * math.pi), rel=1e-5)
     assert q == pytest.approx(placement.pair_q, rel=1e-5)
 
+
+
+def test_stage_current_at_dc_is_the_feedback_and_passive_branches():
+    filt = unity_filter()
+    stage = -(filt.r_f + filt.r_switch_f) / (filt.r_source + filt.r_in + filt.r_switch_in)
+    expected = stage * (1 / (filt.r_f + filt.r_switch_f) + 1 / (filt.r_a + filt.r_b))
+    assert model.stage_current(filt, 1.0)[0] == pytest.approx(expected, rel=1e-6)
+
+
+def test_lower_ra_lets_ca_load_the_stage_near_the_cutoff():
+    filt, heavier = unity_filter(), unity_filter(r_a=450)
+    dc, near = (abs(model.stage_current(heavier, f)[0]) / abs(model.stage_current(filt, f)[0]) for f in (1e3, 3e6))
+    assert dc == pytest.approx((1 / 1800 + 1 / 1350) / (1 / 1800 + 1 / 1800), rel=1e-3)
+    assert near > 1.4

@@ -308,6 +308,19 @@ def responses(filt, frequency, ota_in=None, ota_bq=None):
             {group: psd for group, _, psd in sources})
 
 
+def stage_current(filt, frequency, ota_in=None, ota_bq=None):
+    """Current that ota_in drives into Rf with Cf, into Ra and into its wiring, per side, for 1 V at each side's
+    source in antiphase."""
+    found = []
+    for f in np.atleast_1d(frequency):
+        v = solve(filt, f, ota_in, ota_bq)
+        s = 2j * math.pi * f
+        u, summing, passive = (v[NODES.index(name)] for name in ("U", "S", "P"))
+        load = (u - summing) * (1 / (filt.r_f + filt.r_switch_f) + s * filt.c_f) + (u - passive) / filt.r_a
+        found.append(load + u * s * filt.ground.get("U", 0.0))
+    return np.array(found)
+
+
 def transfer(filt, frequency, ota_in=None, ota_bq=None):
     return np.array([solve(filt, f, ota_in, ota_bq)[NODES.index("O")] for f in np.atleast_1d(frequency)])
 

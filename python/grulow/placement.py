@@ -24,13 +24,19 @@ CENTRE_TOLERANCE = 0.01
 STOP_FREQUENCY = 10e6
 MIN_ATTENUATION_DB = 38.0
 PASSBAND_DB = 0.1
+# the noise row's 30 nV/rtHz at 100 kHz, less 3 % for the model's error and the wiring
+SPOT_LIMIT_NV = 29.0
 REFERENCE = 10e3
 
+# full scale at the input, 1.6 vppd differential, and the band where ota_in's load current peaks
+FULL_SCALE = 0.4
+CURRENT_BAND = np.logspace(math.log10(0.5e6), math.log10(20e6), 60)
+
 # the drawn core: unit counts of today's elements, and the sides of today's mim squares in um
-CORE_UNITS = {"r_b": 2, "r_q": 1, "r_fb": 4, "c_i": 48, "c_x": 62}
+CORE_UNITS = {"r_b": 2, "r_q": 1, "r_fb": 4, "c_i": 46, "c_x": 54}
 UNIT_SIDE = 28.22
-CF_SIDE = 161.98
-CA_SIDE = 178.5
+CF_SIDE = 124.42
+CA_SIDE = 168.52
 
 # the grid: pair q, real poles against the pair, resistor units, rf in ohm
 QUALITIES = (1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6)
@@ -174,6 +180,11 @@ def attenuation_db(filt, ota_in, ota_bq):
     return 20 * math.log10(passband / stop)
 
 
+def peak_stage_current(filt, ota_in, ota_bq):
+    """ota_in's largest output current per side in A, full scale at the input, over CURRENT_BAND."""
+    return FULL_SCALE * np.max(np.abs(model.stage_current(filt, CURRENT_BAND, ota_in, ota_bq)))
+
+
 def passband_db(filt, ota_in, ota_bq):
     return 20 * math.log10(gains(filt, ota_in, ota_bq, [REFERENCE])[0])
 
@@ -192,9 +203,13 @@ def synthesised(placement, f3db_hz, typical, units, r_f, fb_units, q_units, b_un
                              r_fb - r_b, r_b, q_units * units.resistor, r_fb, typical.r_switch_in,
                              typical.r_switch_f, typical.temperature)
     candidate = Candidate(filt.r_in, filt.r_f, filt.c_f, filt.r_a, filt.c_a, b_units, q_units, fb_units,
-                          max(1, round(filt.c_i / units.capacitor)), max(1, round(filt.c_x / units.capacitor)),
-                          placement)
+                          even_units(filt.c_i, units.capacitor), even_units(filt.c_x, units.capacitor), placement)
     return candidate
+
+
+def even_units(capacitance, unit):
+    """Whole units in pairs, so that a half turn of the core's array maps each group onto itself."""
+    return 2 * max(1, round(capacitance / (2 * unit)))
 
 
 def centred(candidate, units, corner, target):
@@ -227,7 +242,7 @@ def grid():
 
 def screen(arguments):
     """A grid point at the typical corner: synthesis, rounding, centring and its noise, or None."""
-    point, corners, units, ideal_target, target, area_limit, spread = arguments
+    point, corners, units, ideal_target, target, area_limit, spread, current_limit = arguments
     corner = corners[TYPICAL]
     quality, first, second, fb_units, q_units, b_units, r_f = point
     try:
@@ -245,6 +260,9 @@ def screen(arguments):
         if cutoff(at_corner(candidate, units, corner.filt, fast), fast.ota_in, fast.ota_bq) \
                 > spread * cutoff(at_corner(candidate, units, corner.filt, slow), slow.ota_in, slow.ota_bq):
             return None
+        if peak_stage_current(at_corner(candidate, units, corner.filt, corner), corner.ota_in, corner.ota_bq) \
+                > current_limit:
+            return None
         noise, _ = band_noise(at_corner(candidate, units, corner.filt, corner), corner.ota_in, corner.ota_bq)
     except (ValueError, np.linalg.LinAlgError):
         return None
@@ -254,11 +272,12 @@ def screen(arguments):
 def judged(candidate, units, corners, today):
     """Every figure of a candidate over the corners, and the constraints it misses."""
     typical = corners[TYPICAL].filt
-    found = {"cutoff": {}, "passband": {}}
+    found = {"cutoff": {}, "passband": {}, "current": {}}
     for name, corner in corners.items():
         filt = at_corner(candidate, units, typical, corner)
         found["cutoff"][name] = cutoff(filt, corner.ota_in, corner.ota_bq)
         found["passband"][name] = passband_db(filt, corner.ota_in, corner.ota_bq)
+        found["current"][name] = peak_stage_current(filt, corner.ota_in, corner.ota_bq)
     corner = corners[TYPICAL]
     filt = at_corner(candidate, units, typical, corner)
     noise = model.noise_figures(filt, corner.ota_in, corner.ota_bq)
@@ -268,6 +287,9 @@ def judged(candidate, units, corners, today):
     fast = corners[FAST]
     found["attenuation"] = attenuation_db(at_corner(candidate, units, typical, fast), fast.ota_in, fast.ota_bq)
     found["area"] = units.area(candidate)
+    slow = corners[SLOW]
+    found["slow_spot"] = model.noise_figures(at_corner(candidate, units, typical, slow), slow.ota_in,
+                                             slow.ota_bq)["vn_100k_nv"]
 
     misses = []
     if today is not None:
@@ -279,10 +301,16 @@ def judged(candidate, units, corners, today):
             misses.append("centre")
         if found["area"] > today["area"] * (1 + 1e-9):
             misses.append("mim area")
+        if max(found["current"].values()) > max(today["current"].values()) * (1 + 1e-9):
+            misses.append("stage current")
+    if candidate.i_units % 2 or candidate.x_units % 2:
+        misses.append("odd units")
     if found["attenuation"] < MIN_ATTENUATION_DB:
         misses.append("attenuation")
     if max(abs(value) for value in found["passband"].values()) > PASSBAND_DB:
         misses.append("passband")
+    if found["slow_spot"] > SPOT_LIMIT_NV:
+        misses.append("spot noise")
     found["misses"] = misses
     return found
 
@@ -301,7 +329,8 @@ def balanced(candidate, units, corners, today):
 
 
 def report(label, candidate, units, found):
-    lines = [f"{label}: model noise {found['noise']:.2f} uV, {found['spot']:.2f} nV/rtHz at 100 kHz, "
+    lines = [f"{label}: model noise {found['noise']:.2f} uV, {found['spot']:.2f} nV/rtHz at 100 kHz "
+             f"({found['slow_spot']:.2f} at {SLOW}), "
              f"misses: {', '.join(found['misses']) or 'none'}"]
     r = units.resistor
     lines.append(f"  rin {candidate.r_in:.0f} ohm, rf {candidate.r_f:.0f} ohm, cf {candidate.c_f * 1e12:.2f} pF, "
@@ -323,6 +352,8 @@ def report(label, candidate, units, found):
     lines.append(f"  attenuation at 10 MHz, {FAST}: {found['attenuation']:.2f} dB; passband "
                  f"{min(found['passband'].values()):.3f} to {max(found['passband'].values()):.3f} dB; "
                  f"filter mim {found['area']:.0f} um2")
+    lines.append("  ota_in's peak output current at full scale: " + ", ".join(
+        f"{name} {value * 1e3:.3f}" for name, value in found["current"].items()) + " mA")
     return "\n".join(lines)
 
 
@@ -356,11 +387,16 @@ def main(argv=None):
         points = list(grid())
         # the screen keeps what meets the attenuation and fits today's spread from the slow to the fast corner
         spread = today["cutoff"][FAST] / today["cutoff"][SLOW]
-        jobs = [(point, corners, units, ideal_target, target, today["area"], spread) for point in points]
+        # and holds ota_in's full-scale output current to today's, since a larger peak against its
+        # second-stage bias raises the stage's distortion just above the cutoff
+        current_limit = today["current"][TYPICAL]
+        jobs = [(point, corners, units, ideal_target, target, today["area"], spread, current_limit)
+                for point in points]
         with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
             screened = [found for found in pool.map(screen, jobs, chunksize=16) if found is not None]
         screened.sort(key=lambda item: item[0])
-        print(f"{len(points)} grid points, {len(screened)} placed within today's mim area, attenuation and spread; "
+        print(f"{len(points)} grid points, {len(screened)} placed within today's mim area, attenuation, spread "
+              f"and stage current; "
               f"the {min(SCREENED, len(screened))} quietest judged at every corner\n")
 
         kept = []

@@ -35,8 +35,8 @@ class Placement:
                          pair_frequency=self.pair_frequency / scale, pair_q=self.pair_q)
 
 
-# the 2.5 MHz range
-TABLE = Placement(real=(0.903, 1.023), pair_frequency=0.940, pair_q=1.60)
+# the 2.5 MHz range, the model's poles of the filter as built at tt_3v3_27c
+TABLE = Placement(real=(1.183, 1.263), pair_frequency=0.981, pair_q=1.19)
 
 
 def pair_poles(frequency, quality):
