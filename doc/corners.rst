@@ -16,7 +16,9 @@ runs are made by ``make crossings``:
        --at vocm_level=1.2,1.8 --out build/crossings_vocm
 
 The figures below come from that run of the whole filter with the drawn core extracted and the other blocks as
-schematics, the same netlists as the sign-off run. In a corner name, rlow and rhigh mean rppd at bcs and wcs,
+schematics, the same netlists as the sign-off run, on the sources with the adopted pole placement and the
+redrawn core. Every row that the crossings print is met there, but for the two rows of the typical corner
+named under Misses. In a corner name, rlow and rhigh mean rppd at bcs and wcs,
 and clow and chigh mean cmim at bcs and wcs.
 
 Crossings
@@ -39,125 +41,126 @@ The margin column gives the least of the eight loop margins, normal and test mod
      - Start-up (us)
      - Stress (V)
    * - ff_3v0_125c
-     - 3.010
-     - 44.4
-     - -0.083
-     - 26.0
-     - 65.5
-     - 1.73
+     - 3.028
+     - 39.6
+     - -0.073
+     - 26.7
+     - 65.1
+     - 2.26
      - 0.34
      - 2.70
    * - ss_3v0_m40c_rlow_clow
      - 3.018
-     - 43.7
-     - -0.040
-     - 18.7
-     - 63.3
-     - 1.35
+     - 39.0
+     - -0.030
+     - 19.2
+     - 63.0
+     - 1.46
      - 0.50
      - 2.70
    * - ss_3v0_m40c_rlow_chigh
-     - 2.461
-     - 50.5
-     - -0.040
-     - 18.7
-     - 65.0
+     - 2.456
+     - 45.7
+     - -0.030
+     - 19.2
+     - 64.8
      - 1.39
      - 0.42
-     - 2.74
+     - 2.76
    * - ss_3v0_m40c_rhigh_clow
-     - 2.488
-     - 50.1
-     - -0.024
-     - 19.8
-     - 62.2
-     - 0.94
-     - 0.53
-     - 2.79
+     - 2.481
+     - 45.3
+     - -0.023
+     - 20.4
+     - 61.9
+     - 0.85
+     - 0.54
+     - 2.77
    * - ss_3v0_125c_rlow_clow
-     - 3.010
-     - 44.5
-     - -0.083
-     - 26.6
-     - 66.0
-     - 1.80
-     - 0.32
+     - 3.031
+     - 39.7
+     - -0.073
+     - 27.2
+     - 65.6
+     - 2.37
+     - 0.33
      - 2.70
    * - ss_3v0_125c_rlow_chigh
-     - 2.448
-     - 51.0
-     - -0.083
-     - 26.6
-     - 68.2
-     - 1.91
+     - 2.456
+     - 46.3
+     - -0.073
+     - 27.2
+     - 67.8
+     - 2.25
      - 0.45
      - 2.70
    * - ss_3v0_125c_rhigh_clow
-     - 2.467
-     - 50.7
+     - 2.470
+     - 45.9
      - -0.059
-     - 27.9
-     - 64.8
-     - 1.39
-     - 0.38
+     - 28.7
+     - 64.4
+     - 1.55
+     - 0.39
      - 2.70
    * - ff_3v6_m40c_rlow_chigh
-     - 2.466
-     - 50.3
-     - -0.040
-     - 18.3
-     - 64.0
-     - 1.35
-     - 0.45
+     - 2.460
+     - 45.6
+     - -0.029
+     - 18.8
+     - 63.8
+     - 1.39
+     - 0.44
      - 3.24
    * - ff_3v6_m40c_rhigh_chigh
-     - 2.035
-     - 56.8
-     - -0.023
-     - 19.4
-     - 62.4
-     - 0.97
+     - 2.026
+     - 51.9
+     - -0.022
+     - 20.0
+     - 62.3
+     - 0.84
      - 0.52
      - 3.24
    * - ff_3v6_125c_rlow_clow
-     - 3.010
-     - 44.3
-     - -0.082
-     - 25.9
-     - 64.9
-     - 1.66
+     - 3.027
+     - 39.6
+     - -0.071
+     - 26.6
+     - 64.6
+     - 2.16
      - 0.35
      - 3.24
    * - ff_3v6_125c_rlow_chigh
-     - 2.450
-     - 50.9
-     - -0.082
-     - 26.0
-     - 67.0
-     - 1.78
-     - 0.58
+     - 2.455
+     - 46.2
+     - -0.071
+     - 26.6
+     - 66.7
+     - 2.07
+     - 0.55
      - 3.24
    * - ff_3v6_125c_rhigh_clow
-     - 2.467
-     - 50.6
-     - -0.058
-     - 27.3
-     - 63.7
-     - 1.27
-     - 0.51
+     - 2.468
+     - 45.8
+     - -0.057
+     - 28.1
+     - 63.4
+     - 1.40
+     - 0.48
      - 3.24
    * - ff_3v6_125c_rhigh_chigh
-     - 2.010
-     - 57.2
-     - -0.058
-     - 27.4
-     - 65.4
-     - 1.35
-     - 0.72
+     - 2.007
+     - 52.5
+     - -0.057
+     - 28.1
+     - 65.2
+     - 1.34
+     - 0.69
      - 3.24
 
 The second-stage current of ota_bq stayed within 0.975 to 1.033 mA. The least margin is every time the
-biquad OTA's common-mode loop, which the extracted core's wiring brings closest to the limit.
+biquad OTA's common-mode loop, which the extracted core's wiring brings closest to the limit. The step error is
+largest, 2.37 %, where low rppd and low cmim put the cutoff near 3.03 MHz at 125 C.
 
 Misses
 ------
@@ -168,9 +171,10 @@ Misses
   has moved into the sign-off configuration, where every row is held at it. Its stress there is now 3.24 V.
 - Passband gain. An earlier run of this target, with Rin 42 ohm below Rf and the core not yet drawn, gave
   -0.104 dB at ff_3v0_125c and at four more hot crossings, against the project's limit of -0.1 dB. Rin now sits
-  47 ohm below Rf, and the run above gives -0.083 dB at worst.
-- Supply power (13.6 to 17.3 mW) and the integrated output noise (42 to 78 uV) are printed against their limits
-  at every crossing, but both rows are set at the typical corner only, so these figures judge nothing.
+  47 ohm below Rf, and the run above gives -0.073 dB at worst.
+- Supply power (13.6 to 17.3 mW) and the integrated output noise (37.6 to 64.2 uV) are printed against their
+  limits at every crossing, and `make crossings` exits non-zero for them, but both rows are set at the typical
+  corner only, so these figures judge nothing.
 
 VOCM overdrive
 --------------
@@ -185,13 +189,13 @@ With VOCM forced through 100 ohm at ss_3v0_m40c, the func and step benches gave:
      - Step error (%)
      - Normal-mode f3db (MHz)
    * - 1.2
-     - 56.76
-     - 1.13
-     - 2.035
+     - 52.05
+     - 0.98
+     - 2.024
    * - 1.8
-     - 56.78
-     - 1.13
-     - 2.033
+     - 52.02
+     - 0.98
+     - 2.025
 
 The ac response at both VOCM ends is held at every locked corner by the rows f3db_vocm_low and f3db_vocm_high
 of the overdrive bench.

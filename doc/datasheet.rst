@@ -54,14 +54,55 @@ differential Miller OTAs whose common-mode loop acts on the second-stage current
      - A 750 ohm rppd ladder from VREF with taps at 5/8 and 3/8, and an NMOS foot switch that is on only in
        test mode.
 
-The SLP core (574 by 657 um) places Ci and Cx of both sides in one common-centroid array of 1.19 pF units with a
-ring of dummies, and Rb, Rq and Rfb in one interdigitated row of 0.45 kohm strips. In the core run
-(``signoff run signoff/slp_core.toml``) its LVS matches with 47 devices and 8 ports, its extraction adds 9.85 pF
-of wiring capacitance, and the project's own script for LU.b and the wide-metal spacing rules counts no
-violation. The kit's DRC deck in that run reports one recommended rule, MIM.gR, because the core holds
-230,546 um2 of MIM against the 174,800 um2 recommended for a whole chip. The rest of the filter adds about
-130,000 um2 (Design failures, section MIM area above the kit's recommended total for a chip), so the chip's MIM
-budget must be agreed before the filter is placed. The other blocks have no layout yet.
+The element values of one side are listed below. The resistors of the core are unit strips of 449.8 ohm and
+its capacitors units of 1.1991 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - Element
+     - Value
+     - Role
+   * - Rin
+     - 2203 ohm
+     - Input resistor, 47 ohm below Rf, which splits the 50 ohm source between the gain from the source and
+       the gain from the pins
+   * - Rf, Cf
+     - 2250 ohm, 23.24 pF
+     - Feedback of the input stage, which places the first real pole
+   * - Rstep
+     - 2.25 kohm
+     - Step resistor of the test mode, equal to Rf for a step gain of one
+   * - Ra, Ca
+     - 900 ohm, 85.25 pF across the two sides (two antiparallel halves)
+     - Passive section, which places the second real pole
+   * - Rb, Rq, Rfb
+     - 2, 1 and 4 units (0.90, 0.45 and 1.80 kohm)
+     - Biquad resistors R4, R6 and R5, with Rfb = Ra + Rb for unity gain
+   * - Ci, Cx
+     - 46 units (55.16 pF) and 54 units (64.75 pF)
+     - Biquad capacitors C4 and C3. Cx returns to the opposite output.
+
+In the filter run's model bench at tt_3v3_27c, the model places the real poles at 1.19 and 1.27 times the -3 dB
+frequency and the pair at 0.98 times it with a Q of 1.19. The prototype that the model's synthesis and the step
+extractor share (python/grulow/prototype.py) holds real poles at 1.183 and 1.263 and a pair at 0.981 with
+Q = 1.19. The previous placement had real poles at 0.903 and 1.023 and a pair at 0.940 with Q = 1.60. The
+present one lowers the MIM of Ci, Cx, Cf and Ca of both sides from 291,401 to 247,046 um2, and holds ota_in's
+peak output current at full scale to the previous design's (Design failures, section Fifth attempt: the
+placement constrained and adopted).
+
+The SLP core (574 by 626 um) places Ci and Cx of both sides in one common-centroid array of 16 by 13 units of
+1.19 pF, with eight inner dummies and a ring of dummy units, and Rb, Rq and Rfb in one interdigitated row of
+0.45 kohm strips. The layout script refuses a map that a half turn does not carry onto itself group by group,
+so the centroids of the four capacitor groups coincide. The bottom plates of Ci and Cx are on the virtual
+grounds and e1 (Design review, case N4). In the core run (``signoff run signoff/slp_core.toml``) its LVS matches
+with 47 devices and 8 ports, its extraction adds 9.43 pF of wiring capacitance, and the project's own script for
+LU.b and the wide-metal spacing rules counts no violation. The kit's DRC deck in that run reports one
+recommended rule, MIM.gR, because the core holds 216,211 um2 of MIM against the 174,800 um2 recommended for a
+whole chip. The rest of the filter adds about 114,000 um2 (Design failures, section MIM area above the kit's
+recommended total for a chip), so the chip's MIM budget must be agreed before the filter is placed. The other
+blocks have no layout yet.
 
 Pins
 ----
@@ -121,8 +162,8 @@ Electrical characteristics
 The figures come from the records of two sign-off runs on the sources of this revision, which sign-off writes to
 spec/table.md and spec/values.csv under build/signoff/grulow/ and build/signoff/slp_core/. The filter run is
 ``signoff run signoff/grulow.toml`` and the core run is ``signoff run signoff/slp_core.toml``. The filter run
-ended in SIGNOFF PASS, with its stretch row noise_int missed and printed. The core run ended in SIGNOFF OPEN,
-with its one failure, the kit's recommended rule MIM.gR, on the pending list.
+ended in SIGNOFF PASS with every row met, the stretch row noise_int among them. The core run ended in SIGNOFF
+OPEN, with its one failure, the kit's recommended rule MIM.gR, on the pending list.
 
 In the filter run the SLP core is its drawn layout, extracted by Magic with capacitance only and read with the
 parallel fingers of each device merged. Every other block is simulated from its schematic with junction areas and
@@ -200,126 +241,147 @@ the last column are the project's own, and the others are locked with the Grulow
    * - ``f3db``
      - -3 dB frequency, untrimmed
      - 1.9 to 3.2 MHz
-     - 2.448
-     - 2.006 (ss_3v0_125c), 3.020 (ff_3v6_m40c)
+     - 2.447
+     - 2.007 (ss_3v0_125c), 3.021 (ff_3v6_m40c)
      - filter run, extracted core
      - specification
    * - ``f3db_mismatch``
      - -3 dB frequency, 20 samples
      - 1.9 to 3.2 MHz
      -
-     - 2.420 (sample 14), 2.453 (sample 12)
+     - 2.420 (sample 14), 2.450 (sample 11)
      - filter run, extracted core
      - specification
    * - ``f3db_vocm_low``
      - -3 dB frequency, VOCM driven to 1.2 V through 100 ohm
      - 1.9 to 3.2 MHz
-     - 2.448
-     - 2.006 (ss_3v0_125c), 3.020 (ff_3v6_m40c)
+     - 2.446
+     - 2.006 (ss_3v0_125c), 3.018 (ff_3v6_m40c)
      - filter run, extracted core
      - project
    * - ``f3db_vocm_high``
      - -3 dB frequency, VOCM driven to VDD - 1.2 V through 100 ohm
      - 1.9 to 3.2 MHz
-     - 2.449
-     - 2.008 (ss_3v0_125c), 3.020 (ff_3v6_m40c)
+     - 2.447
+     - 2.008 (ss_3v0_125c), 3.019 (ff_3v6_m40c)
      - filter run, extracted core
      - project
    * - ``model_f3db``
      - -3 dB frequency of the model against the transistors, magnitude of the error
      - at most 5 %
-     - 0.31
-     - 0.63 (ss_3v0_125c)
+     - 0.52
+     - 0.82 (ss_3v0_125c)
      - filter run, model against the extracted core
      - specification
    * - ``f0``
      - Pole-pair frequency of the biquad alone, core inputs to outputs
-     - 2.025 to 3.411 MHz
-     - 2.599
-     - 2.125 (ss_3v0_125c), 3.193 (ff_3v6_m40c)
+     - 2.215 to 3.730 MHz
+     - 2.837
+     - 2.319 (ss_3v0_125c), 3.485 (ff_3v6_m40c)
      - core run, extracted core alone
      - project
    * - ``passband``
      - Gain at 10 kHz from the 50 ohm source
      - -0.1 to 0.1 dB
-     - -0.046
-     - -0.059 (ss_3v0_125c), -0.023 (ff_3v6_m40c_rhigh_clow)
+     - -0.040
+     - -0.059 (ss_3v0_125c), -0.022 (ff_3v6_m40c_rhigh_clow)
      - filter run, extracted core
      - project
    * - ``atten_10m``
      - Attenuation at 10 MHz relative to the passband gain
      - at least 35 dB
-     - 50.6
-     - 43.5 (ff_3v6_m40c)
+     - 45.9
+     - 38.9 (ff_3v6_m40c)
      - filter run, extracted core
      - specification
    * - ``function``
      - Transient, 500 kHz tone against a 10 MHz tone of the same input level
      - at least 35 dB
-     - 50.6
-     - 43.6 (ff_3v6_m40c)
+     - 46.0
+     - 38.9 (ff_3v6_m40c)
      - filter run, extracted core
      - specification
    * - ``function_tt``
      - Transient through power-up, test mode and back, 200 kHz gain from the input pins, tt_3v3_27c only
      - -0.2 to 0.2 dB
-     - 0.186
+     - 0.153
      -
      - filter run, extracted core
      - specification
    * - ``noise_100k``
      - Differential input-referred noise at 100 kHz, source excluded
      - at most 30 nV/rtHz
-     - 22.3
-     - 28.0 (ss_3v0_125c)
+     - 22.9
+     - 28.7 (ss_3v0_125c)
      - filter run, extracted core
      - specification
    * - ``noise_int``
      - Integrated output noise, 10 kHz to 2.5 MHz, tt_3v3_27c only, stretch row
      - at most 50 uV
-     - 59.1 (missed)
+     - 49.35
      -
      - filter run, extracted core
      - specification
    * - ``thd``
      - THD of a 1.6 Vppd 200 kHz output, VDD at 3.0 V at every corner
      - at most -60 dBc
-     - -105.9
-     - -100.7 (ff_3v6_m40c at 3.0 V)
+     - -109.8
+     - -104.0 (ff_3v6_m40c at 3.0 V)
      - filter run, extracted core
      - specification
    * - ``thd_mismatch``
      - THD as above, 8 samples at 3.0 V
      - at most -60 dBc
      -
-     - -79.8 (sample 7)
+     - -81.6 (sample 7)
      - filter run, extracted core
      - specification
    * - ``thd_level``
      - Output level of the THD run, VDD at 3.0 V
      - at least 1.6 Vppd
+     - 1.652
+     - 1.649 (ss_3v0_125c at 3.0 V)
+     - filter run, extracted core
+     - project
+   * - ``thd_2m_level``
+     - Output level of the full-scale 2 MHz run, drive set from the corner's gain at 2 MHz, VDD at 3.0 V
+     - at least 1.6 Vppd
      - 1.649
-     - 1.646 (ss_3v0_125c at 3.0 V)
+     - 1.649 (ss_3v0_125c at 3.0 V)
+     - filter run, extracted core
+     - project
+   * - ``thd_2m``
+     - THD of the full-scale 2 MHz run, VDD at 3.0 V
+     - at most -60 dBc
+     - -71.8
+     - -68.3 (ss_3v0_125c at 3.0 V)
+     - filter run, extracted core
+     - project
+   * - ``stage_thd``
+     - THD at the input stage's output (stage_p - stage_n) for a 1.6 Vppd input at 3 MHz
+     - at most -60 dBc
+     - -66.3
+     - -65.1 (ss_3v0_125c)
      - filter run, extracted core
      - project
    * - ``pm_in_dm``
      - Phase margin of ota_in, differential loop
      - at least 55 deg
-     - 72.1
-     - 63.3 (ff_3v6_m40c_rhigh_clow)
+     - 76.5
+     - 69.8 (ff_3v6_m40c_rhigh_clow)
      - filter run, extracted core
      - specification
    * - ``pm_in_cm``
      - Phase margin of ota_in, common-mode loop
      - at least 55 deg
-     - 126.9
+     - 126.6
      - 124.6 (ff_3v6_m40c_rhigh_clow)
      - filter run, extracted core
      - specification
    * - ``pm_bq_dm``
      - Phase margin of ota_bq, differential loop
      - at least 55 deg
-     - 73.5
+     - 73.0
      - 63.9 (ff_3v6_m40c_rhigh_clow)
      - filter run, extracted core
      - specification
@@ -327,28 +389,28 @@ the last column are the project's own, and the others are locked with the Grulow
      - Phase margin of ota_bq, common-mode loop
      - at least 55 deg
      - 63.9
-     - 61.0 (ff_3v6_m40c_rhigh_clow)
+     - 61.1 (ff_3v6_m40c_rhigh_clow)
      - filter run, extracted core
      - specification
    * - ``pm_in_dm_test``
      - As pm_in_dm, in test mode
      - at least 55 deg
-     - 75.9
-     - 64.2 (ff_3v6_m40c_rhigh_clow)
+     - 79.3
+     - 69.3 (ff_3v6_m40c_rhigh_clow)
      - filter run, extracted core
      - project
    * - ``pm_in_cm_test``
      - As pm_in_cm, in test mode
      - at least 55 deg
-     - 130.9
-     - 129.7 (ff_3v6_m40c_rhigh_clow)
+     - 130.4
+     - 129.2 (ff_3v6_m40c_rhigh_clow)
      - filter run, extracted core
      - project
    * - ``pm_bq_dm_test``
      - As pm_bq_dm, in test mode
      - at least 55 deg
-     - 70.9
-     - 63.2 (ff_3v6_m40c_rhigh_clow)
+     - 70.4
+     - 63.1 (ff_3v6_m40c_rhigh_clow)
      - filter run, extracted core
      - project
    * - ``pm_bq_cm_test``
@@ -362,21 +424,21 @@ the last column are the project's own, and the others are locked with the Grulow
      - As pm_in_dm, 8 samples
      - at least 55 deg
      -
-     - 72.0 (sample 2)
+     - 76.3 (sample 1)
      - filter run, extracted core
      - project
    * - ``pm_in_cm_mismatch``
      - As pm_in_cm, 8 samples
      - at least 55 deg
      -
-     - 126.7 (sample 3)
+     - 126.3 (sample 3)
      - filter run, extracted core
      - project
    * - ``pm_bq_dm_mismatch``
      - As pm_bq_dm, 8 samples
      - at least 55 deg
      -
-     - 73.0 (sample 4)
+     - 72.7 (sample 4)
      - filter run, extracted core
      - project
    * - ``pm_bq_cm_mismatch``
@@ -397,14 +459,14 @@ the last column are the project's own, and the others are locked with the Grulow
      - As stage2_bq, 8 samples
      - at least 0.7 mA
      -
-     - 0.968 (sample 8)
+     - 0.965 (sample 8)
      - filter run, extracted core
      - project
    * - ``step_cutoff``
      - Cutoff from the test-mode step against the normal-mode ac cutoff, magnitude of the error
      - at most 8 %
-     - 1.44
-     - 1.56 (ss_3v0_125c)
+     - 1.40
+     - 1.47 (ss_3v0_125c)
      - filter run, extracted core and extractor
      - specification
    * - ``power``
@@ -418,7 +480,7 @@ the last column are the project's own, and the others are locked with the Grulow
      - As power, 8 samples
      - at most 16 mW
      -
-     - 15.60 (sample 2)
+     - 15.42 (sample 2)
      - filter run, extracted core
      - project
    * - ``startup``
@@ -432,7 +494,7 @@ the last column are the project's own, and the others are locked with the Grulow
      - As startup, 8 samples
      - at most 20 us
      -
-     - 0.90 (sample 3)
+     - 0.49 (sample 6)
      - filter run, extracted core
      - project
    * - ``stress``
@@ -467,16 +529,30 @@ the last column are the project's own, and the others are locked with the Grulow
    * - ``ron_sstep``
      - On-resistance of Sstep, test mode, at the summing node's level
      - at most 60 ohm
-     - 19.9
-     - 39.2 (ss_3v0_125c)
+     - 19.8
+     - 38.9 (ss_3v0_125c)
      - filter run, schematic switches
      - project
    * - ``ron_sout``
      - On-resistance of Sout, test mode, at the level of OUTP
      - at most 200 ohm
      - 27.7
-     - 48.1 (ss_3v0_125c)
+     - 48.0 (ss_3v0_125c)
      - filter run, schematic switches
+     - project
+   * - ``level_summing``
+     - Summing nodes against VOCM in the switches testbench, normal mode
+     - at most 100 mV
+     - 2.7
+     - 4.5 (ss_3v0_125c)
+     - filter run, extracted core
+     - project
+   * - ``level_tm``, ``level_tmb``
+     - TM and TMB against their rails (VSS or VDDL) in the switches testbench, both modes
+     - at most 100 mV
+     - below 0.001
+     - 0.0001 and 0.0004 (ss_3v6_m40c)
+     - filter run, schematic mode decoder
      - project
    * - ``antenna``
      - Violations of the kit's KLayout antenna deck on the drawn core
@@ -486,17 +562,60 @@ the last column are the project's own, and the others are locked with the Grulow
      - core run, drawn core
      - project
 
-Every row is met except the stretch row noise_int, which is missed, gates nothing and stands on the pending
-list (Design failures, section Integrated output noise above the stretch limit).
+Every row is met. The stretch row noise_int, which gates nothing, reads 49.35 uV against its 50 uV limit and
+has left the pending list (Design failures, section Fifth attempt: the placement constrained and adopted). The
+window of the f0 row is the cutoff window scaled by 1.166, the ratio of the biquad's own pair to the cutoff on the
+schematic at tt_3v3_27c (2.852 against 2.446 MHz).
 
-The THD rows run at 3.0 V at every process and temperature, so at ss_3v6_m40c they repeat ss_3v0_m40c. Supply
-power includes the 20 uA that the testbench's IREF source draws from VDD, and 15.35 mW is 4.65 mA at 3.3 V. The
-passband row is judged at the corners only. Over the 20 samples of the f3db_mismatch run, the same ac testbench
-read a passband gain of -0.102 dB in sample 10, outside that row's window.
+The rows of the thd testbench run at 3.0 V at every process and temperature, so at ss_3v6_m40c they repeat
+ss_3v0_m40c. For its 2 MHz point the thd testbench first takes the filter's gain at 2 MHz in a one-point ac run
+at the corner and sets the drive for a 1.65 Vppd output. The stage testbench runs at the corner's own supply,
+and the input stage's output reads 1.12 Vppd there at tt_3v3_27c. The level rows check that the switches
+testbench measures the on-resistance at the levels that the filter gives the switches. Supply power includes the
+20 uA that the testbench's IREF source draws from VDD, and 15.35 mW is 4.65 mA at 3.3 V. The passband row is
+judged at the corners only. Over the 20 samples of the f3db_mismatch run, the same ac testbench read a passband
+gain of -0.084 to 0.011 dB, inside that row's window.
 
-In the filter run, the operating points of the ac, noise, thd, step, func, stress and overdrive testbenches were
-found only by ngspice's transient fallback. Sign-off notes each of these, because a node may then float or be
-unsettled.
+In the filter run, the operating points of the ac, noise, thd, stage, step, func, stress, switches and overdrive
+testbenches were found only by ngspice's transient fallback. Sign-off notes each of these, because a node may
+then float or be unsettled.
+
+Passband shape and group delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ac testbench of the filter run records the differential gain and the group delay from 10 kHz to 100 MHz at
+100 points a decade, on the whole filter with the extracted core. At tt_3v3_27c the record gives the figures
+below, with the gain relative to its value at 10 kHz and interpolated in log frequency between the points.
+
+.. list-table:: Passband at tt_3v3_27c (filter run, ac testbench, extracted core)
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - -3 dB frequency (f3db)
+     - 2.447 MHz
+   * - Gain at 0.5 f3db (1.22 MHz)
+     - +0.06 dB
+   * - Gain at 0.8 f3db (1.96 MHz)
+     - -0.63 dB
+   * - Gain at 0.9 f3db (2.20 MHz)
+     - -1.56 dB
+   * - Largest rise above the 10 kHz gain below f3db
+     - 0.063 dB at 1.23 MHz
+   * - Attenuation at 3.125 f3db (7.65 MHz)
+     - 37.0 dB
+   * - Group delay at 10 kHz and at 0.5 f3db
+     - 168.0 ns and 193.8 ns
+   * - Variation of the group delay from 10 kHz to 0.5 f3db
+     - 25.8 ns, rising throughout
+   * - Group delay at f3db
+     - 226.8 ns
+
+Over the six corners of the filter run, the gain at 0.9 f3db lies within -1.55 to -1.62 dB, the largest rise
+below f3db within 0.014 to 0.090 dB and the attenuation at 3.125 f3db within 36.6 to 37.1 dB. The delay's
+variation up to 0.5 f3db scales with the inverse of the cutoff, from 21.6 ns at ff_3v6_m40c to 30.8 ns at
+ss_3v0_125c.
 
 Filter model
 ------------
@@ -541,51 +660,54 @@ model_bench.py, a command bench of signoff/grulow.toml):
      - Noise at 100 kHz, model / transistors (nV/rtHz)
      - Integrated noise, model / transistors (uV)
    * - tt_3v3_27c
-     - 2.445
-     - 2.451
-     - 0.27
-     - 2.415
-     - 22.4 / 22.3
-     - 61.6 / 59.3
+     - 2.434
+     - 2.447
+     - 0.52
+     - 2.397
+     - 23.0 / 22.9
+     - 51.0 / 49.4
    * - ss_3v0_125c
-     - 1.997
-     - 2.009
-     - 0.59
-     - 1.973
-     - 28.0 / 28.0
-     - 81.0 / 79.7
+     - 1.990
+     - 2.007
+     - 0.82
+     - 1.959
+     - 28.8 / 28.7
+     - 67.0 / 65.6
    * - ss_3v0_m40c
-     - 2.025
-     - 2.031
-     - 0.30
-     - 2.015
-     - 19.9 / 19.8
-     - 54.3 / 53.3
+     - 2.013
+     - 2.023
+     - 0.45
+     - 2.000
+     - 20.5 / 20.4
+     - 45.5 / 44.5
    * - ff_3v6_m40c
-     - 3.022
-     - 3.023
-     - 0.04
-     - 2.978
-     - 18.3 / 18.3
-     - 43.9 / 41.5
+     - 3.010
+     - 3.021
+     - 0.36
+     - 2.957
+     - 18.9 / 18.8
+     - 38.4 / 36.9
    * - ff_3v6_m40c_rhigh_clow
-     - 2.488
-     - 2.492
-     - 0.15
-     - 2.469
-     - 19.5 / 19.4
-     - 51.7 / 49.7
+     - 2.475
+     - 2.484
+     - 0.37
+     - 2.451
+     - 20.1 / 20.0
+     - 43.5 / 42.0
    * - ss_3v6_m40c
-     - 2.030
-     - 2.035
-     - 0.28
-     - 2.021
-     - 19.8 / 19.8
-     - 54.1 / 53.1
+     - 2.017
+     - 2.026
+     - 0.43
+     - 2.005
+     - 20.4 / 20.4
+     - 45.3 / 44.4
 
-The OTAs raise the cutoff by 0.4 to 1.5 % over ideal amplifiers. They pull the input stage's real pole down by
-2.6 to 3.7 % and the biquad's pair down by 0.9 to 1.7 %, and they raise the pair's Q from 1.54 to 1.60 to 1.65,
-which lifts the response near the cutoff. The passive pole moves by less than 0.1 %.
+The model places the -3 dB frequency 0.36 to 0.82 % below the transistors', its noise at 100 kHz within 0.3 %
+of theirs and its integrated noise 2.1 to 4.1 % above. The OTAs raise the cutoff by 0.6 to 1.8 % over ideal
+amplifiers. They pull the input stage's real pole down by 2.9 to 4.8 % and the biquad's pair down by 0.4 to
+1.0 %, and they raise the pair's Q from 1.14 to 1.17 to 1.20, which lifts the response near the cutoff. The
+passive pole moves by less than 0.1 %. The model bench gives the two real poles in rising order. With ideal
+OTAs the lower one is exactly the input stage's, Rf with Sfb against Cf, and the table names them so.
 
 .. list-table:: Poles of the model (filter run, model bench, MHz)
    :header-rows: 1
@@ -596,30 +718,35 @@ which lifts the response near the cutoff. The passive pole moves by less than 0.
      - Pair, ideal / OTAs
      - Pair Q, ideal / OTAs
    * - tt_3v3_27c
-     - 2.210 / 2.142
-     - 2.526 / 2.525
-     - 2.299 / 2.270
-     - 1.54 / 1.64
+     - 3.007 / 2.889
+     - 3.079 / 3.080
+     - 2.409 / 2.394
+     - 1.14 / 1.19
    * - ss_3v0_125c
-     - 1.776 / 1.710
-     - 2.070 / 2.070
-     - 1.890 / 1.857
-     - 1.54 / 1.65
+     - 2.422 / 2.306
+     - 2.525 / 2.526
+     - 1.980 / 1.961
+     - 1.14 / 1.20
    * - ss_3v0_m40c
-     - 1.827 / 1.783
-     - 2.111 / 2.112
-     - 1.924 / 1.903
-     - 1.54 / 1.60
+     - 2.489 / 2.409
+     - 2.575 / 2.575
+     - 2.016 / 2.003
+     - 1.14 / 1.17
    * - ff_3v6_m40c
-     - 2.761 / 2.689
-     - 3.111 / 3.110
-     - 2.822 / 2.794
-     - 1.54 / 1.64
+     - 3.754 / 3.628
+     - 3.790 / 3.793
+     - 2.957 / 2.945
+     - 1.14 / 1.19
    * - ff_3v6_m40c_rhigh_clow
-     - 2.272 / 2.222
-     - 2.580 / 2.580
-     - 2.347 / 2.325
-     - 1.54 / 1.60
+     - 3.086 / 2.997
+     - 3.145 / 3.145
+     - 2.459 / 2.447
+     - 1.14 / 1.17
+   * - ss_3v6_m40c
+     - 2.517 / 2.437
+     - 2.575 / 2.575
+     - 2.016 / 2.003
+     - 1.14 / 1.17
 
 .. list-table:: OTA parameters in the model (filter run, model bench)
    :header-rows: 1
@@ -628,18 +755,18 @@ which lifts the response near the cutoff. The passive pole moves by less than 0.
      - ota_in A0 (dB), unity (MHz), GBW (MHz), second pole (MHz), noise at 100 kHz (nV/rtHz)
      - ota_bq A0 (dB), unity (MHz), GBW (MHz), second pole (MHz), noise at 100 kHz (nV/rtHz)
    * - tt_3v3_27c
-     - 60.5, 61.4, 64.8, 29.6, 4.73
-     - 72.0, 47.0, 304.5, 2.27, 5.08
+     - 61.1, 62.6, 67.2, 28.5, 4.73
+     - 72.0, 49.0, 333.4, 2.36, 5.08
    * - ss_3v0_125c
-     - 58.8, 40.9, 44.2, 36.0, 6.14
-     - 70.1, 33.3, 193.2, 2.08, 6.66
+     - 59.3, 41.9, 45.6, 31.7, 6.14
+     - 70.1, 35.0, 214.8, 2.14, 6.66
    * - ff_3v6_m40c
-     - 61.3, 82.5, 91.2, 24.9, 3.77
-     - 72.8, 59.2, 428.8, 2.45, 4.02
+     - 61.9, 83.7, 93.9, 27.0, 3.77
+     - 72.8, 61.5, 464.6, 2.56, 4.02
 
-ota_bq's fitted second pole near 2.3 MHz and its large GBW describe its gain near the cutoff, with Ci, Cx and
-Rfb around it. Its gain falls at two poles per decade from about 2 to 10 MHz and recovers above, so the measured
-unity-gain frequency lies far below the GBW.
+ota_bq's fitted second pole near 2.1 to 2.6 MHz and its large GBW describe its gain near the cutoff, with Ci,
+Cx and Rfb around it. At tt_3v3_27c its gain falls by about 34 dB a decade from 2 to 10 MHz and more slowly
+above, where its phase recovers, so the measured unity-gain frequency lies far below the GBW.
 
 Noise breakdown
 ~~~~~~~~~~~~~~~
@@ -653,41 +780,43 @@ bench, with a resistor group counting both sides:
    * - Source
      - Share (%)
    * - ota_bq
-     - 45.6
+     - 39.8
    * - Rq
-     - 21.1
-   * - Rb
-     - 9.9
+     - 19.1
    * - Rfb
-     - 8.9
-   * - ota_in
-     - 4.3
+     - 9.5
+   * - Rb
+     - 9.4
    * - Rin with Sin
-     - 3.9
+     - 6.7
    * - Rf with Sfb
-     - 3.8
+     - 6.6
+   * - ota_in
+     - 5.8
    * - Ra
-     - 2.6
+     - 3.2
 
-The biquad's own OTA and resistors give 85 % of the noise, because their noise gain rises near the pole pair.
-The model reads 61.6 uV against the transistors' 59.3 uV. Within ota_bq, the input pair gives about 55 % of its
-noise at 100 kHz and about 70 % at 2 MHz, and its loads the rest (model bench with the schematic core,
-tt_3v3_27c).
+The biquad's own OTA and resistors give 78 % of the noise, because their noise gain rises near the pole pair.
+The model reads 51.0 uV against the transistors' 49.35 uV. At 100 kHz, in the noise testbench of the filter run
+at tt_3v3_27c, ota_bq's input pair gives about 55 % of that OTA's noise and its loads the rest (11.0 and 9.0 %
+of the output noise). The share at 2 MHz, about 70 % for the input pair, comes from a model-bench run with the
+schematic core on the previous placement, and no record of this revision holds it.
 
 Records outside CI
 ------------------
 
 ``make sweeps`` makes the records that CI has no time for, under build/sweeps/. It ran once on the sources of
-this revision, with these commands in turn (JOBS=4), in 38 minutes on 4 cores:
+this revision with JOBS=5, on a machine shared with CI runs, and took 43 minutes for these commands in turn:
 
-#. ``signoff sim signoff/grulow.toml model --corner tt_3v3_27c,ss_3v0_125c,ss_3v0_m40c,ff_3v6_m40c,ff_3v6_m40c_rhigh_clow --samples 0 -j 4 --out build/sweeps/model``,
+#. ``signoff sim signoff/grulow.toml model --corner tt_3v3_27c,ss_3v0_125c,ss_3v0_m40c,ff_3v6_m40c,ff_3v6_m40c_rhigh_clow --samples 0 -j 5 --out build/sweeps/model``,
    the model bench at the five locked corners, whose model magnitude and group delay from 10 kHz to 100 MHz
-   are copied to build/sweeps/model_response_CORNER.csv.
-#. ``python3 -m grulow.model_sweep --netlist build/sweeps/model/spec/model/tt_3v3_27c/cells.spice --header build/sweeps/model/spec/model/tt_3v3_27c/header.spice --out build/sweeps --jobs 4``,
+   are copied to build/sweeps/model_response_CORNER.csv. Its figures repeat those of the filter run's model
+   bench.
+#. ``python3 -m grulow.model_sweep --netlist build/sweeps/model/spec/model/tt_3v3_27c/cells.spice --header build/sweeps/model/spec/model/tt_3v3_27c/header.spice --out build/sweeps --jobs 5 --command "make sweeps"``,
    the model's -3 dB frequency from -40 to 125 C in 5 C steps at 3.0, 3.3 and 3.6 V, with rppd and cmim
    together at typ, bcs and wcs and the transistors at tt. Each of the 306 points makes its own block runs at
    its supply, temperature and passives, in the netlists of the first command (extracted core).
-#. ``signoff sim corners/sweeps.toml thd_sweep --corner tt_3v3_27c --samples 0 --at vdd=3.0 --at tone=200k,2meg --at level=0.4,0.6,0.8,1.0,1.2,1.4,1.6,1.8,2.0 -j 4 --out build/sweeps/thd``,
+#. ``signoff sim corners/sweeps.toml thd_sweep --corner tt_3v3_27c --samples 0 --at vdd=3.0 --at tone=200k,2meg --at level=0.4,0.6,0.8,1.0,1.2,1.4,1.6,1.8,2.0 -j 5 --out build/sweeps/thd``,
    the whole filter's THD on transistors with the extracted core, collected by ``python3 -m grulow.thd_record``
    into build/sweeps/thd_level.csv.
 
@@ -701,58 +830,60 @@ this revision, with these commands in turn (JOBS=4), in 38 minutes on 4 cores:
      - At 25 C (MHz)
    * - 3.0
      - typ
-     - 2.425 (125)
-     - 2.448 (-40)
-     - 2.443
+     - 2.421 (125)
+     - 2.436 (-40)
+     - 2.433
    * - 3.0
      - bcs
-     - 3.010 (125)
-     - 3.021 (0)
-     - 3.020
+     - 3.009 (-40)
+     - 3.015 (90)
+     - 3.014
    * - 3.0
      - wcs
-     - 1.998 (125)
-     - 2.027 (-40)
-     - 2.020
+     - 1.991 (125)
+     - 2.016 (-40)
+     - 2.009
    * - 3.3
      - typ
-     - 2.426 (125)
-     - 2.450 (-40)
-     - 2.445
+     - 2.421 (125)
+     - 2.438 (-40)
+     - 2.435
    * - 3.3
      - bcs
-     - 3.012 (125)
-     - 3.023 (-5)
-     - 3.022
+     - 3.011 (-40)
+     - 3.016 (80)
+     - 3.015
    * - 3.3
      - wcs
-     - 2.000 (125)
-     - 2.029 (-40)
-     - 2.021
+     - 1.992 (125)
+     - 2.017 (-40)
+     - 2.010
    * - 3.6
      - typ
-     - 2.426 (125)
-     - 2.451 (-40)
-     - 2.446
+     - 2.421 (125)
+     - 2.439 (-40)
+     - 2.435
    * - 3.6
      - bcs
-     - 3.012 (125)
-     - 3.023 (-5)
-     - 3.023
+     - 3.011 (-40)
+     - 3.016 (70)
+     - 3.015
    * - 3.6
      - wcs
-     - 2.000 (125)
-     - 2.030 (-40)
-     - 2.022
+     - 1.992 (125)
+     - 2.018 (-40)
+     - 2.011
 
-Over all 306 points the model gives 1.998 to 3.023 MHz, inside the 1.9 to 3.2 MHz window. The supply moves
-the cutoff by about 0.1 %, and the temperature by about 1 % over the range. The passive corners move it by
--17 % and +24 % at 25 C. The transistors' figures at the locked corners are marked on the plot below. They lie off the
-lines where the corner's process or its mixed passives differ from the sweep's.
+Over all 306 points the model gives 1.991 to 3.016 MHz, inside the 1.9 to 3.2 MHz window. The supply moves the
+cutoff by 0.1 % at most, and the temperature by 0.2 % (bcs) to 1.3 % (wcs) over the range. The passive corners
+move it by -17 % and +24 % at 25 C. At the locked corners the model reads 0.36 to 0.82 % below the transistors
+(section Filter model), and their figures are marked on the plot below. They lie off the lines where the
+corner's process or its mixed passives differ from the sweep's.
 
-Up to 10 MHz the model's magnitude lies within 1.1 dB of the transistors' and its group delay within 9 ns, at
-every locked corner. Above about 10 MHz the two part, because the transistors' response levels off near -80 dB
-at 100 MHz through capacitive feedthrough, which the model does not hold.
+Up to 10 MHz the model's magnitude lies within 1.4 dB of the transistors' and its group delay within 8 ns at
+every locked corner, and up to 3 MHz within 0.14 dB and 5 ns. The two part by more than 3 dB from 22 to 37 MHz,
+because the transistors' response flattens towards -80 dB at 100 MHz through capacitive feedthrough, which the
+model does not hold.
 
 .. list-table:: THD against output level, tt_3v3_27c at 3.0 V (make sweeps, extracted core)
    :header-rows: 1
@@ -761,35 +892,37 @@ at 100 MHz through capacitive feedthrough, which the model does not hold.
      - THD at 200 kHz (dBc)
      - THD at 2 MHz (dBc)
    * - 0.4
-     - -126.9
-     - -91.7
+     - -132.5
+     - -94.0
    * - 0.6
-     - -120.2
-     - -86.0
+     - -126.0
+     - -88.2
    * - 0.8
-     - -115.5
-     - -81.6
+     - -121.3
+     - -83.7
    * - 1.0
-     - -111.8
-     - -78.1
+     - -117.6
+     - -80.1
    * - 1.2
-     - -108.7
-     - -75.2
+     - -114.7
+     - -77.1
    * - 1.4
-     - -106.2
-     - -72.7
+     - -112.3
+     - -74.5
    * - 1.6
-     - -104.1
-     - -70.5
+     - -110.2
+     - -72.3
    * - 1.8
-     - -102.3
-     - -68.5
+     - -108.6
+     - -70.3
    * - 2.0
-     - -100.7
-     - -66.8
+     - -107.2
+     - -68.5
 
-The output level is the measured fundamental. At 2 MHz the filter attenuates the tone by up to 0.1 % more than
-the small-signal gain that sets the drive, so the level reads up to 0.002 Vppd below its target.
+The output level is the measured fundamental. At 2 MHz the filter attenuates the tone by up to 0.05 % more than
+the small-signal gain that sets the drive, so the level reads up to 0.001 Vppd below its target. Near 1.6 Vppd
+the sweep agrees with the thd testbench of the filter run at tt_3v3_27c and 3.0 V, which reads -109.8 dBc at
+1.652 Vppd and 200 kHz, and -71.8 dBc at 1.649 Vppd and 2 MHz.
 
 
 Typical curves
@@ -798,8 +931,8 @@ Typical curves
 .. figure:: magnitude.png
    :alt: magnitude response at the five locked corners
 
-   Differential gain of the whole filter from 10 kHz to 100 MHz at the five locked corners, from the ac records
-   of the filter run (extracted core).
+   Differential gain of the whole filter from 10 kHz to 100 MHz at the five locked corners, and the passband
+   with each -3 dB point on a linear scale, from the ac records of the filter run (extracted core).
 
 .. figure:: noise_density.png
    :alt: input-referred noise density
@@ -811,7 +944,8 @@ Typical curves
    :alt: test-mode step on TOUT with the extractor's fit
 
    The test-mode step on TOUT at tt_3v3_27c, with the crossing times that the extractor uses and its fitted
-   prototype, from the step records of the filter run (extracted core).
+   prototype (2.413 MHz against the ac cutoff of 2.447 MHz), from the step records of the filter run
+   (extracted core).
 
 .. figure:: thd_level.png
    :alt: THD against output level
@@ -824,7 +958,7 @@ Typical curves
 
    The model's -3 dB frequency against temperature for each supply and passive corner, from ``make sweeps``,
    with the transistors' figures at the locked corners of the filter run as points (model, and extracted core
-   for the points).
+   for the points). The lines of the three supplies lie on top of each other.
 
 .. figure:: model_response.png
    :alt: model magnitude and group delay against the transistors
@@ -835,7 +969,8 @@ Typical curves
 .. figure:: slp_core_layout.png
    :alt: layout of the SLP core
 
-   The drawn SLP core, plotted from build/layout/slp_core.gds by ``make plots``.
+   The drawn SLP core (574 by 626 um), plotted from build/layout/slp_core.gds by ``make plots``. The capacitor
+   array with its ring of dummy units fills the upper part, and ota_bq lies below it.
 
 Operation
 ---------
@@ -854,10 +989,10 @@ and ramps VDD from 0 V in 1 us and in 100 us. A third start uses the 1 us ramp w
 clamped at VDD - 0.2 V until the ramp ends. The start-up time runs from the end of the ramp until the output
 common-mode error and the differential output together stay within 10 mV. In the filter run the slowest start
 took 0.53 us (ss_3v0_125c), the 100 us ramp had settled before it ended at every corner, and the slowest of eight
-mismatch samples took 1.19 us.
+mismatch samples took 0.49 us.
 
 The chip testbench ramps VDD in 10 us, then runs normal mode, test mode with a step, and normal mode again at
-tt_3v3_27c. In the filter run the 200 kHz gain from the input pins read 0.1858 dB both before and after test
+tt_3v3_27c. In the filter run the 200 kHz gain from the input pins read 0.1535 dB both before and after test
 mode. Ramps slower than 100 us, a supply that dips, and a power-up with TEST high have not been simulated.
 
 Common mode and the VOCM pin
@@ -873,11 +1008,12 @@ on VOCM should be avoided where the supply can ramp fast.
 VOCM can be driven from outside within 1.2 V to VDD - 1.2 V, with the input common mode moved to the same level.
 Beyond that range the OTA inputs leave their common-mode range (Design review, case R6). The overdrive
 testbench drives the pin through 100 ohm to both ends of the range at every corner, and in the filter run the
--3 dB frequency stayed within 2.010 to 3.024 MHz (rows f3db_vocm_low and f3db_vocm_high). The driving source
+-3 dB frequency stayed within 2.006 to 3.019 MHz (rows f3db_vocm_low and f3db_vocm_high). The driving source
 must sink or source the divider's current, which reached 22.5 uA at ff_3v6_m40c, where rppd is at its low
 corner. In the crossings run (``make crossings``, recorded in Corner crossings, section VOCM overdrive), the func
 and step testbenches at ss_3v0_m40c with VOCM at 1.2 V and at 1.8 V gave 56.8 dB between the 500 kHz and
-10 MHz tones and a step cutoff error of 1.13 %.
+10 MHz tones and a step cutoff error of 1.13 %. That run was made on the previous placement and has not been
+repeated on this one.
 
 Test mode
 ~~~~~~~~~
@@ -901,13 +1037,14 @@ the mode decoder through a series NMOS gated from VDDL.
        Rstep, and Sout connects OUTP to TOUT.
    * - high
      - high
-     - Test mode with the taps swapped. TOUT settles 0.264 V higher than with STEP low at tt_3v3_27c (filter
+     - Test mode with the taps swapped. TOUT settles 0.275 V higher than with STEP low at tt_3v3_27c (filter
        run, step testbench).
 
-The ladder divides VREF at 5/8 and 3/8, and the current from the summing nodes lifts the taps to 0.805 V and
-0.519 V at tt_3v3_27c, and to 0.796 to 0.817 V and 0.509 to 0.529 V over the corners (filter run, step
-testbench). Toggling STEP therefore steps the differential input by about 0.57 V. In normal mode the foot switch
-is off and VREF draws 5 pA (filter run, power testbench, tt_3v3_27c).
+The ladder divides VREF at 5/8 and 3/8, and the taps drive the summing nodes through the 2.25 kohm step
+resistors. The current from the summing nodes lifts the taps to 0.795 V and 0.507 V at tt_3v3_27c, and to
+0.787 to 0.804 V and 0.498 to 0.515 V over the corners (filter run, step testbench). Toggling STEP therefore
+steps the differential input by about 0.58 V. In normal mode the foot switch is off and VREF draws 1.2 pA
+(filter run, power testbench, tt_3v3_27c).
 
 A tester uses the sequence that the step and chip testbenches simulate:
 
@@ -926,7 +1063,7 @@ followed by time in seconds and TOUT in volts. Time must increase from line to l
 at tt_3v3_27c begins::
 
      time              v(tout)
-     1.5000560000e-05  1.5124089553e+00
+     1.5000560000e-05  1.5070213870e+00
 
 .. list-table::
    :header-rows: 1
@@ -948,16 +1085,16 @@ at tt_3v3_27c begins::
 The extractor prints ``fc_step_mhz``, and ``fc_err_pct`` as well when a reference is given, and exits with 0. The
 first sample at or after the edge gives the initial level and the mean of the last 10 % of the record the final
 level. Between them the record is normalised, and its crossing times at 10 to 90 % in steps of 10 % are fitted by
-least squares to those of the filter's ideal prototype (real poles at 0.903 and 1.023 and a pair at 0.940 with
-Q = 1.60, relative to the -3 dB frequency). The time scale of the fit gives the cutoff, and its offset absorbs
+least squares to those of the filter's ideal prototype (real poles at 1.183 and 1.263 and a pair at 0.981 with
+Q = 1.19, relative to the -3 dB frequency). The time scale of the fit gives the cutoff, and its offset absorbs
 the switching delay. The extractor writes a message to standard error and exits with 1 for a record that is
 missing, empty, garbled or not increasing in time, one with fewer than 20 samples in all or after the edge, a step
 below 1 mV, an edge whose last 10 % moves by more than 1 % of the step, and an edge whose worst crossing misses
 the prototype by more than 4 % of the 10 to 90 % time.
 
 The sign-off step testbench runs the extractor with the normal-mode ac cutoff of the same circuit and corner as
-its reference. In the filter run the estimate read 0.98 to 1.56 % below the ac cutoff at every corner, for
-example 2.413 MHz against 2.448 MHz at tt_3v3_27c.
+its reference. In the filter run the estimate read 0.80 to 1.47 % below the ac cutoff at every corner, for
+example 2.413 MHz against 2.447 MHz at tt_3v3_27c.
 
 Gate stress at 3.6 V
 ~~~~~~~~~~~~~~~~~~~~

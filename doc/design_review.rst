@@ -226,6 +226,74 @@ added P6, which the prototype's poles answer now.
      - tests/test_cutoff.py, in which a step of a Q 1.3 placement reads 2.4 % wrong through the old table and
        within 0.3 % through its own
 
+Review of the rated lengths and the placement candidate
+-------------------------------------------------------
+
+The repairs M1 to M6 and the model's first search of the pole placement were reviewed by reading the changes,
+the extracted core and the search, and by running the thd and loops benches on the landed design and on a copy
+of the cells scaled to the search's candidate. That gave the cases N1 to N5. The figures in the last column come
+from the sign-off run `signoff run signoff/grulow.toml` of the revision that adopts the constrained placement,
+with the redrawn core extracted, unless the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - With Ra at 450 ohm, Ca loads ota_in near the cutoff, and its full-scale peak output current of about
+       0.74 mA a side nearly reaches its second-stage bias. The distortion at the input stage's output for a
+       full-scale tone at 3 MHz rose from -66.0 to -54.0 dBc at ss_3v0_125c. The search held no OTA current.
+     - minor
+     - The search holds ota_in's peak output current for a 1.6 Vppd input to the landed design's (0.481 mA at
+       tt_3v3_27c by the model). Raising ota_in's second stage was not possible within the power row. The
+       adopted placement keeps Ra at 900 ohm, and the model gives 0.413 to 0.522 mA over the five locked
+       corners against the landed 0.426 to 0.540 mA.
+     - stage bench, row stage_thd (at most -60 dBc at every corner): -65.1 dBc at ss_3v0_125c, -72.2 dBc at
+       best; `make placement`
+   * - N2
+     - The thd bench's full-scale 2 MHz point reached only about 1.22 Vppd at ss_3v0_125c, so ota_bq's
+       full-scale current near 2.2 MHz was never exercised.
+     - minor
+     - The bench measures the gain at 2 MHz by a short .ac at the corner and sets the drive for 1.65 Vppd.
+     - thd bench, rows thd_2m_level (at least 1.6 Vppd, 3.0 V) and thd_2m (at most -60 dBc, 3.0 V) at every
+       corner: 1.649 to 1.650 Vppd, -68.3 dBc at ss_3v0_125c
+   * - N3
+     - The search rounded Ci and Cx to any whole unit, while the core's map keeps its centroids only with an
+       even count in each group, and the 10 MHz range will split every group again.
+     - minor
+     - The search rounds Ci and Cx to pairs of units. The adopted placement has Ci 46 and Cx 54 units a side,
+       redrawn in a 16 by 13 map that a half turn maps onto itself group by group. The layout script refuses
+       a map that breaks this before it draws.
+     - tests/test_placement.py (every sampled grid point rounds to even counts); tests/test_layout_map.py
+       (half-turn symmetry, counts against the schematic, no e1 plate facing the other side); the layout
+       script's centroid print, 0.0000 for all four groups
+   * - N4
+     - The bottom plates of Ci and Cx sit on the virtual grounds and e1, and moving them to the outputs was
+       thought to cost ota_bq's common-mode margin.
+     - minor
+     - Kept on the virtual grounds and e1. The loops bench on the redrawn core, extracted, was run at
+       ff_3v6_m40c_rhigh_clow and tt_3v3_27c once as drawn and once with the plates' share of the extracted
+       capacitance to VSS (0.55 pF on each virtual ground, 0.645 pF on each e1) moved onto the outputs.
+       Every margin of ota_bq moved by 0.3 deg or less (61.06 and 61.25 deg for the common-mode loop at
+       ff_3v6_m40c_rhigh_clow), so the loops decide nothing. The plates stay where they are, because the
+       array's routing keeps the outputs on the top metals and the two sides' plates see the substrate
+       equally, so that a disturbance through them enters as common mode.
+     - loops bench with `signoff sim`, both netlists, outside CI; rows pm_bq_dm and pm_bq_cm on the drawn
+       core
+   * - N5
+     - The switches bench copied its levels from an operating point that nothing checked, and a wrong point
+       would measure the switches at a kinder level.
+     - minor
+     - The bench prints the summing nodes against VOCM in normal mode, and TM and TMB against their rails in
+       both modes.
+     - switches bench, rows level_summing, level_tm and level_tmb (at most 100 mV) at every corner:
+       4.50 mV (ss_3v0_125c) and below 0.001 mV
+
 Planted faults
 --------------
 
@@ -241,12 +309,13 @@ the project, which it then rebuilds. The fault must make the named row fail at o
      - Caught by, in the sign-off run
    * - fault_cx_same_side
      - Cx returns to its own side's output (K = +1) in the schematic and in the layout script.
-     - row f3db of signoff/grulow.toml, 0.418 to 0.627 MHz at the six corners
+     - row f3db of signoff/grulow.toml, 0.465 to 0.697 MHz at the six corners
    * - fault_half_miller
      - ota_in's Miller capacitors at half their area, 3.5 pF in place of 6.9 pF.
-     - row pm_in_dm of signoff/grulow.toml, 39.8 to 51.8 deg at the six corners, every one below 55
+     - row pm_in_dm of signoff/grulow.toml, 44.3 to 55.3 deg at the six corners, five of them below 55
    * - fault_layout_cx
-     - One unit of CxP in the corner of the capacitor map is drawn as a unit of CxN, in the layout script alone.
+     - Two CxP units at opposite corners of the capacitor map are drawn as CxN units, in the layout script
+       alone. The pair keeps the map's half-turn symmetry, so the script still draws the core.
      - LVS of signoff/slp_core.toml
 
 fault_half_miller also moves the model's figures for ota_in. The table below was made on the revision before

@@ -195,8 +195,8 @@ By the model, 50 uV from the third attempt needs ota_bq's noise power cut by a f
 0.45 mA more in its tail, 1.5 mW, for about 16.5 mW in all against the 16 mW allowed. The other way is to lower
 the core's resistors (44 % of the noise) by 30 %, which needs 43 % more capacitance in a core that is already
 above the kit's recommended MIM area. No attempt
-was adopted, because none meets the row and the best one loses a margin row. The row stays in signoff/pending
-with the design's 59.25 uV.
+was adopted, because none meets the row and the best one loses a margin row. The row stayed in signoff/pending
+with the design's 59.25 uV until the fifth attempt below.
 
 Fourth attempt: the pole placement
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -288,8 +288,9 @@ run once outside ``make placement``, found nothing quieter than 51.17 uV by the 
 
 The model figures come from ``make placement``. The schematic figures come from the ac and noise benches run by
 ``signoff sim`` with ``--schematic`` at tt_3v3_27c. The search's centring put the cutoff at 2.447 MHz with the
-redrawn core extracted, 0.1 % below the 2.45 MHz centre, so no further centring was made. The extracted figures
-of every row are in the README's table of results.
+redrawn core extracted, 0.1 % below the 2.45 MHz centre, so no further centring was made. The sign-off run of
+signoff/grulow.toml with the redrawn core extracted gives 49.35 uV, so the stretch row is met and has left
+signoff/pending. The extracted figures of every row are in the README's table of results.
 
 Transmission gates below their rated length
 -------------------------------------------

@@ -37,92 +37,101 @@ with the corner in parentheses. Mismatch rows are eight or twenty fixed-seed sam
 
 | Row | Limit | Typical | Worst | Source | Status |
 |---|---|---|---|---|---|
-| -3 dB frequency, untrimmed | 1.9 to 3.2 MHz | 2.448 MHz | 2.006 (ss_3v0_125c), 3.020 (ff_3v6_m40c) | extracted core | met |
-| -3 dB frequency, 20 mismatch samples | 1.9 to 3.2 MHz | | 2.420 to 2.453 MHz | extracted core | met |
-| attenuation at 10 MHz | at least 35 dB | 50.6 dB | 43.5 dB (ff_3v6_m40c) | extracted core | met |
-| input-referred noise at 100 kHz | at most 30 nV/rtHz | 22.3 nV/rtHz | 28.0 nV/rtHz (ss_3v0_125c) | extracted core | met |
-| THD, 1.6 Vppd at 200 kHz, 3.0 V | at most -60 dBc | -105.9 dBc | -100.7 dBc (ff_3v6_m40c) | extracted core | met |
-| THD, 8 mismatch samples, 3.0 V | at most -60 dBc | | -79.8 dBc | extracted core | met |
-| phase margin, ota_in differential | at least 55 deg | 72.1 deg | 63.3 deg (ff_3v6_m40c_rhigh_clow) | ota_in schematic, loaded by the extracted core | met |
-| phase margin, ota_in common mode | at least 55 deg | 126.9 deg | 124.6 deg (ff_3v6_m40c_rhigh_clow) | ota_in schematic, loaded by the extracted core | met |
-| phase margin, ota_bq differential | at least 55 deg | 73.5 deg | 63.9 deg (ff_3v6_m40c_rhigh_clow) | extracted core | met |
-| phase margin, ota_bq common mode | at least 55 deg | 63.9 deg | 61.0 deg (ff_3v6_m40c_rhigh_clow) | extracted core | met |
-| test-mode step cutoff against the .ac cutoff | at most 8 % | 1.44 % | 1.56 % (ss_3v0_125c) | extracted core and extractor | met |
-| supply power, 3.3 V, normal mode | at most 16 mW | 15.35 mW | 15.60 mW (mismatch sample) | extracted core | met |
-| 500 kHz against 10 MHz at the same input level | at least 35 dB | 50.6 dB | 43.6 dB (ff_3v6_m40c) | extracted core | met |
-| gain from the pins through power-up, test mode and back, 200 kHz | -0.2 to 0.2 dB | 0.186 dB | | extracted core | met |
-| start-up time, three starts | at most 20 us | 0.41 us | 0.53 us (ss_3v0_125c), 0.90 us (mismatch sample) | extracted core | met |
-| model against transistors, -3 dB frequency | at most 5 % | 0.31 % | 0.63 % (ss_3v0_125c) | model against the extracted core | met |
-| integrated output noise, 10 kHz to 2.5 MHz (stretch) | at most 50 uV | 59.1 uV | | extracted core | missed, gates nothing |
+| -3 dB frequency, untrimmed | 1.9 to 3.2 MHz | 2.447 MHz | 2.007 (ss_3v0_125c), 3.021 (ff_3v6_m40c) | extracted core | met |
+| -3 dB frequency, 20 mismatch samples | 1.9 to 3.2 MHz | | 2.420 to 2.450 MHz | extracted core | met |
+| attenuation at 10 MHz | at least 35 dB | 45.9 dB | 38.9 dB (ff_3v6_m40c) | extracted core | met |
+| input-referred noise at 100 kHz | at most 30 nV/rtHz | 22.9 nV/rtHz | 28.7 nV/rtHz (ss_3v0_125c) | extracted core | met |
+| THD, 1.6 Vppd at 200 kHz, 3.0 V | at most -60 dBc | -109.8 dBc | -104.0 dBc (ff_3v6_m40c) | extracted core | met |
+| THD, 8 mismatch samples, 3.0 V | at most -60 dBc | | -81.6 dBc | extracted core | met |
+| phase margin, ota_in differential | at least 55 deg | 76.5 deg | 69.8 deg (ff_3v6_m40c_rhigh_clow) | ota_in schematic, loaded by the extracted core | met |
+| phase margin, ota_in common mode | at least 55 deg | 126.6 deg | 124.6 deg (ff_3v6_m40c_rhigh_clow) | ota_in schematic, loaded by the extracted core | met |
+| phase margin, ota_bq differential | at least 55 deg | 73.0 deg | 63.9 deg (ff_3v6_m40c_rhigh_clow) | extracted core | met |
+| phase margin, ota_bq common mode | at least 55 deg | 63.9 deg | 61.1 deg (ff_3v6_m40c_rhigh_clow) | extracted core | met |
+| test-mode step cutoff against the .ac cutoff | at most 8 % | 1.40 % | 1.47 % (ss_3v0_125c) | extracted core and extractor | met |
+| supply power, 3.3 V, normal mode | at most 16 mW | 15.35 mW | 15.42 mW (mismatch sample) | extracted core | met |
+| 500 kHz against 10 MHz at the same input level | at least 35 dB | 46.0 dB | 38.9 dB (ff_3v6_m40c) | extracted core | met |
+| gain from the pins through power-up, test mode and back, 200 kHz | -0.2 to 0.2 dB | 0.153 dB | | extracted core | met |
+| start-up time, three starts | at most 20 us | 0.41 us | 0.53 us (ss_3v0_125c), 0.49 us (mismatch sample) | extracted core | met |
+| model against transistors, -3 dB frequency | at most 5 % | 0.52 % | 0.82 % (ss_3v0_125c) | model against the extracted core | met |
+| integrated output noise, 10 kHz to 2.5 MHz (stretch) | at most 50 uV | 49.35 uV | | extracted core | met |
 
 The THD typical figure is at 3.0 V. The margins of ota_bq are taken on the extracted core. The loops bench
 breaks each loop at the gates that read it, in the netlists that sign-off supplies, and takes the loop gain from
 a voltage and a current injection. The margins of ota_in are schematic figures of that OTA, loaded by the
 extracted core. The input pair's end dummies in the core sit wholly on the tail, so the extraction gives the
 first-stage outputs the schematic's junction exactly. Extraction still takes about 8.5 deg from ota_bq's
-differential loop at ff_3v6_m40c_rhigh_clow (72.4 deg on the schematic, 63.9 deg extracted) and about 8 deg
-from its common-mode loop (69.3 and 61.0 deg), which is the wiring's cost, not the dummies'. The schematic
-figures come from the loops bench run alone by `signoff sim` with `--schematic` at that corner.
+differential loop at ff_3v6_m40c_rhigh_clow and about 8 deg from its common-mode loop, which is the wiring's
+cost, not the dummies'. Those schematic figures (72.4 and 69.3 deg) come from the loops bench run alone by
+`signoff sim` with `--schematic` at that corner on the landed placement, and were not taken again on this one.
 
 The project adds rows of its own, each met in the same run, at every corner unless said otherwise:
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
-| passband gain from the 50 ohm source | -0.1 to 0.1 dB | -0.023 to -0.059 dB | extracted core |
-| output level of the distortion run, 3.0 V | at least 1.6 Vppd | 1.646 Vppd | extracted core |
-| the four test-mode margins | at least 55 deg | 63.2 deg (ota_bq differential, ff_3v6_m40c_rhigh_clow) | as the normal-mode margins |
+| passband gain from the 50 ohm source | -0.1 to 0.1 dB | -0.022 to -0.059 dB | extracted core |
+| output level of the distortion run, 3.0 V | at least 1.6 Vppd | 1.649 Vppd | extracted core |
+| output level of the full-scale 2 MHz run, drive set from the corner's gain, 3.0 V | at least 1.6 Vppd | 1.649 Vppd | extracted core |
+| THD of the full-scale 2 MHz run, 3.0 V | at most -60 dBc | -68.3 dBc (ss_3v0_125c) | extracted core |
+| THD at the input stage's output, 1.6 Vppd input at 3 MHz | at most -60 dBc | -65.1 dBc (ss_3v0_125c) | extracted core |
+| the four test-mode margins | at least 55 deg | 63.1 deg (ota_bq differential, ff_3v6_m40c_rhigh_clow) | as the normal-mode margins |
 | largest abs(VGS), abs(VGD) or abs(VDS) of any MOS | at most 3.3 V | 3.24 V (the 3.6 V corners) | schematic blocks and the extracted core |
 | the same, every corner at 125 C | at most 3.3 V | 3.24 V (the 3.6 V corners) | schematic blocks and the extracted core |
 | MOS below the rated length (0.6 um NMOS, 0.5 um PMOS) | none | none | every netlist simulated |
 | on-resistance of Sin and of Sfb | at most 60 ohm | 51.5 ohm (ss_3v0_m40c) | schematic |
-| on-resistance of Sstep | at most 60 ohm | 39.2 ohm (ss_3v0_125c) | schematic |
-| on-resistance of Sout | at most 200 ohm | 48.1 ohm (ss_3v0_125c) | schematic |
-| cutoff with VOCM overdriven to 1.2 V and to VDD - 1.2 V | 1.9 to 3.2 MHz | 2.006 to 3.020 MHz | extracted core |
+| on-resistance of Sstep | at most 60 ohm | 38.9 ohm (ss_3v0_125c) | schematic |
+| on-resistance of Sout | at most 200 ohm | 48.0 ohm (ss_3v0_125c) | schematic |
+| summing nodes against VOCM in the switches bench, normal mode | at most 100 mV | 4.5 mV (ss_3v0_125c) | extracted core |
+| TM and TMB against their rails in the switches bench, both modes | at most 100 mV | 0.0004 mV | schematic |
+| cutoff with VOCM overdriven to 1.2 V and to VDD - 1.2 V | 1.9 to 3.2 MHz | 2.006 to 3.019 MHz | extracted core |
 | ota_bq's second-stage current | at least 0.7 mA | 0.975 mA (ss_3v0_125c) | extracted core |
-| start-up, power, second-stage current and every margin, 8 mismatch samples | as above | 0.90 us, 15.60 mW, 0.968 mA, 62.9 deg | as above |
+| start-up, power, second-stage current and every margin, 8 mismatch samples | as above | 0.49 us, 15.42 mW, 0.965 mA, 62.9 deg | as above |
 
 The drawn core has a configuration of its own, `signoff run signoff/slp_core.toml`, whose table is written to
-build/signoff/slp_core/spec/table.md. Its LVS matches and its extraction gives 9.85 pF of wiring capacitance.
-On the extracted core alone, driven through Ra and Ca, the biquad's pole pair lies at 2.125 to 3.193 MHz over
-the five corners (2.599 MHz at tt_3v3_27c), within the 2.025 to 3.411 MHz that the cutoff window allows. The
-project's own script counts zero violations of LU.b and of the wide-metal spacing rules, and the kit's KLayout
-antenna deck, run by python/grulow/antenna.py, finds no violation. The kit's DRC deck finds one fault, its
-recommended rule MIM.gR: the core holds 230,546 um2 of MIM, more than the 174,800 um2 recommended for a whole
-chip, because the noise row sets the impedance level and with it the capacitance. It stands in signoff/pending.
+build/signoff/slp_core/spec/table.md. Its LVS matches and its extraction gives 9.43 pF of wiring capacitance.
+On the extracted core alone, driven through Ra and Ca, the biquad's pole pair lies at 2.319 to 3.485 MHz over
+the five corners (2.837 MHz at tt_3v3_27c), within the 2.215 to 3.730 MHz that the cutoff window allows (the
+pair sits at 1.166 times the cutoff). The project's own script counts zero violations of LU.b and of the
+wide-metal spacing rules, and the kit's KLayout antenna deck, run by python/grulow/antenna.py, finds no
+violation. The kit's DRC deck finds one fault, its recommended rule MIM.gR: the core holds 216,211 um2 of MIM,
+more than the 174,800 um2 recommended for a whole chip, because the noise row sets the impedance level and
+with it the capacitance. It stands in signoff/pending.
 
 The model of the filter's pole errors and noise (python/grulow/model.py) takes every parameter from block runs
 that its command bench makes at each corner in the netlists that sign-off supplies: each OTA's gain, poles and
 input noise from its gates to its outputs in its place in the filter, and every resistor, capacitor and switch
-at the corner. It places the -3 dB frequency within 0.11 to 0.63 % of the transistors with the extracted core,
-and its noise at 100 kHz within 0.4 %. Its breakdown of the integrated noise at tt_3v3_27c gives ota_bq 45.6 %
-and the biquad's resistors 39.9 % of the total. The prototype's poles, which the model's synthesis and the step
-extractor share, are one table in python/grulow/prototype.py. The datasheet (doc/datasheet.rst) gives the
-model's figures, its sweeps and the typical curves.
+at the corner. It places the -3 dB frequency within 0.36 to 0.82 % of the transistors with the extracted core,
+its noise at 100 kHz within 0.3 %, and its integrated noise 2.1 to 4.1 % above the transistors'. Its breakdown
+of the integrated noise at tt_3v3_27c gives ota_bq 39.8 %, the biquad's resistors 37.9 % and the input stage's
+resistors 13.3 % of the total. The prototype's poles, which the model's synthesis and the step extractor
+share, are one table in python/grulow/prototype.py. The datasheet (doc/datasheet.rst) gives the model's
+figures, its sweeps and the typical curves.
 
-The model's search of the pole placement (`make placement`) found a placement with a pair Q of 1.20 and both
-real poles at 1.256 f3db that gives 44.69 uV of integrated noise on the schematic against 58.71 uV, with every
-row run on it met. It needs the core's capacitor array and resistor row redrawn, so the landed placement
-stands until then, and the stretch row stays missed (Design failures, section Fourth attempt: the pole
-placement).
+The pole placement is the best of the model's search (`make placement`) that holds ota_in's full-scale output
+current to the previous design's and rounds Ci and Cx to even unit counts, so that the core's array keeps the
+centroids of all four groups on its centre. By the model at tt_3v3_27c in the sign-off run, its pair has a Q of
+1.19 at 0.98 times the cutoff and its real poles sit at 1.19 and 1.27 times the cutoff. Against the previous placement
+it takes the integrated noise from 59.14 to 49.35 uV and the filter MIM from 291,401 to 247,046 um2, and leaves
+10 MHz 38.9 dB down at the fast corner (Design failures, section Fifth attempt).
 
-signoff/grulow.toml ends in SIGNOFF PASS, with the stretch row printed as missed, and signoff/slp_core.toml in
-SIGNOFF OPEN, its one failure on the pending list. Every figure not yet met is listed in signoff/pending, which
-CI prints. The corners outside the locked set are recorded in Corner crossings.
+signoff/grulow.toml ends in SIGNOFF PASS, the stretch row met, and signoff/slp_core.toml in SIGNOFF OPEN, its one
+failure on the pending list. Every figure not yet met is listed in signoff/pending, which CI prints. The
+corners outside the locked set are recorded in Corner crossings, run by `make crossings` on these sources.
 
-In a clean clone with an empty HOME, `bash .ci/run` passed on these sources in 1,105 s (18.4 minutes) on
-8 cores, with 224 tests passed, grulow in SIGNOFF PASS and slp_core in SIGNOFF OPEN. Restricted to two cores
-(`taskset -c 0,1 bash .ci/run`), again in a clean clone with an empty HOME, it passed in 3,303 s (55.1 minutes)
-with the same verdicts.
+In a clean clone with an empty HOME, `bash .ci/run` passed on these sources in 1,197 s (20.0 minutes) on
+8 cores, with 234 tests passed, grulow in SIGNOFF PASS and slp_core in SIGNOFF OPEN. Restricted to two cores
+(`taskset -c 0,1 bash .ci/run`), again in a clean clone with an empty HOME, it passed in 3,990 s (66.5 minutes)
+with the same verdicts, while `make sweeps` and `make crossings` ran on the machine's other six cores.
 
 ## Layout of the SLP core
 
 ![SLP core layout](doc/slp_core_layout.png)
 
-The core (574 x 657 um) is drawn by layout/slp_core.tcl, which places the kit's device generators and wires them
-with straight segments, and by layout/ota_bq.tcl, which it sources for the OTA. Ci and Cx of both sides are 220
-unit capacitors of 1.19 pF (Ci 48 units, Cx 62 units a side) in one array with a ring of dummy units. The map of
-the array is unchanged by a half turn, so the centroids of the four groups coincide, and no e1 plate faces the
-other side's e1. Rb, Rq and Rfb are fourteen unit strips of 0.45 kohm, interdigitated in one row with a dummy at
+The core (574 x 626 um) is drawn by layout/slp_core.tcl, which places the kit's device generators and wires them
+with straight segments, and by layout/ota_bq.tcl, which it sources for the OTA. Ci and Cx of both sides are 200
+unit capacitors of 1.19 pF (Ci 46 units, Cx 54 units a side) in one array of 16 by 13 units with eight inner
+dummies and a ring of dummy units. Each group of the map is unchanged by a half turn, which the script checks
+before it draws, so the centroids of the four groups coincide, and no e1 plate faces the other side's e1. The
+bottom plates of Ci and Cx are on the virtual grounds and e1. Rb, Rq and Rfb are fourteen unit strips of 0.45 kohm, interdigitated in one row with a dummy at
 each end. The OTA's input pair is drawn as ABBA over BAAB, and its loads, second-stage drivers and sources are
 interdigitated. layout/mend.py adds the EXTBlock layer that Magic leaves off the rppd resistors, and
 layout/plot.py draws the picture above.
@@ -175,9 +184,9 @@ package, and matplotlib for the datasheet's curves.
 
 ## Test mode
 
-With TEST high, Sin opens, Sstep connects the two 1.8 kohm step resistors from the ladder taps (5/8 and 3/8 of
+With TEST high, Sin opens, Sstep connects the two 2.25 kohm step resistors from the ladder taps (5/8 and 3/8 of
 VREF) to the input stage's summing nodes, and Sout connects OUTP to TOUT. STEP swaps the taps, which gives a
-differential step of about 0.57 V at the input (0.6 V from the unloaded ladder, less the lift of the taps by the
+differential step of about 0.58 V at the input (0.6 V from the unloaded ladder, less the lift of the taps by the
 current from the summing nodes). The tester records TOUT, and the extractor fits the crossing times of the
 normalised record at 10 to 90 % against the prototype's, so that the time scale gives the cutoff and the offset
 absorbs the switching delay:
