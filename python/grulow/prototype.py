@@ -35,7 +35,7 @@ class Placement:
                          pair_frequency=self.pair_frequency / scale, pair_q=self.pair_q)
 
 
-# the 2.5 MHz range, the model's poles of the filter as built at tt_3v3_27c
+# the 2.5 MHz range: the model's poles of the adopted placement at tt_3v3_27c, from its search
 TABLE = Placement(real=(1.183, 1.263), pair_frequency=0.981, pair_q=1.19)
 
 
