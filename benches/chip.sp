@@ -1,11 +1,13 @@
 * grulow through every mode: supply ramp, normal mode, test mode with a step, normal mode again
 .include board.sp
 .include ../cells/grulow.sp
-XDUT inp inn outp outn vocm iref vref test step tout vdd 0 grulow
+XDUT inp inn outp outn vocm iref vref test step range tout vdd 0 grulow
+.param range_on=0
 
 VSUPPLY vdd 0 dc 0 pwl(0 0 1u 0 11u {vdd})
 VTEST test_drive 0 dc 0 pwl(0 0 40u 0 40.02u {vdd} 70u {vdd} 70.02u 0)
 VSTEP step_drive 0 dc 0 pwl(0 0 50u 0 50.02u {vdd})
+VRANGE range 0 dc {vdd*range_on}
 RTEST test_drive test 1k
 RSTEP step_drive step 1k
 VINP source_p 0 dc {vdd/2} sin({vdd/2} 0.2 200k 0 0 0)

@@ -1,7 +1,8 @@
 * grulow function, 500 khz and 10 mhz tones at the same input level
 .include board.sp
 .include ../cells/grulow.sp
-XDUT inp inn outp outn vocm iref vref test step tout vdd 0 grulow
+XDUT inp inn outp outn vocm iref vref test step range tout vdd 0 grulow
+.param range_on=0
 
 VSUPPLY vdd 0 dc {vdd}
 
@@ -13,6 +14,7 @@ RFORCE vocm_force vocm 100
 .endif
 VTEST test 0 dc 0
 VSTEP step 0 dc 0
+VRANGE range 0 dc {vdd*range_on}
 VINP source_p tone_p dc {common} sin({common} 0.2 500k 0 0 0)
 VINN source_n tone_n dc {common} sin({common} 0.2 500k 0 0 180)
 VALIASP tone_p 0 dc 0 sin(0 0.2 10meg 0 0 0)

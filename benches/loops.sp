@@ -4,12 +4,14 @@
 .include header.sp
 .include board.sp
 .include grulow_probed.sp
-XDUT inp inn outp outn vocm iref vref test step tout vdd 0 grulow_probed
+XDUT inp inn outp outn vocm iref vref test step range tout vdd 0 grulow_probed
+.param range_on=0
 
 .param test_on=0
 VSUPPLY vdd 0 dc {vdd}
 VTEST test 0 dc {vdd*test_on}
 VSTEP step 0 dc 0
+VRANGE range 0 dc {vdd*range_on}
 VINP source_p 0 dc {vdd/2}
 VINN source_n 0 dc {vdd/2}
 

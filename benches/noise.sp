@@ -1,11 +1,13 @@
 * grulow noise, normal mode
 .include board.sp
 .include ../cells/grulow.sp
-XDUT inp inn outp outn vocm iref vref test step tout vdd 0 grulow
+XDUT inp inn outp outn vocm iref vref test step range tout vdd 0 grulow
+.param range_on=0
 
 VSUPPLY vdd 0 dc {vdd}
 VTEST test 0 dc 0
 VSTEP step 0 dc 0
+VRANGE range 0 dc {vdd*range_on}
 VINP source_p 0 dc {vdd/2} ac 1
 VINN source_n 0 dc {vdd/2}
 

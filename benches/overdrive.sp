@@ -1,12 +1,14 @@
 * grulow ac response with the vocm pin overdriven to 1.2 v and to vdd - 1.2 v
 .include board.sp
 .include ../cells/grulow.sp
-XDUT inp inn outp outn vocm iref vref test step tout vdd 0 grulow
+XDUT inp inn outp outn vocm iref vref test step range tout vdd 0 grulow
+.param range_on=0
 
 .param high=0 level={1.2 + high*(vdd - 2.4)}
 VSUPPLY vdd 0 dc {vdd}
 VTEST test 0 dc 0
 VSTEP step 0 dc 0
+VRANGE range 0 dc {vdd*range_on}
 VFORCE vocm_force 0 dc {level}
 RFORCE vocm_force vocm 100
 VINP source_p 0 dc {level} ac 0.5

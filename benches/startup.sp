@@ -1,12 +1,14 @@
 * grulow start-up: 1 us and 100 us supply ramps, and a start with both outputs held high
 .include board.sp
 .include ../cells/grulow.sp
-XDUT inp inn outp outn vocm iref vref test step tout vdd 0 grulow
+XDUT inp inn outp outn vocm iref vref test step range tout vdd 0 grulow
+.param range_on=0
 
 .param ramp=1u hold=0
 VSUPPLY vdd 0 dc 0 pwl(0 0 1u 0 {1u+ramp} {vdd})
 VTEST test 0 dc 0
 VSTEP step 0 dc 0
+VRANGE range 0 dc {vdd*range_on}
 VINP source_p 0 dc {vdd/2}
 VINN source_n 0 dc {vdd/2}
 

@@ -1,7 +1,8 @@
 * grulow production test: test-mode step on tout against the normal-mode ac cutoff
 .include board.sp
 .include ../cells/grulow.sp
-XDUT inp inn outp outn vocm iref vref test step tout vdd 0 grulow
+XDUT inp inn outp outn vocm iref vref test step range tout vdd 0 grulow
+.param range_on=0
 
 VSUPPLY vdd 0 dc {vdd}
 
@@ -16,6 +17,7 @@ RFORCE vocm_force vocm 100
 .param test_on=0
 VTEST test 0 dc {vdd*test_on}
 VSTEP step 0 dc 0 pwl(0 0 20u 0 20.01u {vdd} 1 {vdd})
+VRANGE range 0 dc {vdd*range_on}
 VINP source_p 0 dc {common} ac 0.5
 VINN source_n 0 dc {common} ac -0.5
 

@@ -1,12 +1,14 @@
 * grulow device stress: largest |vgs|, |vgd|, |vds| and length of every mos, at the operating point and through a 1 us supply ramp
 .include board.sp
 .include ../cells/grulow.sp
-XDUT inp inn outp outn vocm iref vref test step tout vdd 0 grulow
+XDUT inp inn outp outn vocm iref vref test step range tout vdd 0 grulow
+.param range_on=0
 
 .param test_on=0 ramp_on=0
 VSUPPLY vdd 0 dc {vdd} pwl(0 {vdd*(1-ramp_on)} 1u {vdd*(1-ramp_on)} 2u {vdd})
 VTEST test 0 dc {vdd*test_on}
 VSTEP step 0 dc {vdd*test_on}
+VRANGE range 0 dc {vdd*range_on}
 VINP source_p 0 dc {vdd/2}
 VINN source_n 0 dc {vdd/2}
 

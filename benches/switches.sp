@@ -1,12 +1,14 @@
 * grulow switch on-resistance at the levels that each switch sees in the filter
 .include board.sp
 .include ../cells/grulow.sp
-XDUT inp inn outp outn vocm iref vref test step tout vdd 0 grulow
+XDUT inp inn outp outn vocm iref vref test step range tout vdd 0 grulow
+.param range_on=0
 
 .param test_on=0
 VSUPPLY vdd 0 dc {vdd}
 VTEST test 0 dc {vdd*test_on}
 VSTEP step 0 dc {vdd*test_on}
+VRANGE range 0 dc {vdd*range_on}
 VINP source_p 0 dc {vdd/2}
 VINN source_n 0 dc {vdd/2}
 

@@ -1,12 +1,14 @@
 * grulow distortion, 1.6 vppd output at 200 khz, and a full-scale 2 mhz point
 .include board.sp
 .include ../cells/grulow.sp
-XDUT inp inn outp outn vocm iref vref test step tout vdd 0 grulow
+XDUT inp inn outp outn vocm iref vref test step range tout vdd 0 grulow
+.param range_on=0
 
 .param amplitude=0.415 tone=200k
 VSUPPLY vdd 0 dc {vdd}
 VTEST test 0 dc 0
 VSTEP step 0 dc 0
+VRANGE range 0 dc {vdd*range_on}
 VINP source_p 0 dc {vdd/2} ac 0.5 sin({vdd/2} {amplitude} {tone} 0 0 0)
 VINN source_n 0 dc {vdd/2} ac 0.5 180 sin({vdd/2} {amplitude} {tone} 0 0 180)
 

@@ -1,7 +1,8 @@
 * grulow distortion against output level, one tone and one level a run
 .include board.sp
 .include ../cells/grulow.sp
-XDUT inp inn outp outn vocm iref vref test step tout vdd 0 grulow
+XDUT inp inn outp outn vocm iref vref test step range tout vdd 0 grulow
+.param range_on=0
 
 * level is the target output in vppd and only sets the drive, whose peak a side is printed as drive_v
 .param level=1.6 tone=200k amplitude={level/4}
@@ -10,6 +11,7 @@ XDUT inp inn outp outn vocm iref vref test step tout vdd 0 grulow
 VSUPPLY vdd 0 dc {vdd}
 VTEST test 0 dc 0
 VSTEP step 0 dc 0
+VRANGE range 0 dc {vdd*range_on}
 VINP source_p 0 dc {vdd/2} ac 0.5 sin({vdd/2} {amplitude} {tone} 0 0 0)
 VINN source_n 0 dc {vdd/2} ac 0.5 180 sin({vdd/2} {amplitude} {tone} 0 0 180)
 

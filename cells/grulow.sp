@@ -1,13 +1,13 @@
 .include input_stage.sp
 .include slp_core.sp
 
-.subckt grulow INP INN OUTP OUTN VOCM IREF VREF TEST STEP TOUT VDD VSS
+.subckt grulow INP INN OUTP OUTN VOCM IREF VREF TEST STEP RANGE TOUT VDD VSS
 
-XBIAS IREF bias_in bias_bq VOCM VDD VSS bias
-XMODE TEST STEP tm tmb sp spb vddl VDD VSS mode_decoder
+XBIAS IREF bias_in bias_bq VOCM rg rgb VDD VSS bias
+XMODE TEST STEP RANGE tm tmb sp spb rg rgb vddl VDD VSS mode_decoder
 
 * input stage, real pole
-XIN INP INN step_p step_n stage_p stage_n VOCM bias_in tm tmb vddl VDD VSS input_stage
+XIN INP INN step_p step_n stage_p stage_n VOCM bias_in tm tmb rg rgb vddl VDD VSS input_stage
 
 * test step: ladder taps and nmos-only polarity gates
 * the taps sit at 0.45 to 0.75 v, where a pmos would never conduct
@@ -21,10 +21,23 @@ XPOL4 tap_high spb step_n VSS sg13_hv_nmos w=20u l=0.6u ng=4 as=5.3p ad=3.8p ps=
 XRAP stage_p passive_p VSS rppd w=2u l=6.694u b=0 ; 0.9 kohm
 XRAN stage_n passive_n VSS rppd w=2u l=6.694u b=0 ; matches the p side
 * two antiparallel halves, so each side carries one bottom plate
-XCAP passive_p passive_n cap_cmim w=168.52u l=168.52u ; 42.6 pf, half of the 85.3 pf across the two sides, centres the cutoff with cf
-XCAN passive_n passive_p cap_cmim w=168.52u l=168.52u ; the other half, bottom plate on the p side
+XCAP passive_p passive_n cap_cmim w=84.26u l=84.26u ; always connected, a quarter of ca for the 10 mhz range
+XCAN passive_n passive_p cap_cmim w=84.26u l=84.26u ; the other half, bottom plate on the p side
 
-XCORE passive_p passive_n OUTP OUTN VOCM bias_bq VDD VSS slp_core
+* ca's bank, 85.3 pf across the two sides in all in the 2.5 mhz range, centres the cutoff with cf. The bank is
+* two halves switched at opposite sides, so that an open half hangs from neither side alone
+XCABP passive_p ca_bank_p cap_cmim w=145.94u l=145.94u ; half of the bank, bottom plate on its switch
+XCABN passive_n ca_bank_n cap_cmim w=145.94u l=145.94u ; the other half
+XMCASNP passive_n RGB ca_bank_p VSS sg13_hv_nmos w=630u l=0.6u ng=42 as=124.2p ad=119.7p ps=676.56u pd=645.96u ; 17 ohm with its pmos at ss
+XMCASPP passive_n RG ca_bank_p VDD sg13_hv_pmos w=1800u l=0.5u ng=120 as=346.5p ad=342p ps=1876.2u pd=1845.6u ; 2.9 x the nmos width
+XMCASNN passive_p RGB ca_bank_n VSS sg13_hv_nmos w=630u l=0.6u ng=42 as=124.2p ad=119.7p ps=676.56u pd=645.96u ; matches the p half
+XMCASPN passive_p RG ca_bank_n VDD sg13_hv_pmos w=1800u l=0.5u ng=120 as=346.5p ad=342p ps=1876.2u pd=1845.6u ; matches the p half
+XMCAHNP passive_p RG ca_bank_p VSS sg13_hv_nmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; hold, about 1 kohm, closed in the 10 mhz range
+XMCAHPP passive_p RGB ca_bank_p VDD sg13_hv_pmos w=30u l=0.5u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u ; passes the upper half of the swing
+XMCAHNN passive_n RG ca_bank_n VSS sg13_hv_nmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; matches the p half
+XMCAHPN passive_n RGB ca_bank_n VDD sg13_hv_pmos w=30u l=0.5u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u ; matches the p half
+
+XCORE passive_p passive_n OUTP OUTN VOCM bias_bq rg rgb VDD VSS slp_core
 
 * test output, with an off copy on outn
 * the copy is held off in both modes and gives outn the junctions that sout puts on outp
@@ -37,8 +50,14 @@ XWAN passive_n VSS cparasitic c=60f ; estimated routing
 XWSP step_p VSS cparasitic c=30f ; estimated routing
 XWSN step_n VSS cparasitic c=30f ; estimated routing
 XWT TOUT VSS cparasitic c=50f ; estimated routing
+XWBP ca_bank_p VSS cparasitic c=60f ; estimated routing
+XWBN ca_bank_n VSS cparasitic c=60f ; estimated routing
+XWRG rg VSS cparasitic c=200f ; estimated routing of the bank gates to three blocks
+XWRGB rgb VSS cparasitic c=200f ; estimated routing of the bank gates to three blocks
 
 * mim bottom plates, 15 ff per 1000 um2 to the substrate
-XBAP passive_p VSS cparasitic c=426f ; bottom plate of xcan
-XBAN passive_n VSS cparasitic c=426f ; bottom plate of xcap
+XBAP passive_p VSS cparasitic c=107f ; bottom plate of xcan
+XBAN passive_n VSS cparasitic c=107f ; bottom plate of xcap
+XBBP ca_bank_p VSS cparasitic c=319f ; bottom plate of xcabp
+XBBN ca_bank_n VSS cparasitic c=319f ; bottom plate of xcabn
 .ends grulow

@@ -1,4 +1,4 @@
-.subckt input_stage INP INN STP STN OUTP OUTN VOCM IB TM TMB VDDL VDD VSS
+.subckt input_stage INP INN STP STN OUTP OUTN VOCM IB TM TMB RG RGB VDDL VDD VSS
 
 * input resistors and switches
 XRINP INP input_p VSS rppd w=2u l=16.777u b=0 ; rf less 47 ohm, splits the 50 ohm source between the gain from the source and from the pins
@@ -17,8 +17,23 @@ XRFP OUTP feedback_p VSS rppd w=2u l=17.141u b=0 ; 2.25 kohm, the placement sear
 XRFN OUTN feedback_n VSS rppd w=2u l=17.141u b=0 ; matches the p side
 XSFBP feedback_p summing_p VDDL VSS VDD VSS tgate
 XSFBN feedback_n summing_n VDDL VSS VDD VSS tgate
-XCFP summing_p OUTP cap_cmim w=124.42u l=124.42u ; 23.2 pf, real pole near 1.18 f3db, centres the cutoff at 2.45 mhz on the real otas, bottom plate on the ota output
-XCFN summing_n OUTN cap_cmim w=124.42u l=124.42u ; matches the p side
+XCFP summing_p OUTP cap_cmim w=62.21u l=62.21u ; always connected, a quarter of cf for the 10 mhz range, bottom plate on the ota output
+XCFN summing_n OUTN cap_cmim w=62.21u l=62.21u ; matches the p side
+
+* cf's bank, 23.2 pf in all in the 2.5 mhz range, real pole near 1.18 f3db
+XCFBP cf_bank_p OUTP cap_cmim w=107.75u l=107.75u ; bank, bottom plate on the ota output in both ranges
+XCFBN cf_bank_n OUTN cap_cmim w=107.75u l=107.75u ; matches the p side
+XMCFSNP summing_p RGB cf_bank_p VSS sg13_hv_nmos w=420u l=0.6u ng=28 as=84.3p ad=79.8p ps=461.24u pd=430.64u ; 26 ohm with its pmos at ss, cf's bank moves f3db least
+XMCFSPP summing_p RG cf_bank_p VDD sg13_hv_pmos w=1200u l=0.5u ng=80 as=232.5p ad=228p ps=1261u pd=1230.4u ; 2.9 x the nmos width
+XMCFSNN summing_n RGB cf_bank_n VSS sg13_hv_nmos w=420u l=0.6u ng=28 as=84.3p ad=79.8p ps=461.24u pd=430.64u ; matches the p side
+XMCFSPN summing_n RG cf_bank_n VDD sg13_hv_pmos w=1200u l=0.5u ng=80 as=232.5p ad=228p ps=1261u pd=1230.4u ; matches the p side
+
+* hold switches, closed in the 10 mhz range; the summing node sits near 1.1 v in test mode, and the held bank
+* moves no charge onto it
+XMCFHNP OUTP RG cf_bank_p VSS sg13_hv_nmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; about 1 kohm, clears the bank within a microsecond
+XMCFHPP OUTP RGB cf_bank_p VDD sg13_hv_pmos w=30u l=0.5u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u ; passes the upper half of the swing
+XMCFHNN OUTN RG cf_bank_n VSS sg13_hv_nmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; matches the p side
+XMCFHPN OUTN RGB cf_bank_n VDD sg13_hv_pmos w=30u l=0.5u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u ; matches the p side
 
 XOTA summing_n summing_p OUTP OUTN VOCM IB VDD VSS ota_in
 
@@ -27,8 +42,12 @@ XWSP summing_p VSS cparasitic c=60f ; estimated routing
 XWSN summing_n VSS cparasitic c=60f ; estimated routing
 XWOP OUTP VSS cparasitic c=80f ; estimated routing
 XWON OUTN VSS cparasitic c=80f ; estimated routing
+XWBP cf_bank_p VSS cparasitic c=40f ; estimated routing
+XWBN cf_bank_n VSS cparasitic c=40f ; estimated routing
+XWRG RG VSS cparasitic c=40f ; estimated routing of the bank gates
+XWRGB RGB VSS cparasitic c=40f ; estimated routing of the bank gates
 
 * mim bottom plates, 15 ff per 1000 um2 to the substrate
-XBOP OUTP VSS cparasitic c=232f ; bottom plate of xcfp
-XBON OUTN VSS cparasitic c=232f ; bottom plate of xcfn
+XBOP OUTP VSS cparasitic c=232f ; bottom plates of xcfp and xcfbp
+XBON OUTN VSS cparasitic c=232f ; bottom plates of xcfn and xcfbn
 .ends input_stage

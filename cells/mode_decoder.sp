@@ -1,4 +1,4 @@
-.subckt mode_decoder TEST STEP TM TMB SP SPB VDDL VDD VSS
+.subckt mode_decoder TEST STEP RANGE TM TMB SP SPB RG RGB VDDL VDD VSS
 
 * local rail
 XRTOP VDD VDDL VSS rppd w=1u l=40u b=0 ; one of ten equal units, 26 to 39 uA over corners
@@ -45,4 +45,34 @@ XMSBN SPB step_stage2 VSS VSS sg13_hv_nmos w=8u l=0.6u ng=4 as=2.12p ad=1.52p ps
 XMSBP SPB step_stage2 VDDL VDDL sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; twice the nmos width for a balanced edge
 XMSPN SP step_stage3 VSS VSS sg13_hv_nmos w=8u l=0.6u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; a few pF of switch gates in tens of ns
 XMSPP SP step_stage3 VDDL VDDL sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; twice the nmos width for a balanced edge
+* range pin
+XMRI RANGE VDDL range_inner VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; clamps the inner node one vth below VDDL
+XMRD range_inner VDDL VSS VSS sg13_hv_nmos w=0.5u l=100u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.6 to 2.2 uA pull-down, an open pin reads low
+XMR1N range_stage1 range_inner VSS VSS sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; with its pmos, about 1.1 V pin threshold
+XMR1P range_stage1 range_inner VDDL VDDL sg13_hv_pmos w=0.5u l=3u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, its gate only rises to VDDL minus one vth
+XMR2N range_stage2 range_stage1 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; restores a full VDDL swing
+XMR2P range_stage2 range_stage1 VDDL VDDL sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the nmos width for a balanced edge
+XMR3N range_stage3 range_stage2 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; restores a full VDDL swing
+XMR3P range_stage3 range_stage2 VDDL VDDL sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the nmos width for a balanced edge
+
+* bank gates, from a rail of their own
+XMRBN RGB range_stage2 VSS VSS sg13_hv_nmos w=8u l=0.6u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; a few pF of switch gates in tens of ns
+XMRBP RGB range_stage2 bank_rail bank_rail sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; twice the nmos width for a balanced edge
+XMRMN RG range_stage3 VSS VSS sg13_hv_nmos w=8u l=0.6u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; a few pF of switch gates in tens of ns
+XMRMP RG range_stage3 bank_rail bank_rail sg13_hv_pmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; twice the nmos width for a balanced edge
+
+
+* bank gate rail
+XRBTOP VDD bank_rail VSS rppd w=1u l=40u b=0 ; as the local rail
+XRBBOT1 bank_rail bank1 VSS rppd w=1u l=40u b=0 ; equal unit
+XRBBOT2 bank1 bank2 VSS rppd w=1u l=40u b=0 ; equal unit
+XRBBOT3 bank2 bank3 VSS rppd w=1u l=40u b=0 ; equal unit
+XRBBOT4 bank3 bank4 VSS rppd w=1u l=40u b=0 ; equal unit
+XRBBOT5 bank4 bank5 VSS rppd w=1u l=40u b=0 ; equal unit
+XRBBOT6 bank5 bank6 VSS rppd w=1u l=40u b=0 ; equal unit
+XRBBOT7 bank6 bank7 VSS rppd w=1u l=40u b=0 ; equal unit
+XRBBOT8 bank7 bank8 VSS rppd w=1u l=40u b=0 ; equal unit
+XRBBOT9 bank8 VSS VSS rppd w=1u l=40u b=0 ; equal unit
+XCB1 bank_rail VSS cap_cmim w=80u l=80u ; 9.6 pF
+XCB2 bank_rail VSS cap_cmim w=80u l=80u ; 9.6 pF
 .ends mode_decoder

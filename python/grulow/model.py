@@ -109,6 +109,9 @@ class Filter:
     c_x: float
     r_switch_in: float = 0.0
     r_switch_f: float = 0.0
+    # capacitor banks of the 2.5 MHz range, each behind its switch: {"c_f": (F, ohm)}, c_a across the two sides;
+    # the c_ fields above are then the always-connected parts, and an empty dict is the 10 MHz range
+    banks: dict = field(default_factory=dict)
     k: float = -1.0
     temperature: float = 27.0
     # wiring capacitance: {node: F} to ground, {(node, node): F} between two nodes on one side or across
@@ -210,6 +213,20 @@ def synthesised(placement, f3db_hz, r_source, r_in, r_f, r_a, r_b, r_q, r_fb, r_
     raise ModelError("no positive Ca, Ci and Cx place these poles with these resistors")
 
 
+def admittance(filt, name, s):
+    """A capacitor's branch: its always-connected part, and its bank in series with the bank switch."""
+    y = s * getattr(filt, name)
+    if name in filt.banks:
+        c_bank, r_switch = filt.banks[name]
+        y += s * c_bank / (1 + s * c_bank * r_switch)
+    return y
+
+
+def with_banks(filt):
+    """Each capacitor's total as in the 2.5 MHz range at low frequency, switches ignored."""
+    return {name: getattr(filt, name) + filt.banks.get(name, (0.0, 0.0))[0] for name in ("c_f", "c_a", "c_i", "c_x")}
+
+
 class Equations:
     """Differential half-circuit equations, one row a node: KCL at S, P, E and V, the amplifier at U and O."""
 
@@ -221,19 +238,19 @@ class Equations:
 
         # input stage
         self.ground("S", 1 / (f.r_source + f.r_in + f.r_switch_in))
-        self.link("U", "S", 1 / (f.r_f + f.r_switch_f) + s * f.c_f)
+        self.link("U", "S", 1 / (f.r_f + f.r_switch_f) + admittance(f, "c_f", s))
 
         # passive pole, ca across the two sides
         self.link("U", "P", 1 / f.r_a)
-        self.ground("P", 2 * s * f.c_a)
+        self.ground("P", 2 * admittance(f, "c_a", s))
 
         # slp biquad, cx from e1 to k times the output
         self.link("P", "E", 1 / f.r_b)
         self.link("E", "V", 1 / f.r_q)
         self.link("O", "E", 1 / f.r_fb)
-        self.link("O", "V", s * f.c_i)
-        self.kcl("E", "E", -s * f.c_x)
-        self.kcl("E", "O", s * f.c_x * f.k)
+        self.link("O", "V", admittance(f, "c_i", s))
+        self.kcl("E", "E", -admittance(f, "c_x", s))
+        self.kcl("E", "O", admittance(f, "c_x", s) * f.k)
 
         # wiring
         for node, c in f.ground.items():
@@ -316,7 +333,7 @@ def stage_current(filt, frequency, ota_in=None, ota_bq=None):
         v = solve(filt, f, ota_in, ota_bq)
         s = 2j * math.pi * f
         u, summing, passive = (v[NODES.index(name)] for name in ("U", "S", "P"))
-        load = (u - summing) * (1 / (filt.r_f + filt.r_switch_f) + s * filt.c_f) + (u - passive) / filt.r_a
+        load = (u - summing) * (1 / (filt.r_f + filt.r_switch_f) + admittance(filt, "c_f", s)) + (u - passive) / filt.r_a
         found.append(load + u * s * filt.ground.get("U", 0.0))
     return np.array(found)
 

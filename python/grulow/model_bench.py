@@ -227,8 +227,8 @@ def network(cells, values, switches, temperature, board):
 
 def deck_head(title, netlist, top, drive=("", "")):
     return (f"* grulow model: {title}\n.include header.sp\n.include board.sp\n.include {netlist}\n"
-            f"XDUT inp inn outp outn vocm iref vref test step tout vdd 0 {top}\n\n"
-            "VSUPPLY vdd 0 dc {vdd}\nVTEST test 0 dc 0\nVSTEP step 0 dc 0\n"
+            f"XDUT inp inn outp outn vocm iref vref test step range tout vdd 0 {top}\n\n"
+            "VSUPPLY vdd 0 dc {vdd}\nVTEST test 0 dc 0\nVSTEP step 0 dc 0\n.param range_on=0\nVRANGE range 0 dc {vdd*range_on}\n"
             f"VINP source_p 0 dc {{vdd/2}}{drive[0]}\nVINN source_n 0 dc {{vdd/2}}{drive[1]}\n\n")
 
 
