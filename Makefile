@@ -2,10 +2,10 @@ PYTHON ?= python3
 CONFIG := signoff/grulow.toml
 CORNER ?= tt_3v3_27c
 JOBS ?= 4
-BENCHES := ac noise thd stage loops model step power func chip startup stress switches overdrive
+BENCHES := ac noise thd stage loops model step power func chip startup range_change stress switches overdrive
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all build benches test unit signoff crossings sweeps placement plots clean
+.PHONY: all build benches test unit signoff crossings sweeps placement centring plots clean
 
 all: benches
 
@@ -59,6 +59,12 @@ sweeps: build
 placement: build
 	signoff sim $(CONFIG) model --corner $(LOCKED) --samples 0 -j $(JOBS) --out build/placement/model
 	$(PYTHON) -m grulow.placement --runs build/placement/model/spec/model --out build/placement/search --jobs $(JOBS)
+
+# each range centred on its own: the always-connected parts of cf and ca for the 10 mhz range, then their banks
+# for the 2.5 mhz range, from the model bench at tt_3v3_27c, outside ci
+centring: build
+	signoff sim $(CONFIG) model --corner tt_3v3_27c --samples 0 --out build/centring/model
+	$(PYTHON) -m grulow.centring --run build/centring/model/spec/model/tt_3v3_27c --out build/centring/search
 
 # the datasheet's pictures, from the sign-off run's records and the sweeps
 plots: build

@@ -1,4 +1,4 @@
-* grulow noise, normal mode
+* grulow noise in both ranges, normal mode
 .include board.sp
 .include ../cells/grulow.sp
 XDUT inp inn outp outn vocm iref vref test step range tout vdd 0 grulow
@@ -32,4 +32,14 @@ print vout_int_uv vin_int_uv
 * input-referred density record, from the spectrum plot of the same run
 setplot noise3
 wrdata noise_curve.txt inoise_spectrum
+
+* 10 mhz range, spot noise and shares at 400 khz
+alterparam range_on=1
+reset
+noise v(outp,outn) vinp lin 3 399k 401k 1
+setplot noise5
+let vn_400k_nv = inoise_spectrum[1]*1e9
+let vout_400k_nv = onoise_spectrum[1]*1e9
+print vn_400k_nv vout_400k_nv
+wrdata noise_shares_400k.txt all
 .endc

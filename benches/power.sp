@@ -1,4 +1,4 @@
-* grulow supply power, idle, normal mode
+* grulow supply power in both ranges, idle, normal mode
 .include board.sp
 .include ../cells/grulow.sp
 XDUT inp inn outp outn vocm iref vref test step range tout vdd 0 grulow
@@ -24,4 +24,16 @@ let vref_ua = -vref_current*1e6
 meas tran stage2_in avg @n.xdut.xin.xota.xmdrivep.nsg13_hv_nmos[ids] from=5u to=10u
 let stage2_in_ma = stage2_in*1e3
 print p_mw vref_ua stage2_in_ma
+
+* 10 mhz range
+alterparam range_on=1
+reset
+save vdd i(vsupply) @n.xdut.xin.xota.xmdrivep.nsg13_hv_nmos[ids]
+tran 10n 10u 0 10n
+let supply = -i(vsupply)*v(vdd)
+meas tran supply_10m avg supply from=5u to=10u
+meas tran stage2_in_10m avg @n.xdut.xin.xota.xmdrivep.nsg13_hv_nmos[ids] from=5u to=10u
+let p_10m_mw = supply_10m*1e3
+let stage2_in_10m_ma = stage2_in_10m*1e3
+print p_10m_mw stage2_in_10m_ma
 .endc

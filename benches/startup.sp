@@ -1,4 +1,4 @@
-* grulow start-up: 1 us and 100 us supply ramps, and a start with both outputs held high
+* grulow start-up: 1 us and 100 us supply ramps, and a start with both outputs held high, in both ranges
 .include board.sp
 .include ../cells/grulow.sp
 XDUT inp inn outp outn vocm iref vref test step range tout vdd 0 grulow
@@ -8,7 +8,8 @@ XDUT inp inn outp outn vocm iref vref test step range tout vdd 0 grulow
 VSUPPLY vdd 0 dc 0 pwl(0 0 1u 0 {1u+ramp} {vdd})
 VTEST test 0 dc 0
 VSTEP step 0 dc 0
-VRANGE range 0 dc {vdd*range_on}
+* a RANGE pin tied high rises with the supply
+VRANGE range 0 dc {vdd*range_on} pwl(0 0 1u 0 {1u+ramp} {vdd*range_on})
 VINP source_p 0 dc {vdd/2}
 VINN source_n 0 dc {vdd/2}
 
@@ -61,4 +62,43 @@ echo "fast_us = $fast"
 echo "slow_us = $slow"
 echo "held_us = $held"
 print t_settle_us
+
+* the same three starts in the 10 mhz range
+alterparam range_on=1
+alterparam ramp=1u
+alterparam hold=0
+reset
+tran 10n 31u 0 10n uic
+let error = abs((v(outp) + v(outn))/2 - v(vocm)) + abs(v(outp) - v(outn)) + 2*band*(time lt 1u)
+meas tran last_fast_10m when error=band cross=last
+meas tran end_fast_10m find error at=31u
+let fast_10m_us = ((last_fast_10m - 2u)*(last_fast_10m gt 2u) + 1e3*(end_fast_10m gt band))*1e6
+set fast_10m = "$&fast_10m_us"
+
+* a 40 ns step, because the pin decoders switch partway up this ramp
+alterparam ramp=100u
+reset
+tran 50n 130u 0 40n uic
+let error = abs((v(outp) + v(outn))/2 - v(vocm)) + abs(v(outp) - v(outn)) + 2*band*(time lt 1u)
+meas tran last_slow_10m when error=band cross=last
+meas tran end_slow_10m find error at=130u
+let slow_10m_us = ((last_slow_10m - 101u)*(last_slow_10m gt 101u) + 1e3*(end_slow_10m gt band))*1e6
+set slow_10m = "$&slow_10m_us"
+
+alterparam ramp=1u
+alterparam hold=1
+reset
+tran 10n 31u 0 10n uic
+let error = abs((v(outp) + v(outn))/2 - v(vocm)) + abs(v(outp) - v(outn)) + 2*band*(time lt 1u)
+meas tran last_held_10m when error=band cross=last
+meas tran end_held_10m find error at=31u
+let held_10m_us = ((last_held_10m - 2u)*(last_held_10m gt 2u) + 1e3*(end_held_10m gt band))*1e6
+set held_10m = "$&held_10m_us"
+
+compose settles_10m values $fast_10m $slow_10m $held_10m
+let t_settle_10m_us = vecmax(settles_10m)
+echo "fast_10m_us = $fast_10m"
+echo "slow_10m_us = $slow_10m"
+echo "held_10m_us = $held_10m"
+print t_settle_10m_us
 .endc

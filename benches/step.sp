@@ -45,4 +45,24 @@ print tap_high_v tap_low_v vocm_v
 set wr_singlescale
 set wr_vecnames
 wrdata tout.txt v(tout)
+
+* the 10 mhz range: the same reference and step, recorded at four times the resolution for a shorter time
+alterparam test_on=0
+alterparam range_on=1
+reset
+save outp outn
+ac dec 100 400k 80meg
+let gain = db(v(outp) - v(outn))
+meas ac gain_low_10m find gain at=400k
+let gain_rel = gain - gain_low_10m
+meas ac f3db_normal_10m when gain_rel=-3 fall=1
+let f3db_ref_10m_mhz = f3db_normal_10m/1e6
+print f3db_ref_10m_mhz
+echo "$&f3db_ref_10m_mhz" > f3db_ref_10m.txt
+
+alterparam test_on=1
+reset
+save tout
+tran 0.5n 23u 19u 0.5n
+wrdata tout_10m.txt v(tout)
 .endc

@@ -1,4 +1,4 @@
-* grulow device stress: largest |vgs|, |vgd|, |vds| and length of every mos, at the operating point and through a 1 us supply ramp
+* grulow device stress: largest |vgs|, |vgd|, |vds| and length of every mos, at the operating point and through a 1 us supply ramp, in both ranges
 .include board.sp
 .include ../cells/grulow.sp
 XDUT inp inn outp outn vocm iref vref test step range tout vdd 0 grulow
@@ -8,7 +8,7 @@ XDUT inp inn outp outn vocm iref vref test step range tout vdd 0 grulow
 VSUPPLY vdd 0 dc {vdd} pwl(0 {vdd*(1-ramp_on)} 1u {vdd*(1-ramp_on)} 2u {vdd})
 VTEST test 0 dc {vdd*test_on}
 VSTEP step 0 dc {vdd*test_on}
-VRANGE range 0 dc {vdd*range_on}
+VRANGE range 0 dc {vdd*range_on} pwl(0 {vdd*range_on*(1-ramp_on)} 1u {vdd*range_on*(1-ramp_on)} 2u {vdd*range_on})
 VINP source_p 0 dc {vdd/2}
 VINN source_n 0 dc {vdd/2}
 
@@ -31,6 +31,27 @@ reset
 foreach stop 1.25u 1.5u 1.75u 2u 2.5u 4u 10u
   tran 10n $stop 0 10n uic
   echo "snapshot ramp at $stop" >> stress_show.txt
+  show n : vgs vds l ctype >> stress_show.txt
+end
+
+* 10 mhz range, the range pin rising with the supply
+alterparam range_on=1
+alterparam ramp_on=0
+reset
+op
+echo "snapshot 10 mhz range normal-mode operating point" >> stress_show.txt
+show n : vgs vds l ctype >> stress_show.txt
+alterparam test_on=1
+reset
+op
+echo "snapshot 10 mhz range test-mode operating point" >> stress_show.txt
+show n : vgs vds l ctype >> stress_show.txt
+alterparam test_on=0
+alterparam ramp_on=1
+reset
+foreach stop 1.25u 1.5u 1.75u 2u 2.5u 4u 10u
+  tran 10n $stop 0 10n uic
+  echo "snapshot 10 mhz range ramp at $stop" >> stress_show.txt
   show n : vgs vds l ctype >> stress_show.txt
 end
 .endc

@@ -19,13 +19,14 @@ XMP_OUT1_CASCODE IB1 cascode_gate output1_source VDD sg13_hv_pmos w=32u l=2u ng=
 XMP_OUT2 output2_source mirror_gate VDD VDD sg13_hv_pmos w=32u l=4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; same as the reference
 XMP_OUT2_CASCODE IB2 cascode_gate output2_source VDD sg13_hv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; same as the reference cascode
 
-* 10 mhz range: half again into each ota, which raises every current in both otas by 1.5
+* 10 mhz range: twice the current into each ota, which raises every current in both otas by 2. Less lifts the
+* response near the cutoff by more than 1 db with the core drawn
 * an open switch lets the extra branch's cascode fall out of saturation, so it carries nothing
-XMP_EXTRA1 extra1_source mirror_gate VDD VDD sg13_hv_pmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; half the reference
-XMP_EXTRA1_CASCODE extra1_drain cascode_gate extra1_source VDD sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; half the reference cascode
-XMP_RANGE1 IB1 RGB extra1_drain VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; on when RGB is low, a few mV at 10 ua
-XMP_EXTRA2 extra2_source mirror_gate VDD VDD sg13_hv_pmos w=16u l=4u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; half the reference
-XMP_EXTRA2_CASCODE extra2_drain cascode_gate extra2_source VDD sg13_hv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; half the reference cascode
+XMP_EXTRA1 extra1_source mirror_gate VDD VDD sg13_hv_pmos w=32u l=4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; same as the reference
+XMP_EXTRA1_CASCODE extra1_drain cascode_gate extra1_source VDD sg13_hv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; same as the reference cascode
+XMP_RANGE1 IB1 RGB extra1_drain VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; on when RGB is low, a few mV at 20 ua
+XMP_EXTRA2 extra2_source mirror_gate VDD VDD sg13_hv_pmos w=32u l=4u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; same as the reference
+XMP_EXTRA2_CASCODE extra2_drain cascode_gate extra2_source VDD sg13_hv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; same as the reference cascode
 XMP_RANGE2 IB2 RGB extra2_drain VDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; on when RGB is low
 
 * common-mode divider

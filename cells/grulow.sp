@@ -28,10 +28,18 @@ XCAN passive_n passive_p cap_cmim w=84.26u l=84.26u ; the other half, bottom pla
 * two halves switched at opposite sides, so that an open half hangs from neither side alone
 XCABP passive_p ca_bank_p cap_cmim w=145.94u l=145.94u ; half of the bank, bottom plate on its switch
 XCABN passive_n ca_bank_n cap_cmim w=145.94u l=145.94u ; the other half
-XMCASNP passive_n RGB ca_bank_p VSS sg13_hv_nmos w=630u l=0.6u ng=42 as=124.2p ad=119.7p ps=676.56u pd=645.96u ; 17 ohm with its pmos at ss
-XMCASPP passive_n RG ca_bank_p VDD sg13_hv_pmos w=1800u l=0.5u ng=120 as=346.5p ad=342p ps=1876.2u pd=1845.6u ; 2.9 x the nmos width
-XMCASNN passive_p RGB ca_bank_n VSS sg13_hv_nmos w=630u l=0.6u ng=42 as=124.2p ad=119.7p ps=676.56u pd=645.96u ; matches the p half
-XMCASPN passive_p RG ca_bank_n VDD sg13_hv_pmos w=1800u l=0.5u ng=120 as=346.5p ad=342p ps=1876.2u pd=1845.6u ; matches the p half
+XMCASNP passive_n ca_nmos_gate_p ca_bank_p VSS sg13_hv_nmos w=690u l=0.6u ng=46 as=135.6p ad=131.1p ps=739.64u pd=709.04u ; 16 ohm with its pmos at ss, both temperatures
+XMCASPP passive_n RG ca_bank_p VDD sg13_hv_pmos w=1980u l=0.5u ng=132 as=380.7p ad=376.2p ps=2062.8u pd=2032.2u ; 2.9 x the nmos width
+XMCASNN passive_p ca_nmos_gate_n ca_bank_n VSS sg13_hv_nmos w=690u l=0.6u ng=46 as=135.6p ad=131.1p ps=739.64u pd=709.04u ; matches the p half
+XMCASPN passive_p RG ca_bank_n VDD sg13_hv_pmos w=1980u l=0.5u ng=132 as=380.7p ad=376.2p ps=2062.8u pd=2032.2u ; matches the p half
+
+* nmos bank switch gates, each through its own resistor. Above about 100 khz the gate follows its channel, which
+* keeps the channel's gate capacitance off the amplifier's nodes near the loops' crossover, where it cost ota_bq
+* 14 to 16 deg. Below 200 kohm the resistor's loss near the pair lowers its q. The pmos gates take RG directly:
+* with resistors on them too, the gates lagged a 1 us supply ramp and the stress row read 3.349 v
+XRCAGNP RGB ca_nmos_gate_p VSS rppd w=0.5u l=384u b=0 ; 200 kohm, gate time constants under 1.5 us, well inside a range change
+XRCAGNN RGB ca_nmos_gate_n VSS rppd w=0.5u l=384u b=0 ; matches the p side
+
 XMCAHNP passive_p RG ca_bank_p VSS sg13_hv_nmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; hold, about 1 kohm, closed in the 10 mhz range
 XMCAHPP passive_p RGB ca_bank_p VDD sg13_hv_pmos w=30u l=0.5u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u ; passes the upper half of the swing
 XMCAHNN passive_n RG ca_bank_n VSS sg13_hv_nmos w=10u l=0.6u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; matches the p half

@@ -23,10 +23,17 @@ XCFN summing_n OUTN cap_cmim w=62.21u l=62.21u ; matches the p side
 * cf's bank, 23.2 pf in all in the 2.5 mhz range, real pole near 1.18 f3db
 XCFBP cf_bank_p OUTP cap_cmim w=107.75u l=107.75u ; bank, bottom plate on the ota output in both ranges
 XCFBN cf_bank_n OUTN cap_cmim w=107.75u l=107.75u ; matches the p side
-XMCFSNP summing_p RGB cf_bank_p VSS sg13_hv_nmos w=420u l=0.6u ng=28 as=84.3p ad=79.8p ps=461.24u pd=430.64u ; 26 ohm with its pmos at ss, cf's bank moves f3db least
+XMCFSNP summing_p cf_nmos_gate_p cf_bank_p VSS sg13_hv_nmos w=420u l=0.6u ng=28 as=84.3p ad=79.8p ps=461.24u pd=430.64u ; 26 ohm with its pmos at ss, cf's bank moves f3db least
 XMCFSPP summing_p RG cf_bank_p VDD sg13_hv_pmos w=1200u l=0.5u ng=80 as=232.5p ad=228p ps=1261u pd=1230.4u ; 2.9 x the nmos width
-XMCFSNN summing_n RGB cf_bank_n VSS sg13_hv_nmos w=420u l=0.6u ng=28 as=84.3p ad=79.8p ps=461.24u pd=430.64u ; matches the p side
+XMCFSNN summing_n cf_nmos_gate_n cf_bank_n VSS sg13_hv_nmos w=420u l=0.6u ng=28 as=84.3p ad=79.8p ps=461.24u pd=430.64u ; matches the p side
 XMCFSPN summing_n RG cf_bank_n VDD sg13_hv_pmos w=1200u l=0.5u ng=80 as=232.5p ad=228p ps=1261u pd=1230.4u ; matches the p side
+
+* nmos bank switch gates, each through its own resistor. Above about 100 khz the gate follows its channel, which
+* keeps the channel's gate capacitance off the amplifier's nodes near the loops' crossover, where it cost ota_bq
+* 14 to 16 deg. Below 200 kohm the resistor's loss near the pair lowers its q. The pmos gates take RG directly:
+* with resistors on them too, the gates lagged a 1 us supply ramp and the stress row read 3.349 v
+XRCFGNP RGB cf_nmos_gate_p VSS rppd w=0.5u l=384u b=0 ; 200 kohm, gate time constants under 1.5 us, well inside a range change
+XRCFGNN RGB cf_nmos_gate_n VSS rppd w=0.5u l=384u b=0 ; matches the p side
 
 * hold switches, closed in the 10 mhz range; the summing node sits near 1.1 v in test mode, and the held bank
 * moves no charge onto it

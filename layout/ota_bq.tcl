@@ -64,12 +64,13 @@ proc ota_abba {count} {
 # the gates of the letters in top and bottom get a bus above or below.  The
 # ring joins the bus of net ring, when one is named.  outer names the net of
 # the strips at the ends of the row, the first finger's drain or the source.
-proc ota_mos {name type w l x y pattern roles source levels top bottom ring {outer drain}} {
+# options go to the generator as they are.
+proc ota_mos {name type w l x y pattern roles source levels top bottom ring {outer drain} {options {}}} {
     global ota_bus ota_ring
     set fingers [string length $pattern]
     set cell [magic::gencell_makecell sg13g2::$type w $w l $l nf $fingers \
         guard 1 gate_ring 0 conn_gates 0 viagate 100 doports 0 \
-        viagl 100 viagr 100 full_metal 1]
+        viagl 100 viagr 100 full_metal 1 {*}$options]
     ota_place $name $cell $x $y
 
     set pitch [expr {$l + 0.38}]

@@ -270,3 +270,28 @@ def test_placement_can_be_given_to_the_extractor():
 def test_pair_below_half_q_is_refused():
     with pytest.raises(prototype.PrototypeError):
         Placement(real=(1.0, 1.0), pair_frequency=1.0, pair_q=0.4).poles()
+
+
+# the 10 mhz range
+
+def test_each_range_reads_its_own_table(tmp_path, capsys, monkeypatch):
+    time, value = placement_record(prototype.TABLES["10m"], 9.8e6, toggle=0.1e-6, length=1e-6)
+    path = write_record(tmp_path / "tout_10m.txt", time, value)
+    assert main([str(path), "--after", "0.1e-6", "--reference-mhz", "9.8", "--range", "10m"]) == 0
+    found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(found) == ["fc_step_10m_mhz", "fc_err_10m_pct"]
+    assert float(found["fc_err_10m_pct"]) < 0.1
+
+    # a table far from the 2.5 MHz range's is read only through --range
+    monkeypatch.setitem(prototype.TABLES, "10m", OTHER_Q)
+    path = write_record(tmp_path / "other.txt", *placement_record(OTHER_Q, 9.8e6, toggle=0.1e-6, length=1e-6))
+    for arguments, low, high in ((["--range", "10m"], 0, 0.3), ([], 2, 100)):
+        assert main([str(path), "--after", "0.1e-6", "--reference-mhz", "9.8"] + arguments) == 0
+        error = float(capsys.readouterr().out.splitlines()[1].split("=")[1])
+        assert low < error < high
+
+
+def test_unknown_range_is_refused(tmp_path):
+    path = write_record(tmp_path / "tout.txt", *prototype_record(2.0e6))
+    with pytest.raises(SystemExit):
+        main([str(path), "--range", "40m"])

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 
@@ -243,3 +244,54 @@ def test_lower_ra_lets_ca_load_the_stage_near_the_cutoff():
     dc, near = (abs(model.stage_current(heavier, f)[0]) / abs(model.stage_current(filt, f)[0]) for f in (1e3, 3e6))
     assert dc == pytest.approx((1 / 1800 + 1 / 1350) / (1 / 1800 + 1 / 1800), rel=1e-3)
     assert near > 1.4
+
+
+# capacitor banks of the 2.5 MHz range
+
+def banked(r_switch, **changes):
+    filt = unity_filter(**changes)
+    parts = {name: getattr(filt, name) for name in ("c_f", "c_a", "c_i", "c_x")}
+    filt.banks = {name: (0.75 * value, r_switch) for name, value in parts.items()}
+    for name, value in parts.items():
+        setattr(filt, name, 0.25 * value)
+    return filt
+
+
+def test_banks_with_ideal_switches_are_the_whole_capacitors():
+    whole = unity_filter()
+    assert model.with_banks(banked(0.0)) == pytest.approx({n: getattr(whole, n) for n in ("c_f", "c_a", "c_i", "c_x")})
+    assert model.f3db(banked(0.0)) == pytest.approx(model.f3db(whole), rel=1e-6)
+
+
+def test_bank_admittance_is_a_series_rc():
+    filt = banked(100.0)
+    s = 2j * math.pi * 1e6
+    c_bank = filt.banks["c_i"][0]
+    expected = s * filt.c_i + 1 / (100.0 + 1 / (s * c_bank))
+    assert model.admittance(filt, "c_i", s) == pytest.approx(expected, rel=1e-12)
+    assert model.admittance(unity_filter(), "c_i", s) == pytest.approx(s * unity_filter().c_i, rel=1e-12)
+
+
+def test_series_switches_lower_the_pair_q_and_the_cutoff():
+    # the phase lead of a series resistance lowers q, about 2 q w0 ron cbank^2 / c on ci's bank
+    def below_10mhz(filt):
+        found = [q for f, q in model.pole_pairs(model.poles(filt)) if q is not None and f < 10e6]
+        assert len(found) == 1
+        return found[0]
+
+    q_ideal, q_switched = below_10mhz(banked(0.0)), below_10mhz(banked(30.0))
+    assert q_switched < q_ideal
+    assert model.f3db(banked(30.0)) < model.f3db(banked(0.0))
+
+
+def test_open_banks_leave_a_quarter_of_each_capacitor():
+    filt = banked(10.0)
+    four_times = dataclasses.replace(filt, banks={})
+    assert model.f3db(four_times) == pytest.approx(4 * model.f3db(unity_filter()), rel=1e-5)
+
+
+def test_figure_names_of_the_10mhz_range():
+    span = model.RANGES["10m"]
+    assert model_bench.named("f3db_err_pct", span) == "f3db_err_10m_pct"
+    assert model_bench.named("pair_q_model", span) == "pair_q_model_10m"
+    assert model_bench.named("f3db_err_pct", model.RANGES["2m5"]) == "f3db_err_pct"

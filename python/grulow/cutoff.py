@@ -221,7 +221,10 @@ def main(argv=None):
     reference = parser.add_mutually_exclusive_group()
     reference.add_argument("--reference-mhz", type=float, metavar="F", help="cutoff to compare against")
     reference.add_argument("--reference-file", metavar="PATH", help="file holding the reference cutoff in MHz")
+    parser.add_argument("--range", choices=sorted(prototype.TABLES), default="2m5",
+                        help="the range whose prototype the record is fitted to")
     arguments = parser.parse_args(argv)
+    suffix = "" if arguments.range == "2m5" else f"_{arguments.range}"
 
     try:
         after_s = read_number(arguments.after_file) if arguments.after_file else arguments.after
@@ -229,14 +232,14 @@ def main(argv=None):
         if reference_mhz is not None and not reference_mhz > 0:
             raise CutoffError(f"reference cutoff must be positive, got {reference_mhz:g} MHz")
         time, value = read_record(arguments.record)
-        estimate = estimate_cutoff(time, value, after=after_s)
+        estimate = estimate_cutoff(time, value, after=after_s, placement=prototype.TABLES[arguments.range])
     except CutoffError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    print(f"fc_step_mhz = {estimate.cutoff_hz / 1e6:.4f}")
+    print(f"fc_step{suffix}_mhz = {estimate.cutoff_hz / 1e6:.4f}")
     if reference_mhz is not None:
-        print(f"fc_err_pct = {error_percent(estimate.cutoff_hz, reference_mhz * 1e6):.3f}")
+        print(f"fc_err{suffix}_pct = {error_percent(estimate.cutoff_hz, reference_mhz * 1e6):.3f}")
     return 0
 
 

@@ -9,6 +9,21 @@ FIT_FREQUENCY = 2.5e6
 NOISE_BAND = (10e3, 2.5e6)
 SPOT_FREQUENCY = 100e3
 
+
+@dataclass(frozen=True)
+class Range:
+    """Where each range's figures are taken: the fit of the amplifiers, the passband reference, the spot noise
+    and the integrated band all move with the poles."""
+    suffix: str
+    fit: float
+    reference: float
+    spot: float
+    band: tuple
+
+
+RANGES = {"2m5": Range("", FIT_FREQUENCY, 10e3, SPOT_FREQUENCY, NOISE_BAND),
+          "10m": Range("_10m", 4 * FIT_FREQUENCY, 40e3, 4 * SPOT_FREQUENCY, (40e3, 10e6))}
+
 # half-circuit nodes: summing, ota_in output, passive, e1, virtual, ota_bq output
 NODES = ("S", "U", "P", "E", "V", "O")
 # rows written by the amplifiers, not by KCL
@@ -46,35 +61,35 @@ class Ota:
         return np.exp(np.interp(np.log(frequency), np.log(self.noise_frequency), np.log(self.noise_density)))
 
 
-def fitted_ota(frequency, response, noise_frequency=None, noise_density=None):
+def fitted_ota(frequency, response, noise_frequency=None, noise_density=None, fit=FIT_FREQUENCY):
     """Gain, gain-bandwidth and second pole of a measured open-loop response.
 
-    The gain is the lowest-frequency point. The second pole is set by the phase beyond 90 deg at FIT_FREQUENCY,
-    and the gain-bandwidth by the magnitude there, so the two-pole form matches the amplifier, with its load,
-    where the filter's poles are placed. The unity-gain frequency is where the measured magnitude crosses one.
+    The gain is the lowest-frequency point. The second pole is set by the phase beyond 90 deg at fit, and the
+    gain-bandwidth by the magnitude there, so the two-pole form matches the amplifier, with its load, where the
+    filter's poles are placed. The unity-gain frequency is where the measured magnitude crosses one.
     """
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
     if len(frequency) < 10 or not np.all(np.diff(frequency) > 0) or not np.all(np.isfinite(response)):
         raise ModelError("the open-loop response is short, unordered or not finite")
-    if frequency[0] > FIT_FREQUENCY / 100 or frequency[-1] < FIT_FREQUENCY * 4:
+    if frequency[0] > fit / 100 or frequency[-1] < fit * 4:
         raise ModelError(f"the open-loop response spans {frequency[0]:g} to {frequency[-1]:g} Hz only")
     gain = abs(response[0])
-    at = np.interp(np.log(FIT_FREQUENCY), np.log(frequency), response.real) \
-        + 1j * np.interp(np.log(FIT_FREQUENCY), np.log(frequency), response.imag)
+    at = np.interp(np.log(fit), np.log(frequency), response.real) \
+        + 1j * np.interp(np.log(fit), np.log(frequency), response.imag)
     lag = -np.angle(at) % (2 * np.pi)
     if not 0 < lag < np.pi or abs(at) >= gain:
-        raise ModelError(f"open-loop gain {abs(at):.3g} at {-math.degrees(lag):.1f} deg at {FIT_FREQUENCY:g} Hz")
+        raise ModelError(f"open-loop gain {abs(at):.3g} at {-math.degrees(lag):.1f} deg at {fit:g} Hz")
 
     # |A| and the phase at the fit frequency give both poles; a few rounds settle them
-    pole1 = abs(at) * FIT_FREQUENCY / gain
+    pole1 = abs(at) * fit / gain
     for _ in range(20):
-        excess = lag - math.atan(FIT_FREQUENCY / pole1)
-        pole2 = FIT_FREQUENCY / math.tan(excess) if excess > 1e-6 else 1e15
-        ratio = gain / (abs(at) * math.hypot(1, FIT_FREQUENCY / pole2))
+        excess = lag - math.atan(fit / pole1)
+        pole2 = fit / math.tan(excess) if excess > 1e-6 else 1e15
+        ratio = gain / (abs(at) * math.hypot(1, fit / pole2))
         if ratio <= 1:
-            raise ModelError(f"no two-pole form has gain {gain:.3g} and {abs(at):.3g} at {FIT_FREQUENCY:g} Hz")
-        pole1 = FIT_FREQUENCY / math.sqrt(ratio ** 2 - 1)
+            raise ModelError(f"no two-pole form has gain {gain:.3g} and {abs(at):.3g} at {fit:g} Hz")
+        pole1 = fit / math.sqrt(ratio ** 2 - 1)
     bandwidth = gain * pole1
     magnitude = np.abs(response)
     below = np.nonzero(magnitude < 1)[0]
@@ -417,13 +432,13 @@ def integrated(frequency, psd):
     return math.sqrt(np.trapezoid(psd, frequency) if hasattr(np, "trapezoid") else np.trapz(psd, frequency))
 
 
-def noise_figures(filt, ota_in, ota_bq):
-    spot = output_noise(filt, ota_in, ota_bq, SPOT_FREQUENCY)
-    gain = abs(transfer(filt, SPOT_FREQUENCY, ota_in, ota_bq)[0])
-    band = np.logspace(math.log10(NOISE_BAND[0]), math.log10(NOISE_BAND[1]), 400)
+def noise_figures(filt, ota_in, ota_bq, spot_frequency=SPOT_FREQUENCY, noise_band=NOISE_BAND):
+    spot = output_noise(filt, ota_in, ota_bq, spot_frequency)
+    gain = abs(transfer(filt, spot_frequency, ota_in, ota_bq)[0])
+    band = np.logspace(math.log10(noise_band[0]), math.log10(noise_band[1]), 400)
     shares = output_noise(filt, ota_in, ota_bq, band)
     total = sum(shares.values())
-    return {"vn_100k_nv": math.sqrt(sum(v[0] for v in spot.values())) / gain * 1e9,
+    return {"vn_spot_nv": math.sqrt(sum(v[0] for v in spot.values())) / gain * 1e9,
             "vout_int_uv": integrated(band, total) * 1e6,
             "shares": {group: integrated(band, psd) ** 2 / integrated(band, total) ** 2 for group, psd in shares.items()}}
 

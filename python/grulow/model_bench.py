@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import math
 import os
 import re
@@ -14,12 +15,22 @@ from grulow import noise_shares
 from grulow.model import Filter, ModelError
 from grulow.probe import ProbeError, joined, probed, subcircuits
 
+MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
+
 # the amplifiers in their levels: gate nets after probe.py's break, and output nets, from the top
 OTAS = {"in": ("input_stage_probed", "xdut.xin.in_gate_p", "xdut.xin.in_gate_n", "xdut.stage_p", "xdut.stage_n",
                "v.xdut.xin.vprobep"),
         "bq": ("slp_core_probed", "xdut.xcore.bq_gate_p", "xdut.xcore.bq_gate_n", "outp", "outn",
                "v.xdut.xcore.vprobep")}
 SIDES = {"p": 1, "n": -1}
+# each capacitor's bank in the 2.5 MHz range: its level, the bank's net and the net that its switch closes onto,
+# p side; Ca's halves are switched at opposite sides
+BANKS = {"c_f": ("input_stage", "cf_bank", "summing", "p"), "c_a": ("grulow", "ca_bank", "passive", "n"),
+         "c_i": ("slp_core", "ci_bank", "virtual", "p"), "c_x": ("slp_core", "cx_bank", "e1", "p")}
+# operating levels read from the whole filter, as ngspice names them
+LEVELS = {"tm": "xdut.tm", "tmb": "xdut.tmb", "vddl": "xdut.vddl", "rg": "xdut.rg", "rgb": "xdut.rgb",
+          "summing_p": "xdut.xin.summing_p", "summing_n": "xdut.xin.summing_n", "passive_n": "xdut.passive_n",
+          "virtual_p": "xdut.xcore.virtual_p", "e1_p": "xdut.xcore.e1_p"}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -171,8 +182,9 @@ def merge(*dicts):
     return dict(total)
 
 
-def network(cells, values, switches, temperature, board):
-    """The filter's element values, from the levels and the cells that sign-off supplies."""
+def network(cells, values, switches, temperature, board, banked=True):
+    """The filter's element values, from the levels and the cells that sign-off supplies; with banked, the
+    banks of the 2.5 MHz range behind their switches."""
     stage = devices(cells["input_stage"])
     top = devices(cells["grulow"])
     core = devices(cells["slp_core"])
@@ -198,6 +210,14 @@ def network(cells, values, switches, temperature, board):
         c_i=mean(capacitance, (core, "OUTP", "virtual_p"), (core, "OUTN", "virtual_n")),
         c_x=mean(capacitance, (core, "OUTN", "e1_p"), (core, "OUTP", "e1_n")),
         r_switch_in=switches["in"], r_switch_f=switches["f"], temperature=temperature)
+    if banked:
+        filt.banks = {
+            "c_f": (mean(capacitance, (stage, "OUTP", "cf_bank_p"), (stage, "OUTN", "cf_bank_n")), switches["c_f"]),
+            # two halves in parallel, each behind its own switch
+            "c_a": (capacitance(top, "passive_p", "ca_bank_p") + capacitance(top, "passive_n", "ca_bank_n"),
+                    switches["c_a"] / 2),
+            "c_i": (mean(capacitance, (core, "OUTP", "ci_bank_p"), (core, "OUTN", "ci_bank_n")), switches["c_i"]),
+            "c_x": (mean(capacitance, (core, "OUTN", "cx_bank_p"), (core, "OUTP", "cx_bank_n")), switches["c_x"])}
 
     # wiring, level by level
     def named(table):
@@ -225,28 +245,29 @@ def network(cells, values, switches, temperature, board):
 
 # decks
 
-def deck_head(title, netlist, top, drive=("", "")):
+def deck_head(title, netlist, top, drive=("", ""), range_on=0):
     return (f"* grulow model: {title}\n.include header.sp\n.include board.sp\n.include {netlist}\n"
             f"XDUT inp inn outp outn vocm iref vref test step range tout vdd 0 {top}\n\n"
-            "VSUPPLY vdd 0 dc {vdd}\nVTEST test 0 dc 0\nVSTEP step 0 dc 0\n.param range_on=0\nVRANGE range 0 dc {vdd*range_on}\n"
+            "VSUPPLY vdd 0 dc {vdd}\nVTEST test 0 dc 0\nVSTEP step 0 dc 0\n"
+            f"VRANGE range 0 dc {{vdd*{range_on}}}\n"
             f"VINP source_p 0 dc {{vdd/2}}{drive[0]}\nVINN source_n 0 dc {{vdd/2}}{drive[1]}\n\n")
 
 
 FILTER_CONTROL = """.control
-{runs}save xdut.tm xdut.tmb xdut.vddl xdut.xin.summing_p xdut.xin.summing_n
+{runs}save {levels}
 op
-print v(xdut.tm) v(xdut.tmb) v(xdut.vddl) v(xdut.xin.summing_p) v(xdut.xin.summing_n)
+print {printed}
 .endc
 """
 
 # noise first: a save list would leave the noise analysis with nothing to keep
 FILTER_RUNS = """alter @vinn[acmag] = 0
 alter @vinp[acmag] = 1
-noise v(outp,outn) vinp lin 3 99k 101k
+noise v(outp,outn) vinp lin 3 {spot_low} {spot_high}
 setplot noise1
-let vn_100k_tr_nv = inoise_spectrum[1]*1e9
-print vn_100k_tr_nv
-noise v(outp,outn) vinp dec 50 10k 2.5meg
+let vn_spot_tr_nv = inoise_spectrum[1]*1e9
+print vn_spot_tr_nv
+noise v(outp,outn) vinp dec 50 {band_low} {band_high}
 setplot noise4
 let vout_int_tr_uv = onoise_total*1e6
 print vout_int_tr_uv
@@ -256,7 +277,7 @@ alter @vinn[acmag] = -0.5
 save outp outn
 ac dec 100 10k 100meg
 let gain = db(v(outp) - v(outn))
-meas ac gain_ref find gain at=10k
+meas ac gain_ref find gain at={reference}
 let gain_rel = gain - gain_ref
 meas ac f3db when gain_rel=-3 fall=1
 let f3db_tr_mhz = f3db/1e6
@@ -316,7 +337,32 @@ def amplifier_noise(path, through, level, filter_devices):
     return frequency, np.array(density)
 
 
-def passives_deck(geometries, bias):
+def bank_switches(cells):
+    """The transistors of each bank switch, p side: {bank: [(Device, the net that drives its gate)]} whose channel
+    joins the bank's net to the net that the switch closes onto."""
+    found = {}
+    for bank, (level, net, onto, side) in BANKS.items():
+        ends = {f"{net}_p", f"{onto}_{side}"}
+        level_devices = devices(cells[level])
+        found[bank] = [(d, driven_by(level_devices, d.nets[1].lower())) for d in level_devices
+                       if d.kind in MOS_MODELS and {d.nets[0].lower(), d.nets[2].lower()} == ends]
+        if not found[bank]:
+            raise ModelError(f"{level} holds no switch from {net}_p to {onto}_{side}")
+    return found
+
+
+def driven_by(level_devices, gate):
+    """The net that sets a switch's gate at dc: the gate itself, or the far end of its gate resistor."""
+    if gate in ("rg", "rgb"):
+        return gate
+    ends = [[n.lower() for n in d.nets[:2]] for d in level_devices if d.kind == "rppd" and gate in
+            (n.lower() for n in d.nets[:2])]
+    if len(ends) != 1:
+        raise ModelError(f"gate net {gate} has {len(ends)} resistors, not one")
+    return ends[0][1] if ends[0][0] == gate else ends[0][0]
+
+
+def passives_deck(geometries, bias, switches=None):
     """One instance of each geometry; resistors at 1 kHz, capacitors at 1 MHz, the switches at their bias."""
     lines = ["* grulow model: passives and switches at the corner", ".include header.sp", ".include model_netlist.sp"]
     names = []
@@ -336,14 +382,36 @@ def passives_deck(geometries, bias):
               "VSIN sin_a common dc 0 ac 1", "XSIN sin_a common sin_en sin_enb vdd 0 tgate",
               "VSFB sfb_a common dc 0 ac 1", "XSFB sfb_a common sfb_en 0 vdd 0 tgate",
               f"VSINEN sin_en 0 dc {bias['tmb']:.6g}", f"VSINENB sin_enb 0 dc {bias['tm']:.6g}",
-              f"VSFBEN sfb_en 0 dc {bias['vddl']:.6g}", "VSUPPLY vdd 0 dc {vdd}",
-              ".control", "ac lin 1 1k 1k"]
+              f"VSFBEN sfb_en 0 dc {bias['vddl']:.6g}", "VSUPPLY vdd 0 dc {vdd}"]
+
+    # each bank switch's transistors, copied with their gates at RG and RGB and both ends at the level of the
+    # net that they close onto
+    banks = sorted(switches or {})
+    if banks:
+        lines += [f"VRG bank_rg 0 dc {bias['rg']:.6g}", f"VRGB bank_rgb 0 dc {bias['rgb']:.6g}"]
+    for bank in banks:
+        _, _, onto, side = BANKS[bank]
+        lines += [f"VLEVEL_{bank} level_{bank} 0 dc {bias[f'{onto}_{side}']:.6g}",
+                  f"VB_{bank} bank_{bank} level_{bank} dc 0 ac 1"]
+        for index, (device, gate_net) in enumerate(switches[bank]):
+            gate = {"rg": "bank_rg", "rgb": "bank_rgb"}.get(gate_net)
+            bulk = {"vss": "0", "0": "0", "vdd": "vdd"}.get(device.nets[3].lower())
+            if gate is None or bulk is None:
+                raise ModelError(f"{device.name} has its gate from {gate_net} and its bulk on {device.nets[3]}")
+            parameters = " ".join(f"{key}={value}" for key, value in device.parameters.items())
+            lines.append(f"XB_{bank}_{index} bank_{bank} {gate} level_{bank} {bulk} {device.kind} {parameters}")
+
+    lines += [".control", "ac lin 1 1k 1k"]
     for index, (key, name) in enumerate(names):
         if key[0] == "rppd":
             lines.append(f"let {name} = -1/real(i(vp{index}))")
     lines.append("let switch_in = -1/real(i(vsin))")
     lines.append("let switch_f = -1/real(i(vsfb))")
+    for bank in banks:
+        lines.append(f"let switch_{bank} = -1/real(i(vb_{bank}))")
     lines.append("print " + " ".join(name for key, name in names if key[0] == "rppd") + " switch_in switch_f")
+    if banks:
+        lines.append("print " + " ".join(f"switch_{bank}" for bank in banks))
     lines.append("ac lin 1 1meg 1meg")
     for index, (key, name) in enumerate(names):
         if key[0] != "rppd":
@@ -415,9 +483,9 @@ def complex_table(path):
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 
-def simulate(folder, netlist, header, cells_folder, board, transistors=True):
-    """Every block run at the corner of header; returns the filter, both amplifiers and, unless left out, the
-    whole filter's own figures."""
+def simulate(folder, netlist, header, cells_folder, board, transistors=True, span=equations.RANGES["2m5"]):
+    """Every block run at the corner of header in one range; returns the filter, both amplifiers and, unless left
+    out, the whole filter's own figures."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.sp").write_text(Path(header).read_text())
@@ -434,18 +502,23 @@ def simulate(folder, netlist, header, cells_folder, board, transistors=True):
     plain = "\n\n".join("\n".join(cells[name]) for name in ("input_stage", "grulow"))
     (folder / "model_netlist.sp").write_text(f"* from {netlist} and the levels in {cells_folder}\n{text}\n{plain}\n")
     runner = Runner(folder)
+    banked = span is equations.RANGES["2m5"]
+    range_on = 0 if banked else 1
 
     # the whole filter
     deck = deck_head("the whole filter" + (", ac and noise" if transistors else ", operating point"),
-                     "model_netlist.sp", "grulow", (" ac 0.5", " ac -0.5"))
-    deck += FILTER_CONTROL.format(runs=FILTER_RUNS if transistors else "")
+                     "model_netlist.sp", "grulow", (" ac 0.5", " ac -0.5"), range_on)
+    runs = FILTER_RUNS.format(spot_low=0.99 * span.spot, spot_high=1.01 * span.spot, band_low=span.band[0],
+                              band_high=span.band[1], reference=span.reference)
+    deck += FILTER_CONTROL.format(runs=runs if transistors else "", levels=" ".join(LEVELS.values()),
+                                  printed=" ".join(f"v({net})" for net in LEVELS.values()))
     output = runner.run("filter", deck)
-    tm, tmb, vddl, summing_p, summing_n = printed(output, ["v(xdut.tm)", "v(xdut.tmb)", "v(xdut.vddl)",
-                                                           "v(xdut.xin.summing_p)", "v(xdut.xin.summing_n)"])
+    bias = dict(zip(LEVELS, printed(output, [f"v({net})" for net in LEVELS.values()])))
+    bias["summing"] = (bias["summing_p"] + bias["summing_n"]) / 2
     figures = {}
     if transistors:
-        figures = dict(zip(("f3db_tr_mhz", "vn_100k_tr_nv", "vout_int_tr_uv"),
-                           printed(output, ["f3db_tr_mhz", "vn_100k_tr_nv", "vout_int_tr_uv"])))
+        figures = dict(zip(("f3db_tr_mhz", "vn_spot_tr_nv", "vout_int_tr_uv"),
+                           printed(output, ["f3db_tr_mhz", "vn_spot_tr_nv", "vout_int_tr_uv"])))
 
     # the amplifiers in their places
     (folder / "model_probed.sp").write_text(text + "\n" + probe_text)
@@ -454,7 +527,8 @@ def simulate(folder, netlist, header, cells_folder, board, transistors=True):
                                         spectra=f"noise{2 * index + 1}")
                    for index, (ota, (_, gate_p, gate_n, out_p, out_n, source)) in enumerate(OTAS.items()))
     runner.run("amplifiers", deck_head("both amplifiers in their places, loops broken at their gates",
-                                       "model_probed.sp", "grulow_probed") + AMPLIFIER_CONTROL.format(runs=runs))
+                                       "model_probed.sp", "grulow_probed", range_on=range_on)
+               + AMPLIFIER_CONTROL.format(runs=runs))
     ends = {"in": ("input_stage", [("INP", "input_p"), ("INN", "input_n"), ("OUTP", "feedback_p"),
                                    ("OUTN", "feedback_n"), ("STP", "step_p"), ("STN", "step_n")]),
             "bq": ("slp_core", [("INP", "e1_p"), ("INN", "e1_n"), ("e1_p", "virtual_p"), ("e1_n", "virtual_n"),
@@ -468,56 +542,93 @@ def simulate(folder, netlist, header, cells_folder, board, transistors=True):
                                                    {"in": "xin", "bq": "xcore"}[ota], filter_devices)
         frequency, gain = complex_table(folder / f"open_loop_{ota}.txt")
         # the outputs read inverted against the gates: the amplifier's gain is the negative of the ratio
-        amplifiers[ota] = equations.fitted_ota(frequency, -gain, noise_frequency, density)
+        amplifiers[ota] = equations.fitted_ota(frequency, -gain, noise_frequency, density, fit=span.fit)
 
     # passives and switches
     geometries = {d.geometry() for name in ("input_stage", "grulow", "slp_core")
                   for d in devices(cells[name]) if d.kind in ("rppd", "cap_cmim", "cparasitic")}
-    bias = {"tm": tm, "tmb": tmb, "vddl": vddl, "summing": (summing_p + summing_n) / 2}
-    deck, names = passives_deck(geometries, bias)
+    banks = bank_switches(cells) if banked else None
+    deck, names = passives_deck(geometries, bias, banks)
     output = runner.run("passives", deck)
-    numbers = printed(output, [name for _, name in names] + ["switch_in", "switch_f"])
+    bank_names = [f"switch_{bank}" for bank in sorted(banks or {})]
+    numbers = printed(output, [name for _, name in names] + ["switch_in", "switch_f"] + bank_names)
     if not all(value > 0 for value in numbers):
         raise ModelError("the passives run gave a value at or below zero")
     values = Values({key: value for (key, _), value in zip(names, numbers)})
-    switches = {"in": numbers[-2], "f": numbers[-1]}
+    switches = dict(zip(["in", "f"] + sorted(banks or {}), numbers[len(names):]))
     temperature = number(re.search(r"(?im)^\.temp\s+(\S+)", Path(header).read_text()).group(1))
-    filt = network(cells, values, switches, temperature, Path(board).read_text())
+    filt = network(cells, values, switches, temperature, Path(board).read_text(), banked)
     return filt, amplifiers["in"], amplifiers["bq"], figures
 
 
-def figures(filt, ota_in, ota_bq, transistors):
-    """Every figure of the model bench, in order, as (name, value)."""
-    f3db = equations.f3db(filt, ota_in, ota_bq) / 1e6
-    ideal = equations.f3db(filt) / 1e6
+UNITS_LAST = ("mhz", "pct", "nv", "uv", "db", "pf", "ohm")
+
+
+def named(name, span):
+    """A figure's name in a range: the range's suffix goes before the unit, where the name ends in one."""
+    if not span.suffix:
+        return name
+    stem, _, unit = name.rpartition("_")
+    return f"{stem}{span.suffix}_{unit}" if unit in UNITS_LAST else name + span.suffix
+
+
+def figures(filt, ota_in, ota_bq, transistors, span=equations.RANGES["2m5"]):
+    """Every figure of the model bench in one range, in order, as (name, value)."""
+    f3db = equations.f3db(filt, ota_in, ota_bq, span.reference) / 1e6
+    ideal = equations.f3db(filt, reference=span.reference) / 1e6
     reference = transistors["f3db_tr_mhz"]
-    noise = equations.noise_figures(filt, ota_in, ota_bq)
+    noise = equations.noise_figures(filt, ota_in, ota_bq, span.spot, span.band)
+    spot = f"vn_{span.spot / 1e3:.0f}k"
+    # the amplifiers' share of the window: their shift of f3db, and their lift of the response below it
+    below = np.logspace(math.log10(span.reference), math.log10(min(f3db, ideal) * 1e6), 200)
+    lift = 20 * np.log10(np.abs(equations.transfer(filt, below, ota_in, ota_bq)) / np.abs(equations.transfer(filt, below)))
     found = [("f3db_model_mhz", f3db), ("f3db_ideal_mhz", ideal), ("f3db_tr_mhz", reference),
              ("f3db_err_pct", abs(f3db / reference - 1) * 100),
-             ("vn_100k_model_nv", noise["vn_100k_nv"]), ("vn_100k_tr_nv", transistors["vn_100k_tr_nv"]),
+             ("ota_f3db_shift_pct", (f3db / ideal - 1) * 100), ("ota_lift_db", float(np.max(lift))),
+             (f"{spot}_model_nv", noise["vn_spot_nv"]), (f"{spot}_tr_nv", transistors["vn_spot_tr_nv"]),
              ("vout_int_model_uv", noise["vout_int_uv"]), ("vout_int_tr_uv", transistors["vout_int_tr_uv"])]
     for name, ota in (("in", ota_in), ("bq", ota_bq)):
         found += [(f"ota_{name}_gain_db", 20 * math.log10(ota.gain)), (f"ota_{name}_ugf_mhz", ota.unity / 1e6),
                   (f"ota_{name}_gbw_mhz", ota.bandwidth / 1e6), (f"ota_{name}_pole2_mhz", ota.pole2 / 1e6),
-                  (f"ota_{name}_en_100k_nv", float(ota.density(100e3)) * 1e9)]
+                  (f"ota_{name}_en_{spot[3:]}_nv", float(ota.density(span.spot)) * 1e9)]
     for group, share in noise["shares"].items():
         found.append((f"noise_share_{group}_pct", share * 100))
-    pairs = equations.pole_pairs(equations.poles(filt, ota_in, ota_bq))
-    ideal_pairs = equations.pole_pairs(equations.poles(filt))
+    scale = 2 * math.pi * span.fit
+    pairs = equations.pole_pairs(equations.poles(filt, ota_in, ota_bq, scale))
+    ideal_pairs = equations.pole_pairs(equations.poles(filt, scale=scale))
     for label, found_pairs in (("model", pairs), ("ideal", ideal_pairs)):
-        real = [f for f, q in found_pairs if q is None and f < 10e6]
-        pair = [(f, q) for f, q in found_pairs if q is not None and f < 10e6]
+        real = [f for f, q in found_pairs if q is None and f < 4 * span.fit]
+        pair = [(f, q) for f, q in found_pairs if q is not None and f < 4 * span.fit]
         if len(real) != 2 or len(pair) != 1:
-            raise ModelError(f"the {label} filter has {len(real)} real poles and {len(pair)} pairs below 10 MHz")
+            raise ModelError(f"the {label} filter has {len(real)} real poles and {len(pair)} pairs below "
+                             f"{4 * span.fit / 1e6:g} MHz")
         found += [(f"pole1_{label}_mhz", real[0] / 1e6), (f"pole2_{label}_mhz", real[1] / 1e6),
                   (f"pair_{label}_mhz", pair[0][0] / 1e6), (f"pair_q_{label}", pair[0][1])]
     r = filt
+    totals = equations.with_banks(r)
     found += [("r_in_ohm", r.r_in), ("r_switch_in_ohm", r.r_switch_in), ("r_f_ohm", r.r_f),
-              ("r_switch_f_ohm", r.r_switch_f), ("c_f_pf", r.c_f * 1e12), ("r_a_ohm", r.r_a), ("c_a_pf", r.c_a * 1e12),
-              ("r_b_ohm", r.r_b), ("r_q_ohm", r.r_q), ("r_fb_ohm", r.r_fb), ("c_i_pf", r.c_i * 1e12),
-              ("c_x_pf", r.c_x * 1e12), ("c_wiring_pf", (sum(r.ground.values()) + sum(r.same.values())
-                                                         + sum(r.cross.values())) * 1e12)]
-    return found
+              ("r_switch_f_ohm", r.r_switch_f), ("c_f_pf", totals["c_f"] * 1e12), ("r_a_ohm", r.r_a),
+              ("c_a_pf", totals["c_a"] * 1e12), ("r_b_ohm", r.r_b), ("r_q_ohm", r.r_q), ("r_fb_ohm", r.r_fb),
+              ("c_i_pf", totals["c_i"] * 1e12), ("c_x_pf", totals["c_x"] * 1e12),
+              ("c_wiring_pf", (sum(r.ground.values()) + sum(r.same.values()) + sum(r.cross.values())) * 1e12)]
+    for bank, (_, r_switch) in sorted(r.banks.items()):
+        found.append((f"bank_switch_{bank[2:]}_ohm", r_switch * (2 if bank == "c_a" else 1)))
+    if r.banks:
+        # what the bank switches cost the 2.5 MHz range: the same filter with every switch at zero ohm
+        ideal_switches = dataclasses.replace(r, banks={bank: (c, 0.0) for bank, (c, _) in r.banks.items()})
+        unswitched = equations.f3db(ideal_switches, ota_in, ota_bq, span.reference) / 1e6
+        unswitched_q = pair_q(ideal_switches, ota_in, ota_bq, scale)
+        found += [("bank_f3db_shift_pct", abs(f3db / unswitched - 1) * 100),
+                  ("bank_q_shift_pct", abs(pair_q(r, ota_in, ota_bq, scale) / unswitched_q - 1) * 100)]
+    return [(named(name, span), value) for name, value in found]
+
+
+def pair_q(filt, ota_in, ota_bq, scale):
+    pairs = [q for f, q in equations.pole_pairs(equations.poles(filt, ota_in, ota_bq, scale))
+             if q is not None and f < 2 * scale / math.pi]
+    if len(pairs) != 1:
+        raise ModelError(f"the model filter has {len(pairs)} pole pairs, not one")
+    return pairs[0]
 
 
 def write_response(path, filt, ota_in, ota_bq):
@@ -536,11 +647,16 @@ def main(argv=None):
     parser.add_argument("--board", default="benches/board.sp")
     parser.add_argument("folder")
     arguments = parser.parse_args(argv)
+    found = []
     try:
-        filt, ota_in, ota_bq, transistors = simulate(arguments.folder, arguments.netlist, arguments.header,
-                                                     arguments.cells, arguments.board)
-        found = figures(filt, ota_in, ota_bq, transistors)
-        write_response(Path(arguments.folder) / "model_response.csv", filt, ota_in, ota_bq)
+        # both ranges in one command, each in a folder of its own; the 2.5 MHz range's files stay where the
+        # datasheet's plots read them
+        for key, folder in (("2m5", Path(arguments.folder)), ("10m", Path(arguments.folder) / "range_10m")):
+            span = equations.RANGES[key]
+            filt, ota_in, ota_bq, transistors = simulate(folder, arguments.netlist, arguments.header,
+                                                         arguments.cells, arguments.board, span=span)
+            found += figures(filt, ota_in, ota_bq, transistors, span)
+            write_response(folder / "model_response.csv", filt, ota_in, ota_bq)
     except (OSError, KeyError, ModelError) as error:
         print(f"grulow-model: {error}", file=sys.stderr)
         return 1

@@ -92,6 +92,8 @@ def corner_run(arguments):
         (levels / f"{level}.sp").write_text("\n".join(found[level]) + "\n")
     filt, ota_in, ota_bq, _ = simulate(Path(out) / name / "run", folder / "cells.spice", folder / "header.spice",
                                        levels, board, transistors=False)
+    # the search places whole capacitors, each bank joined to its always-connected part
+    filt = dataclasses.replace(filt, banks={}, **model.with_banks(filt))
     return Corner(name, filt, ota_in, ota_bq)
 
 
@@ -281,7 +283,7 @@ def judged(candidate, units, corners, today):
     corner = corners[TYPICAL]
     filt = at_corner(candidate, units, typical, corner)
     noise = model.noise_figures(filt, corner.ota_in, corner.ota_bq)
-    found["noise"], found["shares"], found["spot"] = noise["vout_int_uv"], noise["shares"], noise["vn_100k_nv"]
+    found["noise"], found["shares"], found["spot"] = noise["vout_int_uv"], noise["shares"], noise["vn_spot_nv"]
     found["ideal"] = model.pole_pairs(model.poles(filt))
     found["poles"] = model.pole_pairs(model.poles(filt, corner.ota_in, corner.ota_bq))
     fast = corners[FAST]
@@ -289,7 +291,7 @@ def judged(candidate, units, corners, today):
     found["area"] = units.area(candidate)
     slow = corners[SLOW]
     found["slow_spot"] = model.noise_figures(at_corner(candidate, units, typical, slow), slow.ota_in,
-                                             slow.ota_bq)["vn_100k_nv"]
+                                             slow.ota_bq)["vn_spot_nv"]
 
     misses = []
     if today is not None:

@@ -37,6 +37,9 @@ class Placement:
 
 # the 2.5 MHz range: the model's poles of the adopted placement at tt_3v3_27c, from its search
 TABLE = Placement(real=(1.183, 1.263), pair_frequency=0.981, pair_q=1.19)
+# the 10 MHz range: the model's poles at tt_3v3_27c with the banks open, from the model bench
+TABLE_10M = Placement(real=(1.100, 1.291), pair_frequency=0.954, pair_q=1.26)
+TABLES = {"2m5": TABLE, "10m": TABLE_10M}
 
 
 def pair_poles(frequency, quality):
