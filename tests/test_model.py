@@ -146,6 +146,20 @@ def test_chain_refuses_a_missing_path():
         model_bench.chain(core_devices(), "OUTP", "nowhere")
 
 
+def test_gate_drive_follows_an_extracted_resistor_chain():
+    level = model_bench.devices([".subckt x", "x1 g1 n1 vss rppd w=0.5u l=16u", "x2 n1 n2 vss rppd w=0.5u l=16u",
+                                 "x3 n2 RGB vss rppd w=0.5u l=16u", "x4 d g1 s vss sg13_hv_nmos w=1u l=0.6u",
+                                 ".ends"])
+    assert model_bench.driven_by(level, "g1") == "rgb"
+    assert model_bench.driven_by(level, "rg") == "rg"
+
+
+def test_gate_drive_refuses_a_chain_that_ends_nowhere():
+    level = model_bench.devices([".subckt x", "x1 g1 n1 vss rppd w=0.5u l=16u", ".ends"])
+    with pytest.raises(ModelError):
+        model_bench.driven_by(level, "g1")
+
+
 def test_wiring_lumps_by_side():
     values = model_bench.Values({("rppd", 2000, 3212): 450.0})
     names = {"e1_p": ("E", 1), "e1_n": ("E", -1), "virtual_p": ("V", 1), "virtual_n": ("V", -1),

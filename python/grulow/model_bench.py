@@ -352,14 +352,18 @@ def bank_switches(cells):
 
 
 def driven_by(level_devices, gate):
-    """The net that sets a switch's gate at dc: the gate itself, or the far end of its gate resistor."""
-    if gate in ("rg", "rgb"):
-        return gate
-    ends = [[n.lower() for n in d.nets[:2]] for d in level_devices if d.kind == "rppd" and gate in
-            (n.lower() for n in d.nets[:2])]
-    if len(ends) != 1:
-        raise ModelError(f"gate net {gate} has {len(ends)} resistors, not one")
-    return ends[0][1] if ends[0][0] == gate else ends[0][0]
+    """The net that sets a switch's gate at dc: the gate itself, or the far end of its gate resistor. An
+    extracted resistor comes as a chain of its strips, which is followed to its end."""
+    resistors = [[n.lower() for n in d.nets[:2]] for d in level_devices if d.kind == "rppd"]
+    net, used = gate, set()
+    while net not in ("rg", "rgb"):
+        steps = [(index, ends) for index, ends in enumerate(resistors) if net in ends and index not in used]
+        if len(steps) != 1:
+            raise ModelError(f"gate net {gate} reaches {net}, which has {len(steps)} further resistors, not one")
+        index, ends = steps[0]
+        used.add(index)
+        net = ends[1] if ends[0] == net else ends[0]
+    return net
 
 
 def passives_deck(geometries, bias, switches=None):
