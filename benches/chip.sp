@@ -13,6 +13,9 @@ RSTEP step_drive step 1k
 VINP source_p 0 dc {vdd/2} sin({vdd/2} 0.2 200k 0 0 0)
 VINN source_n 0 dc {vdd/2} sin({vdd/2} 0.2 200k 0 0 180)
 
+* operating points by ngspice's 10 us transient from the supplies switched on alone: on the extracted core its
+* iteration, gmin stepping and source stepping fail after minutes, at each reset (see the failure notes)
+.option noopiter gminsteps=0 srcsteps=0
 .control
 save inp inn outp outn tout vocm
 tran 5n 90u 0 5n

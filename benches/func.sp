@@ -20,6 +20,9 @@ VINN source_n tone_n dc {common} sin({common} 0.2 500k 0 0 180)
 VALIASP tone_p 0 dc 0 sin(0 0.2 10meg 0 0 0)
 VALIASN tone_n 0 dc 0 sin(0 0.2 10meg 0 0 180)
 
+* operating points by ngspice's 10 us transient from the supplies switched on alone: on the extracted core its
+* iteration, gmin stepping and source stepping fail after minutes, at each reset (see the failure notes)
+.option noopiter gminsteps=0 srcsteps=0
 .control
 save outp outn vocm
 tran 1n 8u 0 1n

@@ -15,6 +15,9 @@ VRANGE range 0 dc {vdd*range_on}
 VINP source_p 0 dc {vdd/2}
 VINN source_n 0 dc {vdd/2}
 
+* operating points by ngspice's 10 us transient from the supplies switched on alone: on the extracted core its
+* iteration, gmin stepping and source stepping fail after minutes, at each reset (see the failure notes)
+.option noopiter gminsteps=0 srcsteps=0
 .control
 save xdut.xin.summing_p xdut.xin.summing_n xdut.xin.in_gate_p xdut.xin.in_gate_n
 save xdut.xcore.virtual_p xdut.xcore.virtual_n xdut.xcore.bq_gate_p xdut.xcore.bq_gate_n

@@ -11,6 +11,9 @@ VRANGE range 0 dc {vdd*range_on}
 VINP source_p 0 dc {vdd/2} ac 1
 VINN source_n 0 dc {vdd/2}
 
+* operating points by ngspice's 10 us transient from the supplies switched on alone: on the extracted core its
+* iteration, gmin stepping and source stepping fail after minutes, at each reset (see the failure notes)
+.option noopiter gminsteps=0 srcsteps=0
 .control
 * spot noise and each device's share at 100 khz
 noise v(outp,outn) vinp lin 3 99k 101k 1

@@ -17,6 +17,9 @@ VINN source_n 0 dc {level} ac -0.5
 * each ac run keeps its operating point as a plot of its own, op1 to op4, which saves a separate op run
 .option keepopinfo
 
+* operating points by ngspice's 10 us transient from the supplies switched on alone: on the extracted core its
+* iteration, gmin stepping and source stepping fail after minutes, at each reset (see the failure notes)
+.option noopiter gminsteps=0 srcsteps=0
 .control
 save outp outn vocm
 

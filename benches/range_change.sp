@@ -17,6 +17,9 @@ VSTEP step 0 dc 0
 VINP source_p 0 dc {vdd/2}
 VINN source_n 0 dc {vdd/2}
 
+* operating points by ngspice's 10 us transient from the supplies switched on alone: on the extracted core its
+* iteration, gmin stepping and source stepping fail after minutes, at each reset (see the failure notes)
+.option noopiter gminsteps=0 srcsteps=0
 .control
 save outp outn xdut.rg xdut.tm vdd xdut.vddl xdut.stage_p xdut.stage_n xdut.xin.cf_bank_p xdut.xin.cf_bank_n
 + xdut.passive_p xdut.passive_n xdut.ca_bank_p xdut.ca_bank_n

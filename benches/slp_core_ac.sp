@@ -34,6 +34,9 @@ XMCAHPN core_n rgb ca_bank_n vdd sg13_hv_pmos w=30u l=0.5u ng=2 as=10.2p ad=5.7p
 CLOADP outp 0 2p
 CLOADN outn 0 2p
 
+* operating points by ngspice's 10 us transient from the supplies switched on alone: on the extracted core its
+* iteration, gmin stepping and source stepping fail after minutes, at each reset (see the failure notes)
+.option noopiter gminsteps=0 srcsteps=0
 .control
 * 2.5 mhz range
 save core_p core_n outp outn

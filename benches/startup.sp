@@ -22,6 +22,9 @@ SHOLDSP xdut.stage_p hold_level release 0 clamp
 SHOLDSN xdut.stage_n hold_level release 0 clamp
 .model clamp sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
+* operating points by ngspice's 10 us transient from the supplies switched on alone: on the extracted core its
+* iteration, gmin stepping and source stepping fail after minutes, at each reset (see the failure notes)
+.option noopiter gminsteps=0 srcsteps=0
 .control
 save outp outn vocm vdd
 * the error is forced high before the ramp, so that a settled start still gives a crossing

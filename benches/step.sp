@@ -21,6 +21,9 @@ VRANGE range 0 dc {vdd*range_on}
 VINP source_p 0 dc {common} ac 0.5
 VINN source_n 0 dc {common} ac -0.5
 
+* operating points by ngspice's 10 us transient from the supplies switched on alone: on the extracted core its
+* iteration, gmin stepping and source stepping fail after minutes, at each reset (see the failure notes)
+.option noopiter gminsteps=0 srcsteps=0
 .control
 * reference: normal mode, as in the ac bench
 save outp outn

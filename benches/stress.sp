@@ -12,6 +12,9 @@ VRANGE range 0 dc {vdd*range_on} pwl(0 {vdd*range_on*(1-ramp_on)} 1u {vdd*range_
 VINP source_p 0 dc {vdd/2}
 VINN source_n 0 dc {vdd/2}
 
+* operating points by ngspice's 10 us transient from the supplies switched on alone: on the extracted core its
+* iteration, gmin stepping and source stepping fail after minutes, at each reset (see the failure notes)
+.option noopiter gminsteps=0 srcsteps=0
 .control
 * normal and test mode operating points
 save vdd

@@ -12,6 +12,9 @@ VRANGE range 0 dc {vdd*range_on}
 VINP source_p 0 dc {vdd/2} ac 0.5 sin({vdd/2} {amplitude} {tone} 0 0 0)
 VINN source_n 0 dc {vdd/2} ac 0.5 180 sin({vdd/2} {amplitude} {tone} 0 0 180)
 
+* operating points by ngspice's 10 us transient from the supplies switched on alone: on the extracted core its
+* iteration, gmin stepping and source stepping fail after minutes, at each reset (see the failure notes)
+.option noopiter gminsteps=0 srcsteps=0
 .control
 save outp outn
 let period = 5u

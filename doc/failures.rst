@@ -312,3 +312,26 @@ carried twice the schematic's junction. The rows are now built of finger pairs t
 source strip at each end, so each end dummy sits wholly on the tail. The lighter outputs raised ota_bq's
 crossover by 3.5 % and lowered its differential margin by 0.6 deg, so the 8.5 deg that extraction takes from that
 loop at ff_3v6_m40c_rhigh_clow comes from the wiring.
+
+Bank gate resistors on both switch polarities
+---------------------------------------------
+
+The first cut of the 10 MHz range drove the gates of every bank switch straight from RG and RGB. The channel's
+gate capacitance then hung on the amplifiers' nodes through the stiff range lines, and ota_bq's loops lost 14 to
+16 deg near their crossover. A resistor in series with every gate fixed the margins, but the pmos gates then
+lagged a 1 us supply ramp and the stress row read 3.349 V against 3.3 V. Only the nmos gates now take a 200 kohm
+resistor each; the pmos gates take RG directly.
+
+Operating points that took minutes on the extracted core
+--------------------------------------------------------
+
+With the banks in, ngspice's Newton iteration, gmin stepping and source stepping all failed on the whole filter's
+operating point at ff_3v6_m40c_rhigh_clow, and its last resort, a transient from the supplies switched on, found
+it. On the schematic that cost 11 s a point; on the extracted core 180 to 320 s, almost all of it in the
+failing methods, and the loops bench, which finds 32 points, ran past 20 minutes at ff_3v6_m40c_rhigh_clow.
+The landed 2.5 MHz design also reached its point there by the transient (schematic, same corner), on a smaller netlist. With the mode
+decoder's outputs or VDDL forced by ideal sources the iteration converged, so the decoder's latching first
+stages on a resistive rail are what the methods can't follow. Every bench now skips the three failing methods
+by an option in its netlist (an optran command in the control section is undone by each reset), and ngspice's
+transient of 10 us finds each point on the extracted core in about 8 s. The slowest node it has to
+settle, a bank switch's nmos gate behind 200 kohm, has a time constant under 1.5 us.

@@ -253,7 +253,10 @@ def deck_head(title, netlist, top, drive=("", ""), range_on=0):
             f"VINP source_p 0 dc {{vdd/2}}{drive[0]}\nVINN source_n 0 dc {{vdd/2}}{drive[1]}\n\n")
 
 
-FILTER_CONTROL = """.control
+FILTER_CONTROL = """* operating points by ngspice's 10 us transient from the supplies switched on alone: on the extracted core its
+* iteration, gmin stepping and source stepping fail after minutes, at each reset
+.option noopiter gminsteps=0 srcsteps=0
+.control
 {runs}save {levels}
 op
 print {printed}
@@ -285,7 +288,10 @@ print f3db_tr_mhz
 
 """
 
-AMPLIFIER_CONTROL = """.control
+AMPLIFIER_CONTROL = """* operating points by ngspice's 10 us transient from the supplies switched on alone: on the extracted core its
+* iteration, gmin stepping and source stepping fail after minutes, at each reset
+.option noopiter gminsteps=0 srcsteps=0
+.control
 set wr_vecnames
 set wr_singlescale
 {runs}.endc
