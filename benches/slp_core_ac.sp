@@ -19,10 +19,10 @@ RRGB rgb_level rgb 2k
 * passive pole of the filter ahead of the core, with ca's bank as in the filter, and the adc load
 XRAP source_p core_p 0 rppd w=2u l=6.694u b=0
 XRAN source_n core_n 0 rppd w=2u l=6.694u b=0
-XCAP core_p core_n cap_cmim w=84.26u l=84.26u ; as in the filter
-XCAN core_n core_p cap_cmim w=84.26u l=84.26u ; as in the filter
-XCABP core_p ca_bank_p cap_cmim w=145.94u l=145.94u ; as in the filter
-XCABN core_n ca_bank_n cap_cmim w=145.94u l=145.94u ; as in the filter
+XCAP core_p core_n cap_cmim w=82.38u l=82.38u ; as in the filter
+XCAN core_n core_p cap_cmim w=82.38u l=82.38u ; as in the filter
+XCABP core_p ca_bank_p cap_cmim w=143.73u l=143.73u ; as in the filter
+XCABN core_n ca_bank_n cap_cmim w=143.73u l=143.73u ; as in the filter
 XMCASNP core_n rgb ca_bank_p 0 sg13_hv_nmos w=630u l=0.6u ng=42 as=124.2p ad=119.7p ps=676.56u pd=645.96u ; as in the filter
 XMCASPP core_n rg ca_bank_p vdd sg13_hv_pmos w=1800u l=0.5u ng=120 as=346.5p ad=342p ps=1876.2u pd=1845.6u ; as in the filter
 XMCASNN core_p rgb ca_bank_n 0 sg13_hv_nmos w=630u l=0.6u ng=42 as=124.2p ad=119.7p ps=676.56u pd=645.96u ; as in the filter

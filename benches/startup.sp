@@ -27,36 +27,62 @@ SHOLDSN xdut.stage_n hold_level release 0 clamp
 .option noopiter gminsteps=0 srcsteps=0
 .control
 save outp outn vocm vdd
+* settled within 1 mv of the final outputs, differential and common mode against vocm, as range_change reads
+* them, so that a sample's offset is not taken for a slow start. A final state more than 50 mv from the
+* ideal one (a latched output) or still drifting counts as never settled. Each run ends 14 us after its ramp,
+* so a start slower than that reads as never settled, which fails the 20 us row
+let band = 1m
+let limit = 50m
 * the error is forced high before the ramp, so that a settled start still gives a crossing
-let band = 10m
 
 * fast ramp
-tran 10n 31u 0 10n uic
-let error = abs((v(outp) + v(outn))/2 - v(vocm)) + abs(v(outp) - v(outn)) + 2*band*(time lt 1u)
+tran 10n 16u 0 10n uic
+let difference = v(outp) - v(outn)
+let common = (v(outp) + v(outn))/2 - v(vocm)
+meas tran difference_fast_end find difference at=16u
+meas tran common_fast_end find common at=16u
+meas tran difference_fast_early find difference at=12u
+meas tran common_fast_early find common at=12u
+let error = abs(difference - difference_fast_end) + abs(common - common_fast_end) + 2*band*(time lt 1u)
 meas tran last_fast when error=band cross=last
-meas tran end_fast find error at=31u
-let fast_us = ((last_fast - 2u)*(last_fast gt 2u) + 1e3*(end_fast gt band))*1e6
+let drift_fast = abs(difference_fast_end - difference_fast_early) + abs(common_fast_end - common_fast_early)
+let wrong_fast = abs(difference_fast_end) + abs(common_fast_end)
+let fast_us = ((last_fast - 2u)*(last_fast gt 2u) + 1e3*(drift_fast gt band/2) + 1e3*(wrong_fast gt limit))*1e6
 set fast = "$&fast_us"
 
 * slow ramp
 alterparam ramp=100u
 reset
-tran 50n 130u 0 50n uic
-let error = abs((v(outp) + v(outn))/2 - v(vocm)) + abs(v(outp) - v(outn)) + 2*band*(time lt 1u)
+tran 50n 116u 0 50n uic
+let difference = v(outp) - v(outn)
+let common = (v(outp) + v(outn))/2 - v(vocm)
+meas tran difference_slow_end find difference at=116u
+meas tran common_slow_end find common at=116u
+meas tran difference_slow_early find difference at=112u
+meas tran common_slow_early find common at=112u
+let error = abs(difference - difference_slow_end) + abs(common - common_slow_end) + 2*band*(time lt 1u)
 meas tran last_slow when error=band cross=last
-meas tran end_slow find error at=130u
-let slow_us = ((last_slow - 101u)*(last_slow gt 101u) + 1e3*(end_slow gt band))*1e6
+let drift_slow = abs(difference_slow_end - difference_slow_early) + abs(common_slow_end - common_slow_early)
+let wrong_slow = abs(difference_slow_end) + abs(common_slow_end)
+let slow_us = ((last_slow - 101u)*(last_slow gt 101u) + 1e3*(drift_slow gt band/2) + 1e3*(wrong_slow gt limit))*1e6
 set slow = "$&slow_us"
 
 * fast ramp with both outputs held at vdd - 0.2 v
 alterparam ramp=1u
 alterparam hold=1
 reset
-tran 10n 31u 0 10n uic
-let error = abs((v(outp) + v(outn))/2 - v(vocm)) + abs(v(outp) - v(outn)) + 2*band*(time lt 1u)
+tran 10n 16u 0 10n uic
+let difference = v(outp) - v(outn)
+let common = (v(outp) + v(outn))/2 - v(vocm)
+meas tran difference_held_end find difference at=16u
+meas tran common_held_end find common at=16u
+meas tran difference_held_early find difference at=12u
+meas tran common_held_early find common at=12u
+let error = abs(difference - difference_held_end) + abs(common - common_held_end) + 2*band*(time lt 1u)
 meas tran last_held when error=band cross=last
-meas tran end_held find error at=31u
-let held_us = ((last_held - 2u)*(last_held gt 2u) + 1e3*(end_held gt band))*1e6
+let drift_held = abs(difference_held_end - difference_held_early) + abs(common_held_end - common_held_early)
+let wrong_held = abs(difference_held_end) + abs(common_held_end)
+let held_us = ((last_held - 2u)*(last_held gt 2u) + 1e3*(drift_held gt band/2) + 1e3*(wrong_held gt limit))*1e6
 set held = "$&held_us"
 
 compose settles values $fast $slow $held
@@ -71,31 +97,52 @@ alterparam range_on=1
 alterparam ramp=1u
 alterparam hold=0
 reset
-tran 10n 31u 0 10n uic
-let error = abs((v(outp) + v(outn))/2 - v(vocm)) + abs(v(outp) - v(outn)) + 2*band*(time lt 1u)
+tran 10n 16u 0 10n uic
+let difference = v(outp) - v(outn)
+let common = (v(outp) + v(outn))/2 - v(vocm)
+meas tran difference_fast_10m_end find difference at=16u
+meas tran common_fast_10m_end find common at=16u
+meas tran difference_fast_10m_early find difference at=12u
+meas tran common_fast_10m_early find common at=12u
+let error = abs(difference - difference_fast_10m_end) + abs(common - common_fast_10m_end) + 2*band*(time lt 1u)
 meas tran last_fast_10m when error=band cross=last
-meas tran end_fast_10m find error at=31u
-let fast_10m_us = ((last_fast_10m - 2u)*(last_fast_10m gt 2u) + 1e3*(end_fast_10m gt band))*1e6
+let drift_fast_10m = abs(difference_fast_10m_end - difference_fast_10m_early) + abs(common_fast_10m_end - common_fast_10m_early)
+let wrong_fast_10m = abs(difference_fast_10m_end) + abs(common_fast_10m_end)
+let fast_10m_us = ((last_fast_10m - 2u)*(last_fast_10m gt 2u) + 1e3*(drift_fast_10m gt band/2) + 1e3*(wrong_fast_10m gt limit))*1e6
 set fast_10m = "$&fast_10m_us"
 
 * a 40 ns step, because the pin decoders switch partway up this ramp
 alterparam ramp=100u
 reset
-tran 50n 130u 0 40n uic
-let error = abs((v(outp) + v(outn))/2 - v(vocm)) + abs(v(outp) - v(outn)) + 2*band*(time lt 1u)
+tran 50n 116u 0 40n uic
+let difference = v(outp) - v(outn)
+let common = (v(outp) + v(outn))/2 - v(vocm)
+meas tran difference_slow_10m_end find difference at=116u
+meas tran common_slow_10m_end find common at=116u
+meas tran difference_slow_10m_early find difference at=112u
+meas tran common_slow_10m_early find common at=112u
+let error = abs(difference - difference_slow_10m_end) + abs(common - common_slow_10m_end) + 2*band*(time lt 1u)
 meas tran last_slow_10m when error=band cross=last
-meas tran end_slow_10m find error at=130u
-let slow_10m_us = ((last_slow_10m - 101u)*(last_slow_10m gt 101u) + 1e3*(end_slow_10m gt band))*1e6
+let drift_slow_10m = abs(difference_slow_10m_end - difference_slow_10m_early) + abs(common_slow_10m_end - common_slow_10m_early)
+let wrong_slow_10m = abs(difference_slow_10m_end) + abs(common_slow_10m_end)
+let slow_10m_us = ((last_slow_10m - 101u)*(last_slow_10m gt 101u) + 1e3*(drift_slow_10m gt band/2) + 1e3*(wrong_slow_10m gt limit))*1e6
 set slow_10m = "$&slow_10m_us"
 
 alterparam ramp=1u
 alterparam hold=1
 reset
-tran 10n 31u 0 10n uic
-let error = abs((v(outp) + v(outn))/2 - v(vocm)) + abs(v(outp) - v(outn)) + 2*band*(time lt 1u)
+tran 10n 16u 0 10n uic
+let difference = v(outp) - v(outn)
+let common = (v(outp) + v(outn))/2 - v(vocm)
+meas tran difference_held_10m_end find difference at=16u
+meas tran common_held_10m_end find common at=16u
+meas tran difference_held_10m_early find difference at=12u
+meas tran common_held_10m_early find common at=12u
+let error = abs(difference - difference_held_10m_end) + abs(common - common_held_10m_end) + 2*band*(time lt 1u)
 meas tran last_held_10m when error=band cross=last
-meas tran end_held_10m find error at=31u
-let held_10m_us = ((last_held_10m - 2u)*(last_held_10m gt 2u) + 1e3*(end_held_10m gt band))*1e6
+let drift_held_10m = abs(difference_held_10m_end - difference_held_10m_early) + abs(common_held_10m_end - common_held_10m_early)
+let wrong_held_10m = abs(difference_held_10m_end) + abs(common_held_10m_end)
+let held_10m_us = ((last_held_10m - 2u)*(last_held_10m gt 2u) + 1e3*(drift_held_10m gt band/2) + 1e3*(wrong_held_10m gt limit))*1e6
 set held_10m = "$&held_10m_us"
 
 compose settles_10m values $fast_10m $slow_10m $held_10m

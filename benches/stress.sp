@@ -27,15 +27,22 @@ op
 echo "snapshot test-mode operating point" >> stress_show.txt
 show n : vgs vds l ctype >> stress_show.txt
 
-* supply ramp, normal mode, checked along the way
+* supply ramp, normal mode, one transient paused at each snapshot
 alterparam test_on=0
 alterparam ramp_on=1
 reset
-foreach stop 1.25u 1.5u 1.75u 2u 2.5u 4u 10u
-  tran 10n $stop 0 10n uic
+foreach stop 1.25u 1.5u 1.75u 2u 2.5u 4u
+  stop when time = $stop
+end
+tran 10n 10u 0 10n uic
+foreach stop 1.25u 1.5u 1.75u 2u 2.5u 4u
   echo "snapshot ramp at $stop" >> stress_show.txt
   show n : vgs vds l ctype >> stress_show.txt
+  resume
 end
+echo "snapshot ramp at 10u" >> stress_show.txt
+show n : vgs vds l ctype >> stress_show.txt
+delete all
 
 * 10 mhz range, the range pin rising with the supply
 alterparam range_on=1
@@ -52,9 +59,16 @@ show n : vgs vds l ctype >> stress_show.txt
 alterparam test_on=0
 alterparam ramp_on=1
 reset
-foreach stop 1.25u 1.5u 1.75u 2u 2.5u 4u 10u
-  tran 10n $stop 0 10n uic
+foreach stop 1.25u 1.5u 1.75u 2u 2.5u 4u
+  stop when time = $stop
+end
+tran 10n 10u 0 10n uic
+foreach stop 1.25u 1.5u 1.75u 2u 2.5u 4u
   echo "snapshot 10 mhz range ramp at $stop" >> stress_show.txt
   show n : vgs vds l ctype >> stress_show.txt
+  resume
 end
+echo "snapshot 10 mhz range ramp at 10u" >> stress_show.txt
+show n : vgs vds l ctype >> stress_show.txt
+delete all
 .endc

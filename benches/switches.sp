@@ -12,10 +12,7 @@ VRANGE range 0 dc {vdd*range_on}
 VINP source_p 0 dc {vdd/2}
 VINN source_n 0 dc {vdd/2}
 
-* copies of the switch, set to the filter's levels from * operating points by ngspice's 10 us transient from the supplies switched on alone: on the extracted core its
-* iteration, gmin stepping and source stepping fail after minutes, at each reset (see the failure notes)
-.option noopiter gminsteps=0 srcsteps=0
-.control
+* copies of the switch, set to the filter's levels from the control section
 XSIN sin_a sin_b sin_en sin_enb vdd 0 tgate
 VSINA sin_a 0 dc 0 ac 1
 VSINB sin_b 0 dc 0
@@ -93,6 +90,9 @@ VCXHB cxh_b 0 dc 0
 VHOLDEN hold_en 0 dc 0
 VHOLDENB hold_enb 0 dc 0
 
+* operating points by ngspice's 10 us transient from the supplies switched on alone: on the extracted core its
+* iteration, gmin stepping and source stepping fail after minutes, at each reset (see the failure notes)
+.option noopiter gminsteps=0 srcsteps=0
 .control
 save xdut.passive_p xdut.passive_n xdut.xcore.virtual_p xdut.xcore.e1_p xdut.stage_p outn xdut.rg xdut.rgb
 save vcfsb#branch vcasb#branch vcisb#branch vcxsb#branch vcfhb#branch vcahb#branch vcihb#branch vcxhb#branch

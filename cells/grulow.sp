@@ -21,13 +21,13 @@ XPOL4 tap_high spb step_n VSS sg13_hv_nmos w=20u l=0.6u ng=4 as=5.3p ad=3.8p ps=
 XRAP stage_p passive_p VSS rppd w=2u l=6.694u b=0 ; 0.9 kohm
 XRAN stage_n passive_n VSS rppd w=2u l=6.694u b=0 ; matches the p side
 * two antiparallel halves, so each side carries one bottom plate
-XCAP passive_p passive_n cap_cmim w=84.26u l=84.26u ; always connected, a quarter of ca for the 10 mhz range
-XCAN passive_n passive_p cap_cmim w=84.26u l=84.26u ; the other half, bottom plate on the p side
+XCAP passive_p passive_n cap_cmim w=82.38u l=82.38u ; always connected, a quarter of ca for the 10 mhz range
+XCAN passive_n passive_p cap_cmim w=82.38u l=82.38u ; the other half, bottom plate on the p side
 
 * ca's bank, 85.3 pf across the two sides in all in the 2.5 mhz range, centres the cutoff with cf. The bank is
 * two halves switched at opposite sides, so that an open half hangs from neither side alone
-XCABP passive_p ca_bank_p cap_cmim w=145.94u l=145.94u ; half of the bank, bottom plate on its switch
-XCABN passive_n ca_bank_n cap_cmim w=145.94u l=145.94u ; the other half
+XCABP passive_p ca_bank_p cap_cmim w=143.73u l=143.73u ; half of the bank, bottom plate on its switch
+XCABN passive_n ca_bank_n cap_cmim w=143.73u l=143.73u ; the other half
 XMCASNP passive_n ca_nmos_gate_p ca_bank_p VSS sg13_hv_nmos w=690u l=0.6u ng=46 as=135.6p ad=131.1p ps=739.64u pd=709.04u ; 16 ohm with its pmos at ss, both temperatures
 XMCASPP passive_n RG ca_bank_p VDD sg13_hv_pmos w=1980u l=0.5u ng=132 as=380.7p ad=376.2p ps=2062.8u pd=2032.2u ; 2.9 x the nmos width
 XMCASNN passive_p ca_nmos_gate_n ca_bank_n VSS sg13_hv_nmos w=690u l=0.6u ng=46 as=135.6p ad=131.1p ps=739.64u pd=709.04u ; matches the p half

@@ -17,12 +17,12 @@ XRFP OUTP feedback_p VSS rppd w=2u l=17.141u b=0 ; 2.25 kohm, the placement sear
 XRFN OUTN feedback_n VSS rppd w=2u l=17.141u b=0 ; matches the p side
 XSFBP feedback_p summing_p VDDL VSS VDD VSS tgate
 XSFBN feedback_n summing_n VDDL VSS VDD VSS tgate
-XCFP summing_p OUTP cap_cmim w=62.21u l=62.21u ; always connected, a quarter of cf for the 10 mhz range, bottom plate on the ota output
-XCFN summing_n OUTN cap_cmim w=62.21u l=62.21u ; matches the p side
+XCFP summing_p OUTP cap_cmim w=60.82u l=60.82u ; always connected, a quarter of cf for the 10 mhz range, bottom plate on the ota output
+XCFN summing_n OUTN cap_cmim w=60.82u l=60.82u ; matches the p side
 
 * cf's bank, 23.2 pf in all in the 2.5 mhz range, real pole near 1.18 f3db
-XCFBP cf_bank_p OUTP cap_cmim w=107.75u l=107.75u ; bank, bottom plate on the ota output in both ranges
-XCFBN cf_bank_n OUTN cap_cmim w=107.75u l=107.75u ; matches the p side
+XCFBP cf_bank_p OUTP cap_cmim w=106.12u l=106.12u ; bank, bottom plate on the ota output in both ranges
+XCFBN cf_bank_n OUTN cap_cmim w=106.12u l=106.12u ; matches the p side
 XMCFSNP summing_p cf_nmos_gate_p cf_bank_p VSS sg13_hv_nmos w=420u l=0.6u ng=28 as=84.3p ad=79.8p ps=461.24u pd=430.64u ; 26 ohm with its pmos at ss, cf's bank moves f3db least
 XMCFSPP summing_p RG cf_bank_p VDD sg13_hv_pmos w=1200u l=0.5u ng=80 as=232.5p ad=228p ps=1261u pd=1230.4u ; 2.9 x the nmos width
 XMCFSNN summing_n cf_nmos_gate_n cf_bank_n VSS sg13_hv_nmos w=420u l=0.6u ng=28 as=84.3p ad=79.8p ps=461.24u pd=430.64u ; matches the p side

@@ -15,8 +15,8 @@ XMINN first_n INN tail tail sg13_hv_pmos w=1400u l=0.7u ng=140 as=269p ad=266p p
 * follows the tail current and not the bias mirror ratio.
 XMLOADP first_p first_cm VSS VSS sg13_hv_nmos w=130u l=2u ng=13 as=26.2p ad=26.2p ps=145.24u pd=145.24u ; 0.19 mA at gm/id 7.6, 260 um2 for 1/f noise, l trades it against second-stage speed
 XMLOADN first_n first_cm VSS VSS sg13_hv_nmos w=130u l=2u ng=13 as=26.2p ad=26.2p ps=145.24u pd=145.24u ; matches MLOADP
-XRFIRSTP first_p first_cm VSS rppd w=0.5u l=960u b=0 ; 490 kohm, light against the first-stage output resistance
-XRFIRSTN first_n first_cm VSS rppd w=0.5u l=960u b=0 ; matches RFIRSTP
+XRFIRSTP first_p first_cm VSS rppd w=0.5u l=384u b=0 ; 200 kohm: with 490 kohm the load gates lagged a 1 us supply ramp, and the drivers held the outputs at VSS past its end
+XRFIRSTN first_n first_cm VSS rppd w=0.5u l=384u b=0 ; matches RFIRSTP
 XCFIRSTP first_p first_cm cap_cmim w=12u l=12u ; 0.22 pF, holds the load gates to the midpoint at high frequency
 XCFIRSTN first_n first_cm cap_cmim w=12u l=12u ; matches CFIRSTP
 

@@ -40,18 +40,22 @@ XCXBN OUTP cx_bank_n cap_cmim w=28.22u l=28.22u m=40 ; matches the p side
 * bank switches, closed in the 2.5 mhz range, drains on the amplifier side
 * a series switch lowers the pair's q, so each is sized from the model to hold f3db within 1 % at ss
 XMCISNP virtual_p ci_nmos_gate_p ci_bank_p VSS sg13_hv_nmos w=1050u l=0.6u ng=70 as=204p ad=199.5p ps=1107.2u pd=1076.6u ; 10 ohm with its pmos at ss, ci's bank is the most sensitive
-XMCISPP virtual_p RG ci_bank_p VDD sg13_hv_pmos w=3000u l=0.5u ng=200 as=574.5p ad=570p ps=3106.6u pd=3076u ; 2.9 x the nmos width, as in the switch cell
+XMCISPP virtual_p ci_pmos_gate_p ci_bank_p VDD sg13_hv_pmos w=3000u l=0.5u ng=200 as=574.5p ad=570p ps=3106.6u pd=3076u ; 2.9 x the nmos width, as in the switch cell
 XMCISNN virtual_n ci_nmos_gate_n ci_bank_n VSS sg13_hv_nmos w=1050u l=0.6u ng=70 as=204p ad=199.5p ps=1107.2u pd=1076.6u ; matches the p side
-XMCISPN virtual_n RG ci_bank_n VDD sg13_hv_pmos w=3000u l=0.5u ng=200 as=574.5p ad=570p ps=3106.6u pd=3076u ; matches the p side
+XMCISPN virtual_n ci_pmos_gate_n ci_bank_n VDD sg13_hv_pmos w=3000u l=0.5u ng=200 as=574.5p ad=570p ps=3106.6u pd=3076u ; matches the p side
 XMCXSNP e1_p cx_nmos_gate_p cx_bank_p VSS sg13_hv_nmos w=840u l=0.6u ng=56 as=164.1p ad=159.6p ps=891.88u pd=861.28u ; 13 ohm at ss
-XMCXSPP e1_p RG cx_bank_p VDD sg13_hv_pmos w=2400u l=0.5u ng=160 as=460.5p ad=456p ps=2491.4u pd=2460.8u ; 2.9 x the nmos width
+XMCXSPP e1_p cx_pmos_gate_p cx_bank_p VDD sg13_hv_pmos w=2400u l=0.5u ng=160 as=460.5p ad=456p ps=2491.4u pd=2460.8u ; 2.9 x the nmos width
 XMCXSNN e1_n cx_nmos_gate_n cx_bank_n VSS sg13_hv_nmos w=840u l=0.6u ng=56 as=164.1p ad=159.6p ps=891.88u pd=861.28u ; matches the p side
-XMCXSPN e1_n RG cx_bank_n VDD sg13_hv_pmos w=2400u l=0.5u ng=160 as=460.5p ad=456p ps=2491.4u pd=2460.8u ; matches the p side
+XMCXSPN e1_n cx_pmos_gate_n cx_bank_n VDD sg13_hv_pmos w=2400u l=0.5u ng=160 as=460.5p ad=456p ps=2491.4u pd=2460.8u ; matches the p side
 
-* nmos bank switch gates, each through its own resistor. Above about 100 khz the gate follows its channel, which
-* keeps the channel's gate capacitance off the amplifier's nodes near the loops' crossover, where it cost ota_bq
-* 14 to 16 deg. Below 200 kohm the resistor's loss near the pair lowers its q. The pmos gates take RG directly:
-* with resistors on them too, the gates lagged a 1 us supply ramp and the stress row read 3.349 v
+* bank switch gates, each through its own resistor. Above about 100 khz the gate follows its channel, which
+* keeps the channel's gate capacitance off the amplifier's nodes near the loops' crossover: on the nmos gates
+* alone it cost ota_bq 14 to 16 deg, and on the pmos gates 12 deg of pm_bq_dm at ff_3v6_m40c_rhigh_clow. Below
+* 200 kohm the resistor's loss near the pair lowers its q
+XRCIGPP RG ci_pmos_gate_p VSS rppd w=0.5u l=384u b=0 ; 200 kohm, as the nmos gates
+XRCIGPN RG ci_pmos_gate_n VSS rppd w=0.5u l=384u b=0 ; matches the p side
+XRCXGPP RG cx_pmos_gate_p VSS rppd w=0.5u l=384u b=0 ; 200 kohm, as the nmos gates
+XRCXGPN RG cx_pmos_gate_n VSS rppd w=0.5u l=384u b=0 ; matches the p side
 XRCIGNP RGB ci_nmos_gate_p VSS rppd w=0.5u l=384u b=0 ; 200 kohm, gate time constants under 1.5 us, well inside a range change
 XRCIGNN RGB ci_nmos_gate_n VSS rppd w=0.5u l=384u b=0 ; matches the p side
 XRCXGNP RGB cx_nmos_gate_p VSS rppd w=0.5u l=384u b=0 ; 200 kohm, gate time constants under 1.5 us, well inside a range change

@@ -17,7 +17,8 @@ runs are made by ``make crossings``:
 
 The figures below come from that run of the whole filter with the drawn core extracted and the other blocks as
 schematics, the same netlists as the sign-off run, on the sources with the adopted pole placement and the
-redrawn core. Every row that the crossings print is met there, but for the two rows of the typical corner
+redrawn core, before the 10 MHz range. They were not made again with the range's banks and switches in, and
+they cover the 2.5 MHz range only. Every row that the crossings print is met there, but for the two rows of the typical corner
 named under Misses. In a corner name, rlow and rhigh mean rppd at bcs and wcs,
 and clow and chigh mean cmim at bcs and wcs.
 

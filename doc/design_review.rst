@@ -294,6 +294,100 @@ with the redrawn core extracted, unless the entry says otherwise.
      - switches bench, rows level_summing, level_tm and level_tmb (at most 100 mV) at every corner:
        4.50 mV (ss_3v0_125c) and below 0.001 mV
 
+Review of the 10 MHz range plan
+-------------------------------
+
+The plan for the 10 MHz range was reviewed before any circuit work by reading it against the specification and
+the landed circuit, by a nodal model of the landed filter and by running the extractor on synthetic steps. That
+gave the cases P1 to P10. The figures in the last column come from the sign-off run `make signoff` of the
+revision that lands the range, with the core drawn and extracted, except the switches, startup and stress rows,
+which come from `signoff sim signoff/grulow.toml switches startup stress` on the same sources after their decks
+were mended (Design failures, section Start-up time read against the ideal outputs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - At the plan's first switch budgets (Ci 70, Cx 55, Cf 100 and Ca 45 ohm) the bank switches lower the
+       pair's Q and take the 2.5 MHz range's f3db down by about 5.7 %, to about 1.907 MHz at ss_3v0_125c.
+     - serious
+     - Every bank switch is sized from the model's sensitivity so that all banks together move f3db by at most
+       1 % and the pair's Q by at most 2 % at every corner. The model carries each switch's on-resistance at
+       the corner, and the 2.5 MHz range is centred with it (`make centring`).
+     - rows bank_f3db_shift (at most 1 %): 0.25 to 0.85 % (ss_3v0_m40c); bank_q_shift (at most 2 %): 0.19 to
+       0.64 % (ss_3v0_125c); ron_cf_bank, ron_ca_bank, ron_ci_bank and ron_cx_bank at the model's budgets of
+       26, 17, 10.5 and 13 ohm; f3db 2.004 to 3.019 MHz over the six corners
+   * - P2
+     - An open bank held at a fixed voltage hangs from its other plate to that voltage: VOCM swings by 0.87 V
+       peak, each RANGE edge dumps about 118 pC, and a start in the 10 MHz range loads VOCM with about 330 pF.
+     - serious
+     - An open bank is shorted across its own plates by a hold switch, and Ca's bank is two halves switched at
+       opposite sides.
+     - range_change bench, rows range_change (at most 20 us): 1.34 to 1.82 us (ss_3v0_m40c), normal and test
+       mode; startup_10m (at most 20 us): 0.34 to 0.56 us (ss_3v0_m40c)
+   * - P3
+     - Four times the gain-bandwidth is beyond the OTAs' second stages, switching out part of a Miller
+       capacitor is the planted fault, and more current alone lowers the nulling zero.
+     - serious
+     - The OTA currents are doubled by a RANGE-selected mirror ratio in the bias, with the Miller capacitors
+       whole. The always-connected part of each capacitor is chosen by the model so that the 10 MHz range is
+       centred on its own. The nulling resistors are not switched: their length moved pm_bq_dm_10m by 1.5 deg
+       at most on the schematic (Design failures, section ota_bq's differential margin in the 10 MHz range).
+     - loops rows in both ranges, normal and test mode: every margin met but pm_bq_dm_10m, 52.3 deg at
+       ff_3v6_m40c_rhigh_clow, which stands on the pending list; f3db_10m 8.075 to 12.166 MHz; peak_10m 0.94 dB
+       at most; model_f3db_10m 0.92 % at most
+   * - P4
+     - Bank gates of several to tens of pF charged from VDDL pull it down by 0.7 V or more, RANGE then reads low
+       at ss_3v0_m40c, and the decoder oscillates near 1 to 2 MHz, taking TM with it.
+     - serious
+     - Every bank gate is driven through its own 200 kohm resistor, which gives edges of about a microsecond and
+       keeps the channel's gate capacitance off the amplifiers' nodes. The pin inputs have hysteresis.
+     - range_change bench at every corner, ss_3v0_m40c among them, with and without TEST: rows range_rg_normal
+       and range_rg_test (two RG edges for two RANGE edges) and range_tm (one TM edge) met at every corner;
+       range_vddl (at most 300 mV): 77 to 158 mV
+   * - P5
+     - The 10 MHz rows add about 57 CPU-minutes at six corners, at least 95 minutes on two cores against CI's
+       limit of 120.
+     - serious
+     - Every bench runs both ranges from one deck at a corner, and the model bench makes both ranges' runs in
+       one command. The stress bench takes its snapshots from one paused transient per range, and the start-up
+       bench ends each run 14 us after its ramp.
+     - CI timed on 8 cores and restricted to two cores, recorded in the README
+   * - P6
+     - The extractor's prototype poles were fixed in its code, so a lower-Q placement reads high.
+     - minor
+     - One table of prototype poles per range, shared by the model, the extractor and their tests.
+     - extractor tests; rows step_cutoff (1.59 % at most) and step_cutoff_10m (0.70 % at most)
+   * - P7
+     - A 10 ns STEP edge makes the step estimate read 1.0 to 1.6 % low in the 10 MHz range.
+     - minor
+     - The tester's STEP edge is stated in the datasheet and used by the step bench.
+     - row step_cutoff_10m with a 10 ns edge: 0.44 to 0.70 %
+   * - P8
+     - Cx's units are not divisible by four, and Cf's units are too coarse to centre either range within 1 %.
+     - minor
+     - Ci and Cx keep whole units of the core's array (12 of 46 and 14 of 54 always connected), chosen by the
+       model's peaking and attenuation in the 10 MHz range, and Cf and Ca are scaled by the model to centre
+       each range.
+     - f3db 2.448 MHz and f3db_10m 9.851 MHz at tt_3v3_27c against window centres of 2.45 and 9.86 MHz
+   * - P9
+     - The 10 MHz range had no row for passband gain, peaking, start-up, stress or VOCM overdrive.
+     - minor
+     - passband_10m, peak_10m and startup_10m added; the stress and overdrive benches run both ranges.
+     - ac, startup, stress and overdrive benches at every corner: passband_10m -0.015 to -0.049 dB,
+       f3db_vocm_low_10m and f3db_vocm_high_10m 8.04 to 12.14 MHz, stress 3.24 V at most
+   * - P10
+     - The plan's element table, MIM total, VDDL description, slow-end margin and current budget were stale.
+     - minor
+     - Corrected in the plan.
+     - none
+
 Planted faults
 --------------
 
@@ -309,10 +403,14 @@ the project, which it then rebuilds. The fault must make the named row fail at o
      - Caught by, in the sign-off run
    * - fault_cx_same_side
      - Cx returns to its own side's output (K = +1) in the schematic and in the layout script.
-     - row f3db of signoff/grulow.toml, 0.465 to 0.697 MHz at the six corners
+     - row f3db of signoff/grulow.toml, 0.465 to 0.696 MHz at the six corners
    * - fault_half_miller
      - ota_in's Miller capacitors at half their area, 3.5 pF in place of 6.9 pF.
-     - row pm_in_dm of signoff/grulow.toml, 44.3 to 55.3 deg at the six corners, five of them below 55
+     - row pm_in_dm of signoff/grulow.toml, 43.9 to 52.1 deg at the six corners
+   * - fault_ci_bank_phase
+     - Ci's bank switches take the opposite phase of RANGE in the schematic and in the layout script, so Ci's
+       bank is open in the 2.5 MHz range and joins each output to its virtual ground in the 10 MHz range.
+     - row f3db of signoff/grulow.toml, 0.345 to 0.866 MHz at the six corners
    * - fault_layout_cx
      - Two CxP units at opposite corners of the capacitor map are drawn as CxN units, in the layout script
        alone. The pair keeps the map's half-turn symmetry, so the script still draws the core.

@@ -318,9 +318,59 @@ Bank gate resistors on both switch polarities
 
 The first cut of the 10 MHz range drove the gates of every bank switch straight from RG and RGB. The channel's
 gate capacitance then hung on the amplifiers' nodes through the stiff range lines, and ota_bq's loops lost 14 to
-16 deg near their crossover. A resistor in series with every gate fixed the margins, but the pmos gates then
-lagged a 1 us supply ramp and the stress row read 3.349 V against 3.3 V. Only the nmos gates now take a 200 kohm
-resistor each; the pmos gates take RG directly.
+16 deg near their crossover. A resistor in series with every gate fixed the margins, but the stress row then read
+3.349 V against 3.3 V, which was put down to the pmos gates lagging a 1 us supply ramp, and the resistors came
+off the pmos gates. That left pm_bq_dm at 51.1 deg (schematic) and 49.2 deg (core extracted) at
+ff_3v6_m40c_rhigh_clow. Later runs of the stress bench at ss_3v6_m40c (schematic) read 3.344 V with no pmos gate
+resistor at all and 3.357 V and 3.364 V with 100 and 200 kohm ones: the miss was ota_bq's, not the gates' (next
+note). The pmos gates now take 200 kohm each, as the nmos gates do, and pm_bq_dm reads 63.6 deg on the schematic
+(`signoff sim signoff/grulow.toml loops --corner ff_3v6_m40c_rhigh_clow --samples 0 --schematic`).
+
+Outputs held at VSS at the end of the supply ramp
+-------------------------------------------------
+
+The stress bench ramps the supply from 0 to 3.6 V between 1 and 2 us. With the banks in, ota_bq's outputs
+were still at 0.26 V at 2 us (ss_3v6_m40c, schematic), so its output sources saw 3.34 V from drain to source;
+with the core extracted the row read 3.376 V. Traced by a hand-made copy of the bench's deck that prints the
+nodes along the ramp: the outputs float up to about 1.5 V while the OTA is off, the common-mode loop then pulls
+them down hard at about 1.7 us, and the input pair, whose gates follow the outputs through the core, drops into
+triode. Its drains then sit at the tail, the drivers' gates 0.2 to 0.8 V above their working level, and the
+drivers hold the outputs at VSS until the load gates catch up through the 490 kohm midpoint resistors (0.5 us)
+and the bias settles after the ramp. The landed 2.5 MHz design did the same and was out of it by 1.95 us. The
+midpoint resistors are now 200 kohm: the outputs leave VSS by 1.9 us and read 1.44 V at 2 us, the stress row
+reads 3.24 V (the VDDL divider's devices) at every corner with the core extracted, and pm_bq_dm moved by less
+than 0.01 deg.
+
+Bottom-plate lines under the other group's units
+------------------------------------------------
+
+With the pmos gate resistors, pm_bq_dm read 63.6 deg on the schematic but 55.6 deg with the core extracted, and
+pm_bq_dm_test 54.9 deg. Removing groups of the extracted coupling capacitors from a copy of the netlist showed
+where it went: without any, 65.6 deg; without those between Ci's nets (virtual ground and Ci's bank) and Cx's
+(e1 and Cx's bank) on the same side, 60.3 deg. Those came to about 1.2 pF a side, 0.52 pF of it between the two
+banks, from the metal4 column lines, which pass under the bottom plates of the other group's units in their
+column. The column lines now run on metal2, three levels below the plates, with a via stack at each unit of
+their own net: the coupling is 0.44 pF a side (0.21 pF between the banks), and pm_bq_dm reads 57.9 deg and
+pm_bq_dm_test 56.8 deg with the core extracted.
+
+ota_bq's differential margin in the 10 MHz range
+------------------------------------------------
+
+pm_bq_dm_10m, ota_bq's differential loop in the 10 MHz range at ff_3v6_m40c_rhigh_clow, is below 55 deg with
+the core extracted. Attempts, each from `signoff sim signoff/grulow.toml loops --corner ff_3v6_m40c_rhigh_clow
+--samples 0` unless stated:
+
+1. Resistors on the pmos bank gates: 55.0 to 56.4 deg on the schematic, 50.8 deg extracted.
+2. Bottom-plate column lines on metal2: 52.3 deg extracted.
+3. ota_bq's Miller capacitors from 16 to 20 and 22 um a side, tried on a copy of the extracted netlist: 54.2
+   and 54.9 deg; not taken, since neither reaches 55 deg and a larger Miller capacitor slows ota_bq in the
+   locked range as well. Earlier trials on the schematic: pmos bank switches at half width, 57.6 deg (their
+   on-resistance then nears the bank budget at ss_3v0_125c); ota_bq's nulling resistors 10 to 40 um long,
+   55.1 to 56.5 deg.
+
+With every extracted coupling capacitor removed the core would read 57.7 deg, so the wiring around the array
+costs about 5.4 deg at a crossover near 100 MHz. In the sign-off run of this revision the row reads 52.3 deg
+at ff_3v6_m40c_rhigh_clow, 53.1 deg at ss_3v6_m40c and 53.8 deg at ss_3v0_m40c, and stays on the pending list.
 
 Operating points that took minutes on the extracted core
 --------------------------------------------------------
@@ -335,3 +385,22 @@ stages on a resistive rail are what the methods can't follow. Every bench now sk
 by an option in its netlist (an optran command in the control section is undone by each reset), and ngspice's
 transient of 10 us finds each point on the extracted core in about 8 s. The slowest node it has to
 settle, a bank switch's nmos gate behind 200 kohm, has a time constant under 1.5 us.
+
+Start-up time read against the ideal outputs
+--------------------------------------------
+
+The start-up bench took a start as settled once the outputs' common mode was within 10 mV of VOCM and their
+difference within 10 mV of zero, so a mismatch sample's offset counted as an unsettled start. At tt_3v3_27c the
+error left at the end of the run was 0.9 to 16.1 mV over the eight samples, and sample 6 (6.6 mV of
+differential offset and 9.6 mV of common-mode error) read as never settled. The same samples on the revision
+before the pmos gate resistors read 2.9 to 11.1 mV, so the miss was a matter of the draw. The bench now
+measures the time to settle within 1 mV of the final outputs, as the range-change bench does, and counts a
+final state more than 50 mV from the ideal one, or one still drifting over the last 4 us, as never settled.
+Output offset is a figure of its own and is not judged here.
+
+A switches deck broken by a scripted edit
+-----------------------------------------
+
+The edit that put the operating-point option into every bench wrote it, and a second control line, into the
+middle of a comment in the switches bench. ngspice refused the nested control section, so every row of that
+bench read no value in the sign-off run. The option now stands before the bench's one control section.

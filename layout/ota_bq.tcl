@@ -302,8 +302,8 @@ proc ota_bq_draw {} {
     # resistors, p side mirrored into n side about x = 48
     ota_res rsensep 1 28.75 4 14.2 47.0
     ota_res rzerop 2 10 2 20.7 47.0
-    ota_res rfirstp 0.5 40 24 36.0 47.0
-    ota_res rfirstn 0.5 40 24 60.0 47.0
+    ota_res rfirstp 0.5 16 24 36.0 47.0
+    ota_res rfirstn 0.5 16 24 60.0 47.0
     ota_res rzeron 2 10 2 75.3 47.0
     ota_res rsensen 1 28.75 4 81.8 47.0
 

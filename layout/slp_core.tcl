@@ -32,7 +32,9 @@ set map {
 set top_net {a OUTP A OUTP b OUTN B OUTN c OUTN C OUTN d OUTP D OUTP}
 set bottom_net {a virtual_p A ci_bank_p b virtual_n B ci_bank_n c e1_p C cx_bank_p d e1_n D cx_bank_n}
 
-# column lines: metal4 under the bottom plates, TopMetal2 over the top plates
+# column lines: metal2 under the bottom plates, three levels below them, TopMetal2 over the top plates.
+# A bottom-plate line passes under the other group's units of its column; on metal4 that
+# coupled Ci's nets to Cx's by about 1.2 pF a side and cost ota_bq's differential loop 5 deg
 set line_offset {
     virtual_p -8 ci_bank_p -3 cx_bank_p 3 e1_p 8
     virtual_n -8 ci_bank_n -3 cx_bank_n 3 e1_n 8
@@ -189,7 +191,7 @@ paint_box metal5 -25 -4 -13 4
 paint_box metal6 -25 -4 -13 4
 via_stack -21 0 2 {via5 via4 via3 via2}
 
-# column lines, with a via array on every unit of the line's own net
+# column lines, with a via stack up to the bottom plate on every unit of the line's own net
 for {set column 1} {$column <= $columns} {incr column} {
     set x [expr {$column * $pitch}]
     set reach {}
@@ -201,7 +203,12 @@ for {set column 1} {$column <= $columns} {incr column} {
         set top [dict get $top_net $letter]
         set bx [expr {$x + [dict get $line_offset $bottom]}]
         set tx [expr {$x + [dict get $top_offset $top]}]
-        paint_box via4 [expr {$bx - 0.8}] [expr {$y - 12}] [expr {$bx + 0.8}] [expr {$y + 12}]
+        foreach layer {metal3 metal4} {
+            paint_box $layer [expr {$bx - 1}] [expr {$y - 12.2}] [expr {$bx + 1}] [expr {$y + 12.2}]
+        }
+        foreach layer {via2 via3 via4} {
+            paint_box $layer [expr {$bx - 0.8}] [expr {$y - 12}] [expr {$bx + 0.8}] [expr {$y + 12}]
+        }
         paint_box via6 [expr {$tx - 1.5}] [expr {$y - 11}] [expr {$tx + 1.5}] [expr {$y + 11}]
         dict set reach $bottom [expr {$y + 12}]
         dict set reach $top [expr {$y + 12}]
@@ -210,8 +217,8 @@ for {set column 1} {$column <= $columns} {incr column} {
         if {[dict exists $bus_y $net]} {
             set lx [expr {$x + [dict get $line_offset $net]}]
             set by [dict get $bus_y $net]
-            paint_box metal4 [expr {$lx - 1}] [expr {$by - 1.5}] [expr {$lx + 1}] $y_top
-            paint_box via3 [expr {$lx - 0.8}] [expr {$by - 1.2}] [expr {$lx + 0.8}] [expr {$by + 1.2}]
+            paint_box metal2 [expr {$lx - 1}] [expr {$by - 1.5}] [expr {$lx + 1}] $y_top
+            paint_box via2 [expr {$lx - 0.8}] [expr {$by - 1.2}] [expr {$lx + 0.8}] [expr {$by + 1.2}]
         } else {
             set lx [expr {$x + [dict get $top_offset $net]}]
             set by [expr {$net eq "OUTP" ? $outp_bus_y : $outn_bus_y}]
@@ -404,7 +411,8 @@ foreach side {p n} {
     set cx_out [expr {$side eq "p" ? "OUTN" : "OUTP"}]
     set y $ci_row_y
     set levels [list $virtual {4 3} $ci_bank {-4 3}]
-    put_switch ci_pmos_$side sg13_hv_pmos 15 0.5 200 [mirrored $side 92] $y RG $virtual $ci_bank $levels
+    put_switch ci_pmos_$side sg13_hv_pmos 15 0.5 200 [mirrored $side 92] $y RG $virtual $ci_bank $levels \
+        ci_pmos_gate_$side
     put_switch ci_nmos_$side sg13_hv_nmos 15 0.6 70 [mirrored $side 219] $y RGB $virtual $ci_bank $levels \
         ci_nmos_gate_$side
     foreach net [list $virtual $ci_bank] dy {4 -4} {
@@ -421,7 +429,8 @@ foreach side {p n} {
 
     set y $cx_row_y
     set levels [list $e1 {4 3} $cx_bank {-4 3}]
-    put_switch cx_pmos_$side sg13_hv_pmos 15 0.5 160 [mirrored $side 75] $y RG $e1 $cx_bank $levels
+    put_switch cx_pmos_$side sg13_hv_pmos 15 0.5 160 [mirrored $side 75] $y RG $e1 $cx_bank $levels \
+        cx_pmos_gate_$side
     put_switch cx_nmos_$side sg13_hv_nmos 15 0.6 56 [mirrored $side 177.5] $y RGB $e1 $cx_bank $levels \
         cx_nmos_gate_$side
     foreach net [list $e1 $cx_bank] dy {4 -4} {

@@ -2,9 +2,10 @@
 
 Grulow is a fully differential fourth-order active-RC anti-alias lowpass for the ADC input of a sensor and
 data-acquisition chip on IHP SG13G2. It passes the band below 2.45 MHz at unity gain, attenuates 10 MHz by more
-than 35 dB at every corner without trim, and runs from one supply of 3.0 to 3.6 V over -40 to 125 C. A
-production test mode, selected by static pins, injects a differential step and routes the output to a test pin,
-and a Python extractor turns the recorded step into a cutoff estimate.
+than 35 dB at every corner without trim, and runs from one supply of 3.0 to 3.6 V over -40 to 125 C. A static
+pin RANGE selects a second range with its cutoff near 9.86 MHz, in which 40 MHz is attenuated by more than 35 dB.
+A production test mode, selected by static pins, injects a differential step and routes the output to a test
+pin, and a Python extractor turns the recorded step into a cutoff estimate.
 
 The filter follows the Sevastopoulos-LaPorte structure. An inverting input stage with an R-parallel-C feedback
 network places the first real pole, a passive RC section the second, and a differential SLP biquad the complex
@@ -13,128 +14,168 @@ pair. The biquad's capacitor Cx returns to the opposite output, which gives K = 
 amplifiers are two-stage fully differential Miller OTAs whose common-mode loop acts on the second-stage sources.
 Every transistor is sg13_hv, every resistor rppd and every capacitor cap_cmim.
 
+Each filter capacitor (Cf, Ca, Ci and Cx) is an always-connected part of about a quarter, which alone sets the
+10 MHz range, and a bank behind a bank switch that is closed in the 2.5 MHz range. An open bank is shorted across
+its own plates by a hold switch. In the 10 MHz range the bias doubles the current into each OTA.
+
 ```
                  +------------------- input_stage --------------------+              +------------ slp_core -------------+
  INP o--50R--+---+ Rin -- Sin --+-- ota_in --+-- Rf + Sfb || Cf       +--- Ra ---+---+ Rb -- e1 -- Rq -- ota_bq            +--+--o OUTP
  INN o--50R--+---+ Rin -- Sin --+            +-- Rf + Sfb || Cf       +--- Ra ---+   | Rb -- e1 -- Rq --   Ci, Rfb, Cx (K=-1)+--+--o OUTN
-                 |  Rstep -- Sstep (test) --+                          |          Ca  (across the sides)                     |
-                 +-----------------------------------------------------+                                                  Sout
+                 |  Rstep -- Sstep (test) --+  (Cf: fixed + bank)      |          Ca  (fixed + bank, across the sides)       |
+                 +-----------------------------------------------------+                 (Ci, Cx: fixed + bank)           Sout
  VREF o-- step_ladder -- NMOS polarity gates --> Rstep                                                                      +--o TOUT
- TEST, STEP o-- mode_decoder (VDDL = 0.9 VDD) --> TM, TMB, SP, SPB       IREF o-- bias --> ota_in, ota_bq   VOCM o-- divider (VDD/2)
+ TEST, STEP, RANGE o-- mode_decoder (VDDL = 0.9 VDD) --> TM, TMB, SP, SPB, RG, RGB     IREF o-- bias (x2 in RG) --> ota_in, ota_bq
+ VOCM o-- divider (VDD/2)
 ```
 
 ## Results
 
-The figures of the whole filter come from the sign-off run `signoff run signoff/grulow.toml` of the sources in
-this commit, whose table is written to build/signoff/grulow/spec/table.md. In that run the SLP core is its drawn
-layout, extracted by Magic with capacitance only, and the other blocks (ota_in, bias, mode decoder, switches,
-ladder, Cf, Ra, Ca) are schematics with junction areas, estimated wire loads and MIM bottom-plate loads. The
-benches read the extraction with the parallel fingers of each device merged (python/grulow/parallel.py), which
-sign-off matches against the schematic. Sign-off's own table labels every row "schematic"; the source column
-below says what was simulated. The typical column is tt_3v3_27c. The worst column is the worst of tt_3v3_27c,
-ss_3v0_125c, ss_3v0_m40c, ff_3v6_m40c and ff_3v6_m40c_rhigh_clow, and of ss_3v6_m40c, which the project adds,
-with the corner in parentheses. Mismatch rows are eight or twenty fixed-seed samples at tt_3v3_27c.
+The figures of the whole filter come from the sign-off run `make signoff` of the sources in this commit, whose
+table is written to build/signoff/grulow/spec/table.md, except the start-up, stress and switch rows, which come
+from `signoff sim signoff/grulow.toml switches startup stress` on the same sources (the sign-off run was made
+before the decks of those benches were mended, Design failures, sections Start-up time read against the ideal
+outputs and A switches deck broken by a scripted edit). In both runs the SLP core is its drawn layout,
+extracted by Magic with capacitance only, and the other blocks (ota_in, bias, mode decoder, switches, ladder,
+Cf, Ra, Ca) are schematics with junction areas, estimated wire loads and MIM bottom-plate loads. The benches
+read the extraction with the parallel fingers of each device merged (python/grulow/parallel.py), which sign-off
+matches against the schematic. Sign-off's own table labels every row "schematic"; the source column below says
+what was simulated. The typical column is tt_3v3_27c. The worst column is the worst of tt_3v3_27c, ss_3v0_125c,
+ss_3v0_m40c, ff_3v6_m40c and ff_3v6_m40c_rhigh_clow, and of ss_3v6_m40c, which the project adds, with the corner
+in parentheses. Mismatch rows are eight or twenty fixed-seed samples at tt_3v3_27c. Every bench runs both ranges
+from one deck at a corner.
+
+The specification's rows, in the 2.5 MHz range:
 
 | Row | Limit | Typical | Worst | Source | Status |
 |---|---|---|---|---|---|
-| -3 dB frequency, untrimmed | 1.9 to 3.2 MHz | 2.447 MHz | 2.007 (ss_3v0_125c), 3.021 (ff_3v6_m40c) | extracted core | met |
-| -3 dB frequency, 20 mismatch samples | 1.9 to 3.2 MHz | | 2.420 to 2.450 MHz | extracted core | met |
-| attenuation at 10 MHz | at least 35 dB | 45.9 dB | 38.9 dB (ff_3v6_m40c) | extracted core | met |
-| input-referred noise at 100 kHz | at most 30 nV/rtHz | 22.9 nV/rtHz | 28.7 nV/rtHz (ss_3v0_125c) | extracted core | met |
-| THD, 1.6 Vppd at 200 kHz, 3.0 V | at most -60 dBc | -109.8 dBc | -104.0 dBc (ff_3v6_m40c) | extracted core | met |
-| THD, 8 mismatch samples, 3.0 V | at most -60 dBc | | -81.6 dBc | extracted core | met |
-| phase margin, ota_in differential | at least 55 deg | 76.5 deg | 69.8 deg (ff_3v6_m40c_rhigh_clow) | ota_in schematic, loaded by the extracted core | met |
-| phase margin, ota_in common mode | at least 55 deg | 126.6 deg | 124.6 deg (ff_3v6_m40c_rhigh_clow) | ota_in schematic, loaded by the extracted core | met |
-| phase margin, ota_bq differential | at least 55 deg | 73.0 deg | 63.9 deg (ff_3v6_m40c_rhigh_clow) | extracted core | met |
-| phase margin, ota_bq common mode | at least 55 deg | 63.9 deg | 61.1 deg (ff_3v6_m40c_rhigh_clow) | extracted core | met |
-| test-mode step cutoff against the .ac cutoff | at most 8 % | 1.40 % | 1.47 % (ss_3v0_125c) | extracted core and extractor | met |
-| supply power, 3.3 V, normal mode | at most 16 mW | 15.35 mW | 15.42 mW (mismatch sample) | extracted core | met |
-| 500 kHz against 10 MHz at the same input level | at least 35 dB | 46.0 dB | 38.9 dB (ff_3v6_m40c) | extracted core | met |
+| -3 dB frequency, untrimmed | 1.9 to 3.2 MHz | 2.448 MHz | 2.004 (ss_3v0_125c), 3.019 (ff_3v6_m40c) | extracted core | met |
+| -3 dB frequency, 20 mismatch samples | 1.9 to 3.2 MHz | | 2.419 to 2.445 MHz | extracted core | met |
+| attenuation at 10 MHz | at least 35 dB | 46.1 dB | 39.1 dB (ff_3v6_m40c) | extracted core | met |
+| input-referred noise at 100 kHz | at most 30 nV/rtHz | 23.0 nV/rtHz | 28.8 nV/rtHz (ss_3v0_125c) | extracted core | met |
+| THD, 1.6 Vppd at 200 kHz, 3.0 V | at most -60 dBc | -82.5 dBc | -71.9 dBc (ss_3v0_m40c) | extracted core | met |
+| THD, 8 mismatch samples, 3.0 V | at most -60 dBc | | -80.4 dBc | extracted core | met |
+| phase margin, ota_in differential | at least 55 deg | 73.4 deg | 69.7 deg (ff_3v6_m40c) | ota_in schematic, loaded by the extracted core | met |
+| phase margin, ota_in common mode | at least 55 deg | 124.7 deg | 122.8 deg (ff_3v6_m40c_rhigh_clow) | ota_in schematic, loaded by the extracted core | met |
+| phase margin, ota_bq differential | at least 55 deg | 67.5 deg | 57.9 deg (ff_3v6_m40c_rhigh_clow) | extracted core | met |
+| phase margin, ota_bq common mode | at least 55 deg | 66.6 deg | 64.6 deg (ff_3v6_m40c_rhigh_clow) | extracted core | met |
+| test-mode step cutoff against the .ac cutoff | at most 8 % | 1.49 % | 1.59 % (ff_3v6_m40c) | extracted core and extractor | met |
+| supply power, 3.3 V, normal mode | at most 16 mW | 15.45 mW | 15.80 mW (mismatch sample) | extracted core | met |
+| 500 kHz against 10 MHz at the same input level | at least 35 dB | 46.2 dB | 39.2 dB (ff_3v6_m40c) | extracted core | met |
 | gain from the pins through power-up, test mode and back, 200 kHz | -0.2 to 0.2 dB | 0.153 dB | | extracted core | met |
-| start-up time, three starts | at most 20 us | 0.41 us | 0.53 us (ss_3v0_125c), 0.49 us (mismatch sample) | extracted core | met |
-| model against transistors, -3 dB frequency | at most 5 % | 0.52 % | 0.82 % (ss_3v0_125c) | model against the extracted core | met |
-| integrated output noise, 10 kHz to 2.5 MHz (stretch) | at most 50 uV | 49.35 uV | | extracted core | met |
+| start-up time, three starts | at most 20 us | 0.93 us | 1.41 us (ss_3v0_m40c), 0.96 us (mismatch sample) | extracted core | met |
+| model against transistors, -3 dB frequency | at most 5 % | 1.52 % | 1.95 % (ff_3v6_m40c_rhigh_clow) | model against the extracted core | met |
+| integrated output noise, 10 kHz to 2.5 MHz (stretch) | at most 50 uV | 50.95 uV | | extracted core | unmet, pending |
 
-The THD typical figure is at 3.0 V. The margins of ota_bq are taken on the extracted core. The loops bench
-breaks each loop at the gates that read it, in the netlists that sign-off supplies, and takes the loop gain from
-a voltage and a current injection. The margins of ota_in are schematic figures of that OTA, loaded by the
-extracted core. The input pair's end dummies in the core sit wholly on the tail, so the extraction gives the
-first-stage outputs the schematic's junction exactly. Extraction still takes about 8.5 deg from ota_bq's
-differential loop at ff_3v6_m40c_rhigh_clow and about 8 deg from its common-mode loop, which is the wiring's
-cost, not the dummies'. Those schematic figures (72.4 and 69.3 deg) come from the loops bench run alone by
-`signoff sim` with `--schematic` at that corner on the landed placement, and were not taken again on this one.
+The project's rows of the 10 MHz range, at every corner unless said otherwise:
 
-The project adds rows of its own, each met in the same run, at every corner unless said otherwise:
+| Row | Limit | Typical | Worst | Source | Status |
+|---|---|---|---|---|---|
+| -3 dB frequency, untrimmed (f3db_10m) | 7.6 to 12.8 MHz | 9.851 MHz | 8.075 (ss_3v0_m40c), 12.166 (ff_3v6_m40c) | extracted core | met |
+| the same, 20 mismatch samples | 7.6 to 12.8 MHz | | 9.739 to 9.836 MHz | extracted core | met |
+| attenuation at 40 MHz (atten_40m) | at least 35 dB | 48.6 dB | 41.2 dB (ff_3v6_m40c) | extracted core | met |
+| passband gain at 40 kHz from the source (passband_10m) | -0.1 to 0.1 dB | -0.032 dB | -0.049 dB (ss_3v0_125c) | extracted core | met |
+| rise above the passband below f3db (peak_10m) | at most 1 dB | 0.85 dB | 0.94 dB (ff_3v6_m40c) | extracted core | met |
+| input-referred noise at 400 kHz (noise_400k) | at most 30 nV/rtHz | 20.8 nV/rtHz | 25.7 nV/rtHz (ss_3v0_125c) | extracted core | met |
+| THD, 1.6 Vppd at 800 kHz, 3.0 V (thd_800k) | at most -60 dBc | -101.9 dBc | -92.3 dBc (ss_3v0_125c) | extracted core | met |
+| phase margin, ota_in differential and common mode | at least 55 deg | 93.7, 126.8 deg | 91.3, 125.6 deg (ff_3v6_m40c) | ota_in schematic, loaded by the extracted core | met |
+| phase margin, ota_bq differential (pm_bq_dm_10m) | at least 55 deg | 62.1 deg | 52.3 deg (ff_3v6_m40c_rhigh_clow), 53.1 (ss_3v6_m40c), 53.8 (ss_3v0_m40c) | extracted core | unmet, pending |
+| phase margin, ota_bq common mode | at least 55 deg | 60.1 deg | 58.5 deg (ff_3v6_m40c_rhigh_clow) | extracted core | met |
+| the four test-mode margins | at least 55 deg | 64.1 deg and more | 55.5 deg (ota_bq differential, ff_3v6_m40c_rhigh_clow) | as the normal-mode margins | met |
+| test-mode step cutoff, 10 ns STEP edge (step_cutoff_10m) | at most 8 % | 0.44 % | 0.70 % (ff_3v6_m40c_rhigh_clow) | extracted core and extractor | met |
+| supply power, 3.3 V (power_10m), typical only | at most 32 mW | 29.76 mW | | extracted core | met |
+| model against transistors, -3 dB frequency (model_f3db_10m) | at most 5 % | 0.12 % | 0.92 % (ff_3v6_m40c_rhigh_clow) | model against the extracted core | met |
+| start-up time, three starts (startup_10m) | at most 20 us | 0.44 us | 0.56 us (ss_3v0_m40c) | extracted core | met |
+| outputs settled within 1 mV after each RANGE edge, normal and test mode (range_change) | at most 20 us | 1.59 us | 1.82 us (ss_3v0_m40c) | extracted core | met |
+| RG and TM edges in the range-change run | two RG edges for two RANGE edges in each mode, one TM edge | as the limit | as the limit | extracted core | met |
+| VDDL's dip at the RANGE edges | at most 300 mV | 102 mV | 158 mV (ff_3v6_m40c_rhigh_clow) | extracted core | met |
+| THD at the input stage's output, 1.6 Vppd input at 12 MHz (stage_thd_10m) | at most -60 dBc | -54.7 dBc | -53.8 dBc (ss_3v0_125c) | extracted core | unmet, pending |
+| cutoff with VOCM overdriven to 1.2 V and to VDD - 1.2 V | 7.6 to 12.8 MHz | 9.785, 9.832 MHz | 8.042 to 12.136 MHz | extracted core | met |
+
+The project adds rows of its own for the 2.5 MHz range and for both ranges, each met in the same runs, at every
+corner unless said otherwise:
 
 | Row | Limit | Worst | Source |
 |---|---|---|---|
-| passband gain from the 50 ohm source | -0.1 to 0.1 dB | -0.022 to -0.059 dB | extracted core |
+| passband gain from the 50 ohm source | -0.1 to 0.1 dB | -0.023 to -0.061 dB | extracted core |
 | output level of the distortion run, 3.0 V | at least 1.6 Vppd | 1.649 Vppd | extracted core |
-| output level of the full-scale 2 MHz run, drive set from the corner's gain, 3.0 V | at least 1.6 Vppd | 1.649 Vppd | extracted core |
-| THD of the full-scale 2 MHz run, 3.0 V | at most -60 dBc | -68.3 dBc (ss_3v0_125c) | extracted core |
-| THD at the input stage's output, 1.6 Vppd input at 3 MHz | at most -60 dBc | -65.1 dBc (ss_3v0_125c) | extracted core |
-| the four test-mode margins | at least 55 deg | 63.1 deg (ota_bq differential, ff_3v6_m40c_rhigh_clow) | as the normal-mode margins |
-| largest abs(VGS), abs(VGD) or abs(VDS) of any MOS | at most 3.3 V | 3.24 V (the 3.6 V corners) | schematic blocks and the extracted core |
+| output level of the full-scale 2 MHz run, drive set from the corner's gain, 3.0 V | at least 1.6 Vppd | 1.650 Vppd | extracted core |
+| THD of the full-scale 2 MHz run, 3.0 V | at most -60 dBc | -67.2 dBc (ss_3v0_125c) | extracted core |
+| THD at the input stage's output, 1.6 Vppd input at 3 MHz | at most -60 dBc | -64.1 dBc (ss_3v0_125c) | extracted core |
+| the four test-mode margins | at least 55 deg | 56.8 deg (ota_bq differential, ff_3v6_m40c_rhigh_clow) | as the normal-mode margins |
+| shift of f3db by the bank switches, model (bank_f3db_shift) | at most 1 % | 0.85 % (ss_3v0_m40c) | model |
+| shift of the pair's Q by the bank switches, model (bank_q_shift) | at most 2 % | 0.64 % (ss_3v0_125c) | model |
+| on-resistance of the Cf, Ca, Ci and Cx bank switches | at most 26, 17, 10.5 and 13 ohm | 25.7, 15.6, 10.3 and 12.9 ohm (ss_3v0_m40c) | schematic |
+| largest abs(VGS), abs(VGD) or abs(VDS) of any MOS, both ranges | at most 3.3 V | 3.24 V (the 3.6 V corners) | schematic blocks and the extracted core |
 | the same, every corner at 125 C | at most 3.3 V | 3.24 V (the 3.6 V corners) | schematic blocks and the extracted core |
 | MOS below the rated length (0.6 um NMOS, 0.5 um PMOS) | none | none | every netlist simulated |
 | on-resistance of Sin and of Sfb | at most 60 ohm | 51.5 ohm (ss_3v0_m40c) | schematic |
-| on-resistance of Sstep | at most 60 ohm | 38.9 ohm (ss_3v0_125c) | schematic |
-| on-resistance of Sout | at most 200 ohm | 48.0 ohm (ss_3v0_125c) | schematic |
+| on-resistance of Sstep | at most 60 ohm | 38.7 ohm (ss_3v0_125c) | schematic |
+| on-resistance of Sout | at most 200 ohm | 47.8 ohm (ss_3v0_125c) | schematic |
 | summing nodes against VOCM in the switches bench, normal mode | at most 100 mV | 4.5 mV (ss_3v0_125c) | extracted core |
-| TM and TMB against their rails in the switches bench, both modes | at most 100 mV | 0.0004 mV | schematic |
-| cutoff with VOCM overdriven to 1.2 V and to VDD - 1.2 V | 1.9 to 3.2 MHz | 2.006 to 3.019 MHz | extracted core |
-| ota_bq's second-stage current | at least 0.7 mA | 0.975 mA (ss_3v0_125c) | extracted core |
-| start-up, power, second-stage current and every margin, 8 mismatch samples | as above | 0.49 us, 15.42 mW, 0.965 mA, 62.9 deg | as above |
+| TM and TMB against their rails in the switches bench, both modes | at most 100 mV | 0.0006 mV | schematic |
+| cutoff with VOCM overdriven to 1.2 V and to VDD - 1.2 V | 1.9 to 3.2 MHz | 2.011 to 3.061 MHz | extracted core |
+| ota_bq's second-stage current | at least 0.7 mA | 0.976 mA (ss_3v0_125c) | extracted core |
+| start-up, power, second-stage current and every margin, 8 mismatch samples | as above | 0.96 us, 15.80 mW, 0.969 mA, 66.6 deg | as above |
+
+The margins of ota_bq are taken on the extracted core. The loops bench breaks each loop at the gates that read
+it, in the netlists that sign-off supplies, and takes the loop gain from a voltage and a current injection. The
+margins of ota_in are schematic figures of that OTA, loaded by the extracted core. At ff_3v6_m40c_rhigh_clow
+extraction takes about 5.7 deg from ota_bq's differential loop in the 2.5 MHz range (63.6 deg on the schematic,
+from `signoff sim signoff/grulow.toml loops --corner ff_3v6_m40c_rhigh_clow --samples 0 --schematic`) and about
+4 deg in the 10 MHz range (56.4 deg), which is the wiring's cost (Design failures, sections Bottom-plate lines
+under the other group's units and ota_bq's differential margin in the 10 MHz range).
 
 The drawn core has a configuration of its own, `signoff run signoff/slp_core.toml`, whose table is written to
-build/signoff/slp_core/spec/table.md. Its LVS matches and its extraction gives 9.43 pF of wiring capacitance.
-On the extracted core alone, driven through Ra and Ca, the biquad's pole pair lies at 2.319 to 3.485 MHz over
-the five corners (2.837 MHz at tt_3v3_27c), within the 2.215 to 3.730 MHz that the cutoff window allows (the
-pair sits at 1.166 times the cutoff). The project's own script counts zero violations of LU.b and of the
-wide-metal spacing rules, and the kit's KLayout antenna deck, run by python/grulow/antenna.py, finds no
-violation. The kit's DRC deck finds one fault, its recommended rule MIM.gR: the core holds 216,211 um2 of MIM,
-more than the 174,800 um2 recommended for a whole chip, because the noise row sets the impedance level and
-with it the capacitance. It stands in signoff/pending.
+build/signoff/slp_core/spec/table.md. Its LVS matches and its extraction gives 14.4 pF of wiring capacitance. On
+the extracted core alone, driven through Ra and Ca, the biquad's pole pair lies at 2.262 to 3.389 MHz over the
+five corners (2.763 MHz at tt_3v3_27c) within the window of 2.093 to 3.523 MHz, and at 8.033 to 12.057 MHz in
+the 10 MHz range (9.851 MHz at tt_3v3_27c) within that window scaled by four. The project's own script counts
+zero violations of LU.b and of the wide-metal spacing rules, and the kit's KLayout antenna deck, run by
+python/grulow/antenna.py, finds no violation. The kit's DRC deck finds one fault, its recommended rule MIM.gR:
+the core holds 216,211 um2 of MIM, more than the 174,800 um2 recommended for a whole chip, because the noise row
+sets the impedance level and with it the capacitance. It stands in signoff/pending.
 
 The model of the filter's pole errors and noise (python/grulow/model.py) takes every parameter from block runs
-that its command bench makes at each corner in the netlists that sign-off supplies: each OTA's gain, poles and
-input noise from its gates to its outputs in its place in the filter, and every resistor, capacitor and switch
-at the corner. It places the -3 dB frequency within 0.36 to 0.82 % of the transistors with the extracted core,
-its noise at 100 kHz within 0.3 %, and its integrated noise 2.1 to 4.1 % above the transistors'. Its breakdown
-of the integrated noise at tt_3v3_27c gives ota_bq 39.8 %, the biquad's resistors 37.9 % and the input stage's
-resistors 13.3 % of the total. The prototype's poles, which the model's synthesis and the step extractor
-share, are one table in python/grulow/prototype.py. The datasheet (doc/datasheet.rst) gives the model's
-figures, its sweeps and the typical curves.
+that its command bench makes at each corner in the netlists that sign-off supplies, for both ranges in one
+command: each OTA's gain, poles and input noise from its gates to its outputs in its place in the filter, and
+every resistor, capacitor and switch at the corner, the bank switches' on-resistance among them. It places the
+-3 dB frequency within 0.97 to 1.95 % of the transistors in the 2.5 MHz range and within 0.12 to 0.92 % in the
+10 MHz range, with the extracted core. Each range was centred on its own by the model (`make centring`): the
+always-connected parts of Cf and Ca for the 10 MHz range, then their banks for the 2.5 MHz range, with Ci and Cx
+kept to whole units of the core's array (12 of 46 and 14 of 54 always connected). The prototype's poles, which
+the model's synthesis and the step extractor share, are one table per range in python/grulow/prototype.py. The
+datasheet (doc/datasheet.rst) gives the model's figures, its sweeps and the typical curves.
 
 The pole placement is the best of the model's search (`make placement`) that holds ota_in's full-scale output
 current to the previous design's and rounds Ci and Cx to even unit counts, so that the core's array keeps the
-centroids of all four groups on its centre. By the model at tt_3v3_27c in the sign-off run, its pair has a Q of
-1.19 at 0.98 times the cutoff and its real poles sit at 1.19 and 1.27 times the cutoff. Against the previous placement
-it takes the integrated noise from 59.14 to 49.35 uV and the filter MIM from 291,401 to 247,046 um2, and leaves
-10 MHz 38.9 dB down at the fast corner (Design failures, section Fifth attempt).
+centroids of all its groups on its centre (Design failures, section Fifth attempt).
 
-signoff/grulow.toml ends in SIGNOFF PASS, the stretch row met, and signoff/slp_core.toml in SIGNOFF OPEN, its one
-failure on the pending list. Every figure not yet met is listed in signoff/pending, which CI prints. The
-corners outside the locked set are recorded in Corner crossings, run by `make crossings` on these sources.
+signoff/grulow.toml ends in SIGNOFF OPEN, every failure on the pending list: ota_bq's differential margin in the
+10 MHz range (pm_bq_dm_10m) and the input stage's distortion at 12 MHz (stage_thd_10m), with the stretch row
+noise_int unmet and gating nothing. signoff/slp_core.toml ends in SIGNOFF OPEN, its one failure MIM.gR on the
+pending list. Every figure not yet met is listed in signoff/pending, which CI prints. The corners outside the
+locked set are recorded in Corner crossings, run by `make crossings` on an earlier revision and not run again on
+this one.
 
-In a clean clone with an empty HOME, `bash .ci/run` passed on these sources in 1,197 s (20.0 minutes) on
-8 cores, with 234 tests passed, grulow in SIGNOFF PASS and slp_core in SIGNOFF OPEN. Restricted to two cores
-(`taskset -c 0,1 bash .ci/run`), again in a clean clone with an empty HOME, it passed in 3,990 s (66.5 minutes)
-with the same verdicts, while `make sweeps` and `make crossings` ran on the machine's other six cores.
+`bash .ci/run` has not yet been timed on these sources in a clean clone.
 
 ## Layout of the SLP core
 
 ![SLP core layout](doc/slp_core_layout.png)
 
-The core (574 x 626 um) is drawn by layout/slp_core.tcl, which places the kit's device generators and wires them
+The core (574 x 788 um) is drawn by layout/slp_core.tcl, which places the kit's device generators and wires them
 with straight segments, and by layout/ota_bq.tcl, which it sources for the OTA. Ci and Cx of both sides are 200
-unit capacitors of 1.19 pF (Ci 46 units, Cx 54 units a side) in one array of 16 by 13 units with eight inner
-dummies and a ring of dummy units. Each group of the map is unchanged by a half turn, which the script checks
-before it draws, so the centroids of the four groups coincide, and no e1 plate faces the other side's e1. The
-bottom plates of Ci and Cx are on the virtual grounds and e1. Rb, Rq and Rfb are fourteen unit strips of 0.45 kohm, interdigitated in one row with a dummy at
-each end. The OTA's input pair is drawn as ABBA over BAAB, and its loads, second-stage drivers and sources are
-interdigitated. layout/mend.py adds the EXTBlock layer that Magic leaves off the rppd resistors, and
-layout/plot.py draws the picture above.
+unit capacitors of 1.19 pF (Ci 12 always-connected and 34 bank units a side, Cx 14 and 40) in one array of 16 by
+13 units with eight inner dummies and a ring of dummy units. The always-connected part and the bank of each side's
+Ci and Cx are separate groups of the map, each unchanged by a half turn, which the script checks before it draws,
+so the centroids of all eight groups coincide, and no e1 plate faces the other side's e1 in either range. The
+bottom plates are on the virtual grounds, e1 and the banks, and their column lines run on metal2, three levels
+below the plates. The bank and hold switches stand in two rows between the array's buses and the resistor row,
+next to the OTA, each bank switch gate behind its own 200 kohm resistor. Rb, Rq and Rfb are fourteen unit strips
+of 0.45 kohm, interdigitated in one row with a dummy at each end. The OTA's input pair is drawn as ABBA over
+BAAB, and its loads, second-stage drivers and sources are interdigitated. layout/mend.py adds the EXTBlock layer
+that Magic leaves off the rppd resistors, and layout/plot.py draws the picture above.
 
 ## Tools and set-up
 
@@ -146,10 +187,11 @@ package, and matplotlib for the datasheet's curves.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the core's layout, then every bench of the whole filter at tt_3v3_27c, no mismatch (`make CORNER=ss_3v0_125c` for another corner) |
+| `make` | builds the core's layout, then every bench of the whole filter at tt_3v3_27c in both ranges, no mismatch (`make CORNER=ss_3v0_125c` for another corner) |
 | `make test` | what CI runs: the Python tests, then `signoff run` whole on signoff/slp_core.toml and signoff/grulow.toml |
 | `make build` | the core's GDS and its extraction with merged fingers, under build/ |
 | `make crossings` | the shortest benches at the corner crossings outside CI, recorded in Corner crossings |
+| `make centring` | the model's centring of each range on its own, from the model bench's run at tt_3v3_27c, under build/centring/ |
 | `make placement` | the model's search of the pole placement, from the model bench's runs at the five locked corners, under build/placement/ |
 | `make sweeps` | the records too long for CI, under build/sweeps/: the model at the five locked corners and over temperature, and the whole filter's THD against output level |
 | `make plots` | the layout picture and the datasheet's curves in doc/, from the sign-off run's records and the sweeps (needs matplotlib) |
@@ -179,6 +221,7 @@ package, and matplotlib for the datasheet's curves.
 | IREF | input | reference current, 20 uA into the pin |
 | VREF | input | reference voltage of the test step, 1.2 V |
 | TEST, STEP | input | static mode pins, VDD levels, open reads low |
+| RANGE | input | static range pin, VDD levels, open reads low: low selects the 2.5 MHz range, high the 10 MHz range |
 | TOUT | output | OUTP in test mode, open in normal mode, for a tester load of 10 pF in parallel with 1 Mohm |
 | VDD, VSS | supply | 3.0 to 3.6 V |
 
