@@ -2,12 +2,14 @@ Grulow datasheet
 ================
 
 Grulow is a fully differential fourth-order active-RC lowpass that protects the ADC input of a sensor and
-data-acquisition chip from aliasing. It passes its band at unity gain with a -3 dB frequency of 2.45 MHz at the
-typical corner, holds that frequency within 1.9 to 3.2 MHz at every corner without trim, and attenuates 10 MHz
-by at least 35 dB. It runs from one supply of 3.0 to 3.6 V over -40 to 125 C on IHP SG13G2, and every
-transistor is sg13_hv, every resistor rppd and every capacitor cap_cmim. A production test mode, selected by
-static pins, replaces the input with a differential step and routes OUTP to a test pin, and a Python extractor
-turns the recorded step into a cutoff estimate.
+data-acquisition chip from aliasing. It passes its band at unity gain in one of two ranges, which the static pin
+RANGE selects. In the 2.5 MHz range (RANGE low) the -3 dB frequency must stay within 1.9 to 3.2 MHz at every
+corner without trim, and 10 MHz must be attenuated by at least 35 dB. In the 10 MHz range (RANGE high) the
+-3 dB frequency must stay within 7.6 to 12.8 MHz, and 40 MHz must be attenuated by at least 35 dB. The model
+centres the ranges on 2.45 MHz and 9.86 MHz at the typical corner. The filter runs from one supply of 3.0 to
+3.6 V over -40 to 125 C on IHP SG13G2, and every transistor is sg13_hv, every resistor rppd and every capacitor
+cap_cmim. A production test mode, selected by static pins, replaces the input with a differential step and routes
+OUTP to a test pin, and a Python extractor turns the recorded step into a cutoff estimate in either range.
 
 The filter follows the Sevastopoulos-LaPorte structure. An inverting input stage sets the gain by Rf/Rin and
 places the first real pole with Cf across Rf. A passive section (Ra on each side, Ca across the two sides) places
@@ -16,15 +18,21 @@ to the opposite output, which gives K = -1 without a buffer amplifier (C.-W. Pei
 Demonstration of the LT6600 Amplifier and Lowpass Filter", Appendix A.4). Both amplifiers are two-stage fully
 differential Miller OTAs whose common-mode loop acts on the second-stage current sources.
 
+The two ranges share every resistor and both amplifiers. Each filter capacitor (Cf, Ca, Ci and Cx) is an
+always-connected part of about a quarter of its value, which alone sets the 10 MHz range, and a bank that a bank
+switch connects in the 2.5 MHz range. In the 10 MHz range the bank switches are open, a small hold switch shorts
+each bank across its own plates, and the bias doubles the current into each OTA.
+
 ::
 
-                     +------------------- input_stage --------------------+              +------------ slp_core -------------+
-     INP o--50R--+---+ Rin -- Sin --+-- ota_in --+-- Rf + Sfb || Cf       +--- Ra ---+---+ Rb -- e1 -- Rq -- ota_bq            +--+--o OUTP
-     INN o--50R--+---+ Rin -- Sin --+            +-- Rf + Sfb || Cf       +--- Ra ---+   | Rb -- e1 -- Rq --   Ci, Rfb, Cx (K=-1)+--+--o OUTN
-                     |  Rstep -- Sstep (test) --+                          |          Ca  (across the sides)                     |
-                     +-----------------------------------------------------+                                                  Sout
-     VREF o-- step_ladder -- NMOS polarity gates --> Rstep                                                                      +--o TOUT
-     TEST, STEP o-- mode_decoder (VDDL = 0.9 VDD) --> TM, TMB, SP, SPB       IREF o-- bias --> ota_in, ota_bq   VOCM o-- divider (VDD/2)
+                     +--------------------- input_stage ---------------------+              +--------------- slp_core ----------------+
+     INP o--50R--+---+ Rin -- Sin --+-- ota_in --+-- Rf + Sfb || Cf (+ bank)  +--- Ra ---+---+ Rb -- e1 -- Rq -- ota_bq                  +--+--o OUTP
+     INN o--50R--+---+ Rin -- Sin --+            +-- Rf + Sfb || Cf (+ bank)  +--- Ra ---+   | Rb -- e1 -- Rq --   Ci, Rfb, Cx (K=-1)     +--+--o OUTN
+                     |  Rstep -- Sstep (test) --+                            |          Ca (+ bank)     Ci and Cx with their banks     |
+                     +-------------------------------------------------------+          across the sides                              Sout
+     VREF o-- step_ladder -- NMOS polarity gates --> Rstep                                                                                +--o TOUT
+     TEST, STEP, RANGE o-- mode_decoder (VDDL = 0.9 VDD) --> TM, TMB, SP, SPB, RG, RGB
+     IREF o-- bias (x2 in the 10 MHz range) --> ota_in, ota_bq              VOCM o-- divider (VDD/2)
 
 .. list-table::
    :header-rows: 1
@@ -33,76 +41,176 @@ differential Miller OTAs whose common-mode loop acts on the second-stage current
    * - Cell
      - Contents
    * - grulow
-     - The top level. It holds the blocks below, Ra and Ca, the four NMOS polarity gates, Sout, and an off copy
-       of Sout that gives OUTN the same junction load as OUTP.
+     - The top level. It holds the blocks below, Ra, Ca with its bank, the Ca bank and hold switches, the four
+       NMOS polarity gates, Sout, and an off copy of Sout that gives OUTN the same junction load as OUTP.
    * - input_stage
-     - ota_in with Rin, Rf, Cf, the input switches Sin, the feedback switches Sfb (always on, matched to Sin),
-       and the step resistors Rstep with their switches Sstep.
+     - ota_in with Rin, Rf, Cf with its bank, the Cf bank and hold switches, the input switches Sin, the
+       feedback switches Sfb (always on, matched to Sin), and the step resistors Rstep with their switches
+       Sstep.
    * - slp_core
-     - ota_bq with Rb, Rq, Rfb, Ci and Cx. This is the one block drawn in layout so far.
+     - ota_bq with Rb, Rq, Rfb, Ci and Cx with their banks, and the Ci and Cx bank and hold switches. This is
+       the one block drawn in layout so far.
    * - ota_in, ota_bq
      - One OTA topology in two sizings, with a PMOS input pair, an NMOS second stage, Miller compensation and
        a resistive common-mode sense.
    * - bias
-     - The IREF mirror, which gives each OTA 20 uA, and the VOCM divider with its 5 pF bypass to VSS.
+     - The IREF mirror, which gives each OTA 20 uA in the 2.5 MHz range and 40 uA in the 10 MHz range, and the
+       VOCM divider with its 5 pF bypass to VSS.
    * - mode_decoder
-     - The local rail VDDL (an rppd divider at 0.9 VDD), the pin inputs with their pull-downs, and the
-       inverters that drive TM, TMB, SP and SPB.
+     - The local rail VDDL (an rppd divider at 0.9 VDD), the pin inputs with their pull-downs and hysteresis,
+       the inverters that drive TM, TMB, SP and SPB from VDDL, and the drivers of RG and RGB, which run from a
+       second divider at 0.9 VDD (the bank rail).
    * - tgate
      - One transmission gate. Its NMOS body is at VSS and its PMOS body at VDD.
    * - step_ladder
      - A 750 ohm rppd ladder from VREF with taps at 5/8 and 3/8, and an NMOS foot switch that is on only in
        test mode.
 
+Element values
+--------------
+
 The element values of one side are listed below. The resistors of the core are unit strips of 449.8 ohm and
-its capacitors units of 1.1991 pF.
+its capacitors units of 1.1991 pF (28.22 um squares). The capacitances are those that the filter run's model
+bench measured at tt_3v3_27c for the drawn geometries (section Filter model).
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 30 56
+   :widths: 12 22 22 44
 
    * - Element
-     - Value
+     - 2.5 MHz range
+     - 10 MHz range
      - Role
    * - Rin
      - 2203 ohm
+     - 2203 ohm
      - Input resistor, 47 ohm below Rf, which splits the 50 ohm source between the gain from the source and
        the gain from the pins
-   * - Rf, Cf
-     - 2250 ohm, 23.24 pF
-     - Feedback of the input stage, which places the first real pole
+   * - Rf
+     - 2250 ohm
+     - 2250 ohm
+     - Feedback resistor of the input stage
+   * - Cf
+     - 22.47 pF
+     - 5.56 pF
+     - Feedback capacitor of the input stage, which places the first real pole. A 60.82 um square is always
+       connected, and a 106.12 um square bank is added in the 2.5 MHz range.
    * - Rstep
      - 2.25 kohm
+     - 2.25 kohm
      - Step resistor of the test mode, equal to Rf for a step gain of one
-   * - Ra, Ca
-     - 900 ohm, 85.25 pF across the two sides (two antiparallel halves)
-     - Passive section, which places the second real pole
+   * - Ra
+     - 900 ohm
+     - 900 ohm
+     - Resistor of the passive section
+   * - Ca
+     - 82.41 pF across the two sides
+     - 20.39 pF across the two sides
+     - Capacitor of the passive section, which places the second real pole. Two antiparallel 82.38 um halves
+       are always connected. The bank is two 143.73 um halves, each switched at the opposite side from the
+       other, so an open half hangs from neither side alone.
    * - Rb, Rq, Rfb
      - 2, 1 and 4 units (0.90, 0.45 and 1.80 kohm)
+     - as in the 2.5 MHz range
      - Biquad resistors R4, R6 and R5, with Rfb = Ra + Rb for unity gain
-   * - Ci, Cx
-     - 46 units (55.16 pF) and 54 units (64.75 pF)
-     - Biquad capacitors C4 and C3. Cx returns to the opposite output.
+   * - Ci
+     - 46 units (55.16 pF)
+     - 12 units (14.39 pF)
+     - Biquad capacitor C4, 12 units always connected and a bank of 34
+   * - Cx
+     - 54 units (64.75 pF)
+     - 14 units (16.79 pF)
+     - Biquad capacitor C3, which returns to the opposite output, 14 units always connected and a bank of 40
 
-In the filter run's model bench at tt_3v3_27c, the model places the real poles at 1.19 and 1.27 times the -3 dB
-frequency and the pair at 0.98 times it with a Q of 1.19. The prototype that the model's synthesis and the step
-extractor share (python/grulow/prototype.py) holds real poles at 1.183 and 1.263 and a pair at 0.981 with
-Q = 1.19. The previous placement had real poles at 0.903 and 1.023 and a pair at 0.940 with Q = 1.60. The
-present one lowers the MIM of Ci, Cx, Cf and Ca of both sides from 291,401 to 247,046 um2, and holds ota_in's
-peak output current at full scale to the previous design's (Design failures, section Fifth attempt: the
-placement constrained and adopted).
+Each bank lies in series with its bank switch, an NMOS and a PMOS in parallel, whose drains face the amplifier's
+node. The bank switches are closed in the 2.5 MHz range and open in the 10 MHz range. A hold switch (a 10 um NMOS
+and a 30 um PMOS in parallel, 0.3 to 1.0 kohm over the corners) closes in the 10 MHz range and shorts the open bank
+across its own plates, so it carries no charge into the next change of range. The NMOS gates take RGB and the PMOS
+gates RG. The gates of the core's bank switches, both polarities, each take their signal through their own 200 kohm
+resistor, so above about 100 kHz each gate follows its channel and keeps the channel's gate capacitance off the
+amplifier's nodes near the loops' crossover (Design failures, section Bank gate resistors on both switch
+polarities). The Cf and Ca bank switches have the resistor on their NMOS gates only, and their PMOS gates take RG
+directly.
 
-The SLP core (574 by 626 um) places Ci and Cx of both sides in one common-centroid array of 16 by 13 units of
-1.19 pF, with eight inner dummies and a ring of dummy units, and Rb, Rq and Rfb in one interdigitated row of
-0.45 kohm strips. The layout script refuses a map that a half turn does not carry onto itself group by group,
-so the centroids of the four capacitor groups coincide. The bottom plates of Ci and Cx are on the virtual
-grounds and e1 (Design review, case N4). In the core run (``signoff run signoff/slp_core.toml``) its LVS matches
-with 47 devices and 8 ports, its extraction adds 9.43 pF of wiring capacitance, and the project's own script for
-LU.b and the wide-metal spacing rules counts no violation. The kit's DRC deck in that run reports one
-recommended rule, MIM.gR, because the core holds 216,211 um2 of MIM against the 174,800 um2 recommended for a
-whole chip. The rest of the filter adds about 114,000 um2 (Design failures, section MIM area above the kit's
-recommended total for a chip), so the chip's MIM budget must be agreed before the filter is placed. The other
-blocks have no layout yet.
+.. list-table::
+   :header-rows: 1
+   :widths: 10 26 18 16 30
+
+   * - Bank
+     - Bank switch, NMOS and PMOS (W/L in um)
+     - Gate resistors
+     - On-resistance limit
+     - Node on the switch's drain
+   * - Cf
+     - 420/0.6 and 1200/0.5
+     - NMOS only
+     - 26 ohm
+     - summing node
+   * - Ca
+     - 690/0.6 and 1980/0.5, each half
+     - NMOS only
+     - 17 ohm
+     - the other side's passive node
+   * - Ci
+     - 1050/0.6 and 3000/0.5
+     - NMOS and PMOS
+     - 10.5 ohm
+     - virtual ground
+   * - Cx
+     - 840/0.6 and 2400/0.5
+     - NMOS and PMOS
+     - 13 ohm
+     - e1
+
+The on-resistance limits (rows ron_cf_bank, ron_ca_bank, ron_ci_bank and ron_cx_bank) are the budgets that
+the model set for each switch at the slow corners, where the on-resistance is highest. The rows bank_f3db_shift
+and bank_q_shift check the switches' effect itself, on the 2.5 MHz range's cutoff and pair Q against the same
+filter with ideal switches.
+
+Each range was centred on its own by the model (``make centring``, python/grulow/centring.py), each target
+corrected by the model's error against the transistors at tt_3v3_27c. The always-connected parts of Cf and Ca
+were scaled first for the 10 MHz range's centre, 9.86 MHz (the geometric middle of 7.6 and 12.8 MHz), and
+their banks then for 2.45 MHz. The always-connected counts of Ci and Cx were chosen among even counts near a
+quarter of each group, by the model's peaking and its attenuation at 40 MHz. In the filter run the -3 dB
+frequency at tt_3v3_27c reads 2.448 MHz and 9.851 MHz (extracted core).
+
+In the filter run's model bench at tt_3v3_27c, the model places the real poles at 1.20 and 1.27 times its own
+-3 dB frequency and the pair at 0.96 times it with a Q of 1.21 in the 2.5 MHz range. In the 10 MHz range it
+places them at 1.14 and 1.29 and the pair at 0.92 with a Q of 1.32. The prototypes that the step extractor fits
+(python/grulow/prototype.py) hold real poles at 1.183 and 1.263 and a pair at 0.981 with Q = 1.19 for the
+2.5 MHz range, and real poles at 1.100 and 1.291 and a pair at 0.954 with Q = 1.26 for the 10 MHz range. The
+placement before the present one had real poles at 0.903 and 1.023 and a pair at 0.940 with Q = 1.60. The change
+was made before the 10 MHz range was added, and in the model's search it lowered the MIM of Ci, Cx, Cf and Ca
+of both sides from 291,401 to 247,046 um2 and held ota_in's peak output current at full scale to the previous
+design's (Design failures, section Fifth attempt: the placement constrained and adopted). By the sizes in the
+cells of this revision, those capacitors take 244,100 um2.
+
+Layout
+------
+
+The SLP core (574 by 788 um) places Ci and Cx of both sides, banks included, in one common-centroid array of 16
+by 13 units of 1.19 pF, with eight inner dummies and a ring of dummy units. The always-connected units are spread
+from the centre to the outer columns. The layout script refuses a map that a half turn does not carry onto itself
+group by group, so the centroids of the eight groups (the always-connected part and the bank of Ci and of Cx on
+each side) coincide. The bottom plates of Ci and Cx are on the virtual grounds, e1 and the banks' switch nodes
+(Design review, case N4). The bottom-plate column lines run on metal2, three levels below the plates, with a via
+stack at each unit of their own net. On metal4, where they ran before, they passed under the other group's
+units and coupled Ci's nets to Cx's by about 1.2 pF a side (Design failures, section Bottom-plate lines under
+the other group's units). Below the array and its buses, the
+bank and hold switches stand in two rows, each with its gate resistors below it. The upper row holds the Ci bank
+switches, and the lower one the Cx bank switches and the hold switches of both banks. Rb, Rq and Rfb follow in one
+interdigitated row of 0.45 kohm strips, and ota_bq lies at the bottom. ota_bq's first-stage midpoint resistors
+are 200 kohm, down from 490 kohm, so that its load gates follow a fast supply ramp (Design failures, section
+Outputs held at VSS at the end of the supply ramp).
+
+In the core run (``signoff run signoff/slp_core.toml``, part of ``make signoff``) the core's LVS matches with 75
+devices and 10 ports, its extraction adds 14.43 pF of wiring capacitance, and the project's own script for LU.b
+and the wide-metal spacing rules counts no violation, nor does the kit's antenna deck. The kit's DRC deck in that
+run reports one recommended rule, MIM.gR, because the core holds 216,211 um2 of MIM against the 174,800 um2
+recommended for a whole chip. The cells of the other blocks hold about 124,000 um2 more by their drawn sizes
+(Cf and Ca with their banks, the VOCM bypass, the VDDL and bank-rail capacitors and ota_in's capacitors), so the
+chip's MIM budget must be agreed before the filter is placed (Design failures, section MIM area above the kit's
+recommended total for a chip). The rule stands unmet on the pending list. The other blocks have no layout yet.
 
 Pins
 ----
@@ -135,6 +243,10 @@ Pins
      - input
      - 1.2 V
      - Reference of the test step, loaded only in test mode
+   * - RANGE
+     - input
+     - VSS or VDD, open reads low
+     - 10 MHz range when high, 2.5 MHz range when low
    * - TEST
      - input
      - VSS or VDD, open reads low
@@ -159,17 +271,28 @@ Pins
 Electrical characteristics
 --------------------------
 
-The figures come from the records of two sign-off runs on the sources of this revision, which sign-off writes to
-spec/table.md and spec/values.csv under build/signoff/grulow/ and build/signoff/slp_core/. The filter run is
-``signoff run signoff/grulow.toml`` and the core run is ``signoff run signoff/slp_core.toml``. The filter run
-ended in SIGNOFF PASS with every row met, the stretch row noise_int among them. The core run ended in SIGNOFF
-OPEN, with its one failure, the kit's recommended rule MIM.gR, on the pending list.
+The figures come from three runs on the sources of this revision. ``make signoff`` runs the core run
+(``signoff run signoff/slp_core.toml``) and then the filter run (``signoff run signoff/grulow.toml``), whose
+records are spec/table.md and spec/values.csv under build/signoff/slp_core/ and build/signoff/grulow/. In the
+filter run the switches testbench gave no value, because of an error in its deck (Design failures, section A
+switches deck broken by a scripted edit), and the startup testbench still used its older measure (Design
+failures, section Start-up time read against the ideal outputs). The rows of those two testbenches (ron_*,
+level_*, startup, startup_mismatch and startup_10m) come from the switch and start-up run,
+``signoff sim signoff/grulow.toml switches startup stress``, made afterwards on the same cells and the same
+extracted core with both decks mended. Its records are spec/table.md and spec/values.csv under build/tmp/sw_su/.
 
-In the filter run the SLP core is its drawn layout, extracted by Magic with capacitance only and read with the
-parallel fingers of each device merged. Every other block is simulated from its schematic with junction areas and
-estimated wire loads. The source column calls this the extracted core. Sign-off's own table marks these rows as
-met on the schematic. Its notes list the blocks that were simulated from their schematics, and the SLP core is
-not among them. The core's netlist in that run is the merged extraction. In the core run the core's unmerged
+The core run ended in SIGNOFF OPEN, with its one failure, the kit's recommended rule MIM.gR, on the pending list.
+The filter run ended in SIGNOFF FAIL. Besides the rows of the switches testbench and startup_mismatch, which the
+switch and start-up run replaces, it failed the rows pm_bq_dm_10m and stage_thd_10m, which now stand unmet on the
+pending list, and it missed the stretch row noise_int, which gates nothing. The switch and start-up run met
+every row that it judged. It also ran the stress testbench, changed since the filter run to take its ramp
+snapshots from one paused transient, and its stress figures repeat the filter run's.
+
+In the filter run and in the switch and start-up run the SLP core is its drawn layout, extracted by Magic with
+capacitance only and read with the parallel fingers of each device merged. Every other block is simulated from
+its schematic with junction areas and estimated wire loads. The source column calls this the extracted core.
+Sign-off's own tables mark these rows as judged on the schematic, but their notes list the blocks that were
+simulated from their schematics, and the SLP core is not among them. In the core run the core's unmerged
 extraction is driven alone through Ra and Ca, with VOCM and the bias current from ideal sources.
 
 Unless a row says otherwise, a figure holds at every corner below, in normal mode, with the inputs driven from
@@ -224,10 +347,15 @@ column gives both ends.
      - wcs (high)
 
 The first five corners are locked with the specification. The project adds ss_3v6_m40c, where the outputs rise
-last during a fast supply ramp. The core run covers the five locked corners only. The rows marked "project" in
-the last column are the project's own, and the others are locked with the Grulow specification.
+last during a fast supply ramp. The core run covers the five locked corners only. Rows marked "specification" in
+the last column are locked with the Grulow specification (signoff/grulow.limits.toml). Rows marked "project" are
+the project's own, in signoff/grulow.toml and signoff/slp_core.toml, and every row of the 10 MHz range is among
+them.
 
-.. list-table::
+2.5 MHz range
+~~~~~~~~~~~~~
+
+.. list-table:: RANGE low
    :header-rows: 1
    :widths: 17 25 11 9 18 12 8
 
@@ -241,64 +369,78 @@ the last column are the project's own, and the others are locked with the Grulow
    * - ``f3db``
      - -3 dB frequency, untrimmed
      - 1.9 to 3.2 MHz
-     - 2.447
-     - 2.007 (ss_3v0_125c), 3.021 (ff_3v6_m40c)
+     - 2.448
+     - 2.004 (ss_3v0_125c), 3.019 (ff_3v6_m40c)
      - filter run, extracted core
      - specification
    * - ``f3db_mismatch``
      - -3 dB frequency, 20 samples
      - 1.9 to 3.2 MHz
      -
-     - 2.420 (sample 14), 2.450 (sample 11)
+     - 2.419 (sample 11), 2.445 (sample 4)
      - filter run, extracted core
      - specification
    * - ``f3db_vocm_low``
      - -3 dB frequency, VOCM driven to 1.2 V through 100 ohm
      - 1.9 to 3.2 MHz
-     - 2.446
-     - 2.006 (ss_3v0_125c), 3.018 (ff_3v6_m40c)
+     - 2.477
+     - 2.017 (ss_3v0_125c), 3.061 (ff_3v6_m40c)
      - filter run, extracted core
      - project
    * - ``f3db_vocm_high``
      - -3 dB frequency, VOCM driven to VDD - 1.2 V through 100 ohm
      - 1.9 to 3.2 MHz
-     - 2.447
-     - 2.008 (ss_3v0_125c), 3.019 (ff_3v6_m40c)
+     - 2.453
+     - 2.011 (ss_3v0_125c), 3.023 (ff_3v6_m40c)
      - filter run, extracted core
      - project
    * - ``model_f3db``
      - -3 dB frequency of the model against the transistors, magnitude of the error
      - at most 5 %
-     - 0.52
-     - 0.82 (ss_3v0_125c)
+     - 1.52
+     - 1.95 (ff_3v6_m40c_rhigh_clow)
      - filter run, model against the extracted core
      - specification
+   * - ``bank_f3db_shift``
+     - Shift of the -3 dB frequency by the bank switches, against ideal switches
+     - at most 1 %
+     - 0.49
+     - 0.85 (ss_3v0_m40c)
+     - filter run, model
+     - project
+   * - ``bank_q_shift``
+     - Shift of the pair Q by the bank switches, against ideal switches
+     - at most 2 %
+     - 0.37
+     - 0.64 (ss_3v0_125c)
+     - filter run, model
+     - project
    * - ``f0``
      - Pole-pair frequency of the biquad alone, core inputs to outputs
-     - 2.215 to 3.730 MHz
-     - 2.837
-     - 2.319 (ss_3v0_125c), 3.485 (ff_3v6_m40c)
+     - 2.093 to 3.523 MHz
+     - 2.763
+     - 2.261 (ss_3v0_125c), 3.389 (ff_3v6_m40c)
      - core run, extracted core alone
      - project
    * - ``passband``
      - Gain at 10 kHz from the 50 ohm source
      - -0.1 to 0.1 dB
-     - -0.040
-     - -0.059 (ss_3v0_125c), -0.022 (ff_3v6_m40c_rhigh_clow)
+     - -0.042
+     - -0.060 (ss_3v0_125c), -0.023 (ff_3v6_m40c_rhigh_clow)
      - filter run, extracted core
      - project
    * - ``atten_10m``
      - Attenuation at 10 MHz relative to the passband gain
      - at least 35 dB
-     - 45.9
-     - 38.9 (ff_3v6_m40c)
+     - 46.1
+     - 39.1 (ff_3v6_m40c)
      - filter run, extracted core
      - specification
    * - ``function``
      - Transient, 500 kHz tone against a 10 MHz tone of the same input level
      - at least 35 dB
-     - 46.0
-     - 38.9 (ff_3v6_m40c)
+     - 46.2
+     - 39.2 (ff_3v6_m40c)
      - filter run, extracted core
      - specification
    * - ``function_tt``
@@ -311,29 +453,29 @@ the last column are the project's own, and the others are locked with the Grulow
    * - ``noise_100k``
      - Differential input-referred noise at 100 kHz, source excluded
      - at most 30 nV/rtHz
-     - 22.9
-     - 28.7 (ss_3v0_125c)
+     - 23.0
+     - 28.8 (ss_3v0_125c)
      - filter run, extracted core
      - specification
    * - ``noise_int``
      - Integrated output noise, 10 kHz to 2.5 MHz, tt_3v3_27c only, stretch row
      - at most 50 uV
-     - 49.35
+     - 50.95, unmet
      -
      - filter run, extracted core
      - specification
    * - ``thd``
      - THD of a 1.6 Vppd 200 kHz output, VDD at 3.0 V at every corner
      - at most -60 dBc
-     - -109.8
-     - -104.0 (ff_3v6_m40c at 3.0 V)
+     - -82.5
+     - -71.9 (ss_3v0_m40c and ss_3v6_m40c at 3.0 V)
      - filter run, extracted core
      - specification
    * - ``thd_mismatch``
      - THD as above, 8 samples at 3.0 V
      - at most -60 dBc
      -
-     - -81.6 (sample 7)
+     - -80.4 (sample 5)
      - filter run, extracted core
      - specification
    * - ``thd_level``
@@ -346,133 +488,133 @@ the last column are the project's own, and the others are locked with the Grulow
    * - ``thd_2m_level``
      - Output level of the full-scale 2 MHz run, drive set from the corner's gain at 2 MHz, VDD at 3.0 V
      - at least 1.6 Vppd
-     - 1.649
-     - 1.649 (ss_3v0_125c at 3.0 V)
+     - 1.650
+     - 1.650 (ff_3v6_m40c at 3.0 V)
      - filter run, extracted core
      - project
    * - ``thd_2m``
      - THD of the full-scale 2 MHz run, VDD at 3.0 V
      - at most -60 dBc
-     - -71.8
-     - -68.3 (ss_3v0_125c at 3.0 V)
+     - -71.6
+     - -67.2 (ss_3v0_125c at 3.0 V)
      - filter run, extracted core
      - project
    * - ``stage_thd``
      - THD at the input stage's output (stage_p - stage_n) for a 1.6 Vppd input at 3 MHz
      - at most -60 dBc
-     - -66.3
-     - -65.1 (ss_3v0_125c)
+     - -65.1
+     - -64.1 (ss_3v0_125c)
      - filter run, extracted core
      - project
    * - ``pm_in_dm``
      - Phase margin of ota_in, differential loop
      - at least 55 deg
-     - 76.5
-     - 69.8 (ff_3v6_m40c_rhigh_clow)
+     - 73.4
+     - 69.7 (ff_3v6_m40c)
      - filter run, extracted core
      - specification
    * - ``pm_in_cm``
      - Phase margin of ota_in, common-mode loop
      - at least 55 deg
-     - 126.6
-     - 124.6 (ff_3v6_m40c_rhigh_clow)
+     - 124.7
+     - 122.8 (ff_3v6_m40c_rhigh_clow)
      - filter run, extracted core
      - specification
    * - ``pm_bq_dm``
      - Phase margin of ota_bq, differential loop
      - at least 55 deg
-     - 73.0
-     - 63.9 (ff_3v6_m40c_rhigh_clow)
+     - 67.5
+     - 57.9 (ff_3v6_m40c_rhigh_clow)
      - filter run, extracted core
      - specification
    * - ``pm_bq_cm``
      - Phase margin of ota_bq, common-mode loop
      - at least 55 deg
-     - 63.9
-     - 61.1 (ff_3v6_m40c_rhigh_clow)
+     - 66.6
+     - 64.6 (ff_3v6_m40c_rhigh_clow)
      - filter run, extracted core
      - specification
    * - ``pm_in_dm_test``
      - As pm_in_dm, in test mode
      - at least 55 deg
-     - 79.3
-     - 69.3 (ff_3v6_m40c_rhigh_clow)
+     - 77.7
+     - 69.7 (ff_3v6_m40c_rhigh_clow)
      - filter run, extracted core
      - project
    * - ``pm_in_cm_test``
      - As pm_in_cm, in test mode
      - at least 55 deg
-     - 130.4
-     - 129.2 (ff_3v6_m40c_rhigh_clow)
+     - 128.7
+     - 127.5 (ff_3v6_m40c_rhigh_clow)
      - filter run, extracted core
      - project
    * - ``pm_bq_dm_test``
      - As pm_bq_dm, in test mode
      - at least 55 deg
-     - 70.4
-     - 63.1 (ff_3v6_m40c_rhigh_clow)
+     - 65.6
+     - 56.8 (ff_3v6_m40c_rhigh_clow)
      - filter run, extracted core
      - project
    * - ``pm_bq_cm_test``
      - As pm_bq_cm, in test mode
      - at least 55 deg
-     - 66.3
-     - 63.5 (ff_3v6_m40c_rhigh_clow)
+     - 68.5
+     - 66.3 (ff_3v6_m40c)
      - filter run, extracted core
      - project
    * - ``pm_in_dm_mismatch``
      - As pm_in_dm, 8 samples
      - at least 55 deg
      -
-     - 76.3 (sample 1)
+     - 73.3 (sample 1)
      - filter run, extracted core
      - project
    * - ``pm_in_cm_mismatch``
      - As pm_in_cm, 8 samples
      - at least 55 deg
      -
-     - 126.3 (sample 3)
+     - 124.2 (sample 3)
      - filter run, extracted core
      - project
    * - ``pm_bq_dm_mismatch``
      - As pm_bq_dm, 8 samples
      - at least 55 deg
      -
-     - 72.7 (sample 4)
+     - 66.7 (sample 6)
      - filter run, extracted core
      - project
    * - ``pm_bq_cm_mismatch``
      - As pm_bq_cm, 8 samples
      - at least 55 deg
      -
-     - 62.9 (sample 8)
+     - 66.6 (sample 2)
      - filter run, extracted core
      - project
    * - ``stage2_bq``
      - Second-stage current of ota_bq, one side
      - at least 0.7 mA
      - 1.000
-     - 0.975 (ss_3v0_125c)
+     - 0.976 (ss_3v0_125c)
      - filter run, extracted core
      - project
    * - ``stage2_bq_mismatch``
      - As stage2_bq, 8 samples
      - at least 0.7 mA
      -
-     - 0.965 (sample 8)
+     - 0.969 (sample 3)
      - filter run, extracted core
      - project
    * - ``step_cutoff``
      - Cutoff from the test-mode step against the normal-mode ac cutoff, magnitude of the error
      - at most 8 %
-     - 1.40
-     - 1.47 (ss_3v0_125c)
+     - 1.49
+     - 1.59 (ff_3v6_m40c)
      - filter run, extracted core and extractor
      - specification
    * - ``power``
      - Supply power at 3.3 V, normal mode, no signal, tt_3v3_27c only
      - at most 16 mW
-     - 15.35
+     - 15.45
      -
      - filter run, extracted core
      - specification
@@ -480,26 +622,317 @@ the last column are the project's own, and the others are locked with the Grulow
      - As power, 8 samples
      - at most 16 mW
      -
-     - 15.42 (sample 2)
+     - 15.80 (sample 6)
      - filter run, extracted core
      - project
    * - ``startup``
-     - Time from the end of the supply ramp to settled outputs, worst of three starts
+     - Time from the end of the supply ramp to outputs settled within 1 mV, worst of three starts
      - at most 20 us
-     - 0.41
-     - 0.53 (ss_3v0_125c)
-     - filter run, extracted core
+     - 0.93
+     - 1.41 (ss_3v0_m40c)
+     - switch and start-up run, extracted core
      - specification
    * - ``startup_mismatch``
      - As startup, 8 samples
      - at most 20 us
      -
-     - 0.49 (sample 6)
+     - 0.96 (sample 3)
+     - switch and start-up run, extracted core
+     - project
+   * - ``ron_cf_bank``
+     - On-resistance of the Cf bank switch at the summing node's level
+     - at most 26 ohm
+     - 13.6
+     - 25.7 (ss_3v0_m40c)
+     - switch and start-up run, schematic switches
+     - project
+   * - ``ron_ca_bank``
+     - On-resistance of the Ca bank switch at the passive node's level
+     - at most 17 ohm
+     - 8.3
+     - 15.6 (ss_3v0_m40c)
+     - switch and start-up run, schematic switches
+     - project
+   * - ``ron_ci_bank``
+     - On-resistance of the Ci bank switch at the level of ota_bq's inputs
+     - at most 10.5 ohm
+     - 5.4
+     - 10.3 (ss_3v0_m40c)
+     - switch and start-up run, schematic switches
+     - project
+   * - ``ron_cx_bank``
+     - On-resistance of the Cx bank switch at the level of e1
+     - at most 13 ohm
+     - 6.8
+     - 12.9 (ss_3v0_m40c)
+     - switch and start-up run, schematic switches
+     - project
+
+10 MHz range
+~~~~~~~~~~~~
+
+.. list-table:: RANGE high
+   :header-rows: 1
+   :widths: 17 25 11 9 18 12 8
+
+   * - Row
+     - Condition
+     - Limit
+     - Typical
+     - Worst (corner)
+     - Source
+     - Set by
+   * - ``f3db_10m``
+     - -3 dB frequency, untrimmed
+     - 7.6 to 12.8 MHz
+     - 9.851
+     - 8.075 (ss_3v0_m40c), 12.166 (ff_3v6_m40c)
      - filter run, extracted core
      - project
+   * - ``f3db_10m_mismatch``
+     - -3 dB frequency, 20 samples
+     - 7.6 to 12.8 MHz
+     -
+     - 9.739 (sample 11), 9.836 (sample 4)
+     - filter run, extracted core
+     - project
+   * - ``f3db_vocm_low_10m``
+     - -3 dB frequency, VOCM driven to 1.2 V through 100 ohm
+     - 7.6 to 12.8 MHz
+     - 9.785
+     - 8.042 (ss_3v0_m40c), 12.072 (ff_3v6_m40c)
+     - filter run, extracted core
+     - project
+   * - ``f3db_vocm_high_10m``
+     - -3 dB frequency, VOCM driven to VDD - 1.2 V through 100 ohm
+     - 7.6 to 12.8 MHz
+     - 9.832
+     - 8.073 (ss_3v6_m40c), 12.136 (ff_3v6_m40c)
+     - filter run, extracted core
+     - project
+   * - ``model_f3db_10m``
+     - -3 dB frequency of the model against the transistors, magnitude of the error
+     - at most 5 %
+     - 0.12
+     - 0.92 (ff_3v6_m40c_rhigh_clow)
+     - filter run, model against the extracted core
+     - project
+   * - ``f0_10m``
+     - Pole-pair frequency of the biquad alone, core inputs to outputs
+     - 7.804 to 13.142 MHz
+     - 9.851
+     - 8.033 (ss_3v0_125c), 12.057 (ff_3v6_m40c)
+     - core run, extracted core alone
+     - project
+   * - ``passband_10m``
+     - Gain at 40 kHz from the 50 ohm source
+     - -0.1 to 0.1 dB
+     - -0.032
+     - -0.049 (ss_3v0_125c), -0.015 (ff_3v6_m40c_rhigh_clow)
+     - filter run, extracted core
+     - project
+   * - ``peak_10m``
+     - Largest gain below the -3 dB frequency above the gain at 40 kHz
+     - at most 1 dB
+     - 0.85
+     - 0.94 (ff_3v6_m40c)
+     - filter run, extracted core
+     - project
+   * - ``atten_40m``
+     - Attenuation at 40 MHz relative to the passband gain
+     - at least 35 dB
+     - 48.6
+     - 41.2 (ff_3v6_m40c)
+     - filter run, extracted core
+     - project
+   * - ``noise_400k``
+     - Differential input-referred noise at 400 kHz, source excluded
+     - at most 30 nV/rtHz
+     - 20.8
+     - 25.7 (ss_3v0_125c)
+     - filter run, extracted core
+     - project
+   * - ``thd_800k``
+     - THD of a 1.6 Vppd 800 kHz output, VDD at 3.0 V at every corner
+     - at most -60 dBc
+     - -101.9
+     - -92.3 (ss_3v0_125c at 3.0 V)
+     - filter run, extracted core
+     - project
+   * - ``thd_800k_level``
+     - Output level of the 800 kHz THD run, VDD at 3.0 V
+     - at least 1.6 Vppd
+     - 1.657
+     - 1.656 (ss_3v0_125c at 3.0 V)
+     - filter run, extracted core
+     - project
+   * - ``stage_thd_10m``
+     - THD at the input stage's output for a 1.6 Vppd input at 12 MHz
+     - at most -60 dBc
+     - -54.7, unmet
+     - -53.8 (ss_3v0_125c), unmet at every corner
+     - filter run, extracted core
+     - project
+   * - ``pm_in_dm_10m``
+     - Phase margin of ota_in, differential loop
+     - at least 55 deg
+     - 93.7
+     - 91.3 (ff_3v6_m40c)
+     - filter run, extracted core
+     - project
+   * - ``pm_in_cm_10m``
+     - Phase margin of ota_in, common-mode loop
+     - at least 55 deg
+     - 126.8
+     - 125.6 (ff_3v6_m40c)
+     - filter run, extracted core
+     - project
+   * - ``pm_bq_dm_10m``
+     - Phase margin of ota_bq, differential loop
+     - at least 55 deg
+     - 62.1
+     - 52.3 (ff_3v6_m40c_rhigh_clow), 53.1 (ss_3v6_m40c), 53.8 (ss_3v0_m40c), unmet
+     - filter run, extracted core
+     - project
+   * - ``pm_bq_cm_10m``
+     - Phase margin of ota_bq, common-mode loop
+     - at least 55 deg
+     - 60.1
+     - 58.5 (ff_3v6_m40c_rhigh_clow)
+     - filter run, extracted core
+     - project
+   * - ``pm_in_dm_test_10m``
+     - As pm_in_dm_10m, in test mode
+     - at least 55 deg
+     - 93.8
+     - 72.0 (ss_3v6_m40c)
+     - filter run, extracted core
+     - project
+   * - ``pm_in_cm_test_10m``
+     - As pm_in_cm_10m, in test mode
+     - at least 55 deg
+     - 128.6
+     - 127.7 (ff_3v6_m40c)
+     - filter run, extracted core
+     - project
+   * - ``pm_bq_dm_test_10m``
+     - As pm_bq_dm_10m, in test mode
+     - at least 55 deg
+     - 64.1
+     - 55.5 (ff_3v6_m40c_rhigh_clow)
+     - filter run, extracted core
+     - project
+   * - ``pm_bq_cm_test_10m``
+     - As pm_bq_cm_10m, in test mode
+     - at least 55 deg
+     - 65.1
+     - 63.2 (ff_3v6_m40c)
+     - filter run, extracted core
+     - project
+   * - ``step_cutoff_10m``
+     - Cutoff from the test-mode step against the normal-mode ac cutoff, 10 ns STEP edge, magnitude of the
+       error
+     - at most 8 %
+     - 0.44
+     - 0.70 (ff_3v6_m40c_rhigh_clow)
+     - filter run, extracted core and extractor
+     - project
+   * - ``power_10m``
+     - Supply power at 3.3 V, normal mode, no signal, tt_3v3_27c only
+     - at most 32 mW
+     - 29.76
+     -
+     - filter run, extracted core
+     - project
+   * - ``startup_10m``
+     - As startup, powered up with RANGE high
+     - at most 20 us
+     - 0.44
+     - 0.56 (ss_3v0_m40c)
+     - switch and start-up run, extracted core
+     - project
+
+Switches, range changes and stress
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: Both ranges
+   :header-rows: 1
+   :widths: 17 25 11 9 18 12 8
+
+   * - Row
+     - Condition
+     - Limit
+     - Typical
+     - Worst (corner)
+     - Source
+     - Set by
+   * - ``range_change``
+     - Time from each RANGE edge until both outputs, differential and common mode, stay within 1 mV of their
+       final values, two edges in normal mode and two in test mode
+     - at most 20 us
+     - 1.59
+     - 1.82 (ss_3v0_m40c)
+     - filter run, extracted core
+     - project
+   * - ``range_rg_normal``, ``range_rg_test``
+     - RG edges for the two RANGE edges in normal mode, and for the two in test mode
+     - 2 each
+     - 2, 2
+     - 2, 2 at every corner
+     - filter run, schematic mode decoder
+     - project
+   * - ``range_tm``
+     - TM edges for the one TEST edge among the four RANGE edges
+     - 1
+     - 1
+     - 1 at every corner
+     - filter run, schematic mode decoder
+     - project
+   * - ``range_vddl``
+     - Dip of VDDL at the RANGE edges
+     - at most 300 mV
+     - 101.8
+     - 158.2 (ff_3v6_m40c_rhigh_clow)
+     - filter run, schematic mode decoder
+     - project
+   * - ``ron_sin``, ``ron_sfb``
+     - On-resistance of Sin and of Sfb, normal mode, RANGE low, at the summing node's level
+     - at most 60 ohm
+     - 27.2
+     - 51.5 (ss_3v0_m40c)
+     - switch and start-up run, schematic switches
+     - project
+   * - ``ron_sstep``
+     - On-resistance of Sstep, test mode, RANGE low, at the summing node's level
+     - at most 60 ohm
+     - 19.7
+     - 38.7 (ss_3v0_125c)
+     - switch and start-up run, schematic switches
+     - project
+   * - ``ron_sout``
+     - On-resistance of Sout, test mode, RANGE low, at the level of OUTP
+     - at most 200 ohm
+     - 27.6
+     - 47.8 (ss_3v0_125c)
+     - switch and start-up run, schematic switches
+     - project
+   * - ``level_summing``
+     - Summing nodes against VOCM in the switches testbench, normal mode, RANGE low
+     - at most 100 mV
+     - 2.7
+     - 4.5 (ss_3v0_125c)
+     - switch and start-up run, extracted core
+     - project
+   * - ``level_tm``, ``level_tmb``
+     - TM and TMB against their rails (VSS or VDDL) in the switches testbench, both modes
+     - at most 100 mV
+     - below 0.001
+     - 0.0002 (tt_3v3_27c) and 0.0006 (ss_3v0_125c)
+     - switch and start-up run, schematic mode decoder
+     - project
    * - ``stress``
-     - Largest abs(VGS), abs(VGD) or abs(VDS) of any MOS, at both modes' operating points and during a 1 us
-       supply ramp
+     - Largest abs(VGS), abs(VGD) or abs(VDS) of any MOS in either range, at both modes' operating points and
+       during a 1 us supply ramp
      - at most 3.3 V
      - 2.97
      - 3.24 (ff_3v6_m40c, ff_3v6_m40c_rhigh_clow, ss_3v6_m40c)
@@ -508,7 +941,7 @@ the last column are the project's own, and the others are locked with the Grulow
    * - ``stress_125c``
      - As stress, every corner at 125 C
      - at most 3.3 V
-     - 2.97
+     - 3.00
      - 3.24 (ff_3v6_m40c, ff_3v6_m40c_rhigh_clow, ss_3v6_m40c at 125 C)
      - filter run, extracted core
      - project
@@ -519,41 +952,6 @@ the last column are the project's own, and the others are locked with the Grulow
      - 0
      - filter run, every netlist
      - project
-   * - ``ron_sin``, ``ron_sfb``
-     - On-resistance of Sin and of Sfb, normal mode, at the summing node's level
-     - at most 60 ohm
-     - 27.2
-     - 51.5 (ss_3v0_m40c)
-     - filter run, schematic switches
-     - project
-   * - ``ron_sstep``
-     - On-resistance of Sstep, test mode, at the summing node's level
-     - at most 60 ohm
-     - 19.8
-     - 38.9 (ss_3v0_125c)
-     - filter run, schematic switches
-     - project
-   * - ``ron_sout``
-     - On-resistance of Sout, test mode, at the level of OUTP
-     - at most 200 ohm
-     - 27.7
-     - 48.0 (ss_3v0_125c)
-     - filter run, schematic switches
-     - project
-   * - ``level_summing``
-     - Summing nodes against VOCM in the switches testbench, normal mode
-     - at most 100 mV
-     - 2.7
-     - 4.5 (ss_3v0_125c)
-     - filter run, extracted core
-     - project
-   * - ``level_tm``, ``level_tmb``
-     - TM and TMB against their rails (VSS or VDDL) in the switches testbench, both modes
-     - at most 100 mV
-     - below 0.001
-     - 0.0001 and 0.0004 (ss_3v6_m40c)
-     - filter run, schematic mode decoder
-     - project
    * - ``antenna``
      - Violations of the kit's KLayout antenna deck on the drawn core
      - none
@@ -562,60 +960,110 @@ the last column are the project's own, and the others are locked with the Grulow
      - core run, drawn core
      - project
 
-Every row is met. The stretch row noise_int, which gates nothing, reads 49.35 uV against its 50 uV limit and
-has left the pending list (Design failures, section Fifth attempt: the placement constrained and adopted). The
-window of the f0 row is the cutoff window scaled by 1.166, the ratio of the biquad's own pair to the cutoff on the
-schematic at tt_3v3_27c (2.852 against 2.446 MHz).
+Unmet rows
+~~~~~~~~~~
 
-The rows of the thd testbench run at 3.0 V at every process and temperature, so at ss_3v6_m40c they repeat
-ss_3v0_m40c. For its 2 MHz point the thd testbench first takes the filter's gain at 2 MHz in a one-point ac run
-at the corner and sets the drive for a 1.65 Vppd output. The stage testbench runs at the corner's own supply,
-and the input stage's output reads 1.12 Vppd there at tt_3v3_27c. The level rows check that the switches
-testbench measures the on-resistance at the levels that the filter gives the switches. Supply power includes the
-20 uA that the testbench's IREF source draws from VDD, and 15.35 mW is 4.65 mA at 3.3 V. The passband row is
-judged at the corners only. Over the 20 samples of the f3db_mismatch run, the same ac testbench read a passband
-gain of -0.084 to 0.011 dB, inside that row's window.
+Four items are unmet and stand on the pending list (signoff/pending):
 
-In the filter run, the operating points of the ac, noise, thd, stage, step, func, stress, switches and overdrive
-testbenches were found only by ngspice's transient fallback. Sign-off notes each of these, because a node may
-then float or be unsettled.
+- pm_bq_dm_10m, ota_bq's differential margin in the 10 MHz range, reads 52.3 deg at ff_3v6_m40c_rhigh_clow,
+  53.1 deg at ss_3v6_m40c and 53.8 deg at ss_3v0_m40c against 55 deg (filter run, extracted core). The other
+  corners read 59.4 to 66.9 deg, and the same loop in test mode meets its row by 0.5 deg. Three recorded
+  attempts reached 54.9 deg at best, and the wiring around the core's array costs about 5.4 deg at a crossover
+  near 100 MHz (Design failures, section ota_bq's differential margin in the 10 MHz range).
+- stage_thd_10m, the distortion at the input stage's output for a full-scale 12 MHz input in the 10 MHz range,
+  reads -53.8 dBc at ss_3v0_125c and -54.7 to -59.5 dBc at the other corners against -60 dBc (filter run,
+  extracted core). By the model ota_in's gain-bandwidth in that range is 82 MHz at ss_3v0_125c, 6.8 times the
+  tone, against 15 times the tone for the 2.5 MHz range's stage_thd row. No attempt has been recorded yet.
+- noise_int, the stretch row, reads 50.95 uV at tt_3v3_27c against 50 uV (filter run, extracted core). It gates
+  nothing. The filter run of the revision before the 10 MHz range read 49.35 uV, and the cause of the rise has
+  not been traced.
+- MIM.gR, the kit's recommended total of MIM for a chip, is exceeded by the drawn core alone (core run, section
+  Layout).
+
+Notes on the rows
+~~~~~~~~~~~~~~~~~
+
+The window of the f0 row is the cutoff window scaled by 1.101, and that of f0_10m the 10 MHz range's window
+scaled by 1.027, the ratios of the biquad's own pair to the cutoff on the schematic at tt_3v3_27c that
+signoff/slp_core.toml records (2.658 against 2.414 MHz, and 10.114 against 9.85 MHz). The rows of the thd
+testbench run at 3.0 V at every process and temperature, so at ss_3v6_m40c they repeat ss_3v0_m40c. For its
+2 MHz point the thd testbench first takes the filter's gain at 2 MHz in a one-point ac run at the corner and sets
+the drive for a 1.65 Vppd output. Its 800 kHz point in the 10 MHz range uses the 200 kHz point's drive. The stage
+testbench runs at the corner's own supply, and the input stage's output reads 1.14 Vppd at 3 MHz and 1.16 Vppd at
+12 MHz at tt_3v3_27c (filter run, extracted core).
+
+In the filter run THD at 200 kHz reads -82.5 dBc at tt_3v3_27c and -71.9 dBc at its worst corner,
+ss_3v0_m40c (extracted core). The filter run of the revision before the 10 MHz range read -109.8 dBc at
+tt_3v3_27c and -104.0 dBc at its worst corner, ff_3v6_m40c. The change has not been traced, and the row keeps a
+margin of 11.9 dB.
+
+Supply power includes the 20 uA that the testbench's IREF source draws from VDD. 15.45 mW is 4.68 mA and
+29.76 mW is 9.02 mA at 3.3 V, and ota_in's second stage carries 0.706 mA a side in the 2.5 MHz range and
+1.375 mA in the 10 MHz range (filter run, power testbench, tt_3v3_27c). The passband rows are judged at the
+corners only. Over the 20 samples of the mismatch runs, the same ac testbench read a passband gain of -0.091 to
+0.026 dB in the 2.5 MHz range and -0.081 to 0.036 dB in the 10 MHz range, inside the rows' windows (filter run,
+extracted core).
+
+The level rows check that the switches testbench measures the on-resistance at the levels that the filter gives
+the switches. The bank switches are measured with RANGE low and the gate drive of RG and RGB at the operating
+point. The same testbench measures each hold switch closed in the 10 MHz range at its bank's other terminal,
+where it reads 541 ohm at tt_3v3_27c and 301 to 1027 ohm over the corners (switch and start-up run, schematic
+switches).
+
+In the filter run, the operating points of every testbench were found by ngspice's transient from the supplies
+switched on, because each testbench skips its iteration, gmin stepping and source stepping, which fail on the
+whole filter with the banks in (Design failures, section Operating points that took minutes on the extracted
+core). Sign-off notes each such testbench, because a node may then float or be unsettled.
 
 Passband shape and group delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ac testbench of the filter run records the differential gain and the group delay from 10 kHz to 100 MHz at
-100 points a decade, on the whole filter with the extracted core. At tt_3v3_27c the record gives the figures
-below, with the gain relative to its value at 10 kHz and interpolated in log frequency between the points.
+100 points a decade in each range, on the whole filter with the extracted core. At tt_3v3_27c the records give
+the figures below, with the gain relative to its value at the passband row's frequency (10 kHz and 40 kHz) and
+interpolated in log frequency between the points.
 
 .. list-table:: Passband at tt_3v3_27c (filter run, ac testbench, extracted core)
    :header-rows: 1
-   :widths: 60 40
+   :widths: 50 25 25
 
    * - Figure
-     - Value
+     - 2.5 MHz range
+     - 10 MHz range
    * - -3 dB frequency (f3db)
-     - 2.447 MHz
-   * - Gain at 0.5 f3db (1.22 MHz)
-     - +0.06 dB
-   * - Gain at 0.8 f3db (1.96 MHz)
-     - -0.63 dB
-   * - Gain at 0.9 f3db (2.20 MHz)
-     - -1.56 dB
-   * - Largest rise above the 10 kHz gain below f3db
-     - 0.063 dB at 1.23 MHz
-   * - Attenuation at 3.125 f3db (7.65 MHz)
-     - 37.0 dB
-   * - Group delay at 10 kHz and at 0.5 f3db
-     - 168.0 ns and 193.8 ns
-   * - Variation of the group delay from 10 kHz to 0.5 f3db
-     - 25.8 ns, rising throughout
+     - 2.448 MHz
+     - 9.851 MHz
+   * - Gain at 0.5 f3db
+     - +0.17 dB
+     - +0.65 dB
+   * - Gain at 0.8 f3db
+     - -0.47 dB
+     - +0.23 dB
+   * - Gain at 0.9 f3db
+     - -1.46 dB
+     - -1.05 dB
+   * - Largest rise above the passband gain below f3db
+     - 0.18 dB at 1.38 MHz
+     - 0.85 dB at 6.31 MHz
+   * - Attenuation at 3.125 f3db
+     - 37.2 dB
+     - 39.5 dB
+   * - Group delay at 10 kHz (40 kHz) and at 0.5 f3db
+     - 167.6 ns and 196.2 ns
+     - 44.1 ns and 54.8 ns
+   * - Rise of the group delay from 10 kHz (40 kHz) to 0.5 f3db
+     - 28.6 ns
+     - 10.7 ns
    * - Group delay at f3db
-     - 226.8 ns
+     - 228.6 ns
+     - 61.7 ns
 
-Over the six corners of the filter run, the gain at 0.9 f3db lies within -1.55 to -1.62 dB, the largest rise
-below f3db within 0.014 to 0.090 dB and the attenuation at 3.125 f3db within 36.6 to 37.1 dB. The delay's
-variation up to 0.5 f3db scales with the inverse of the cutoff, from 21.6 ns at ff_3v6_m40c to 30.8 ns at
-ss_3v0_125c.
+Over the six corners of the filter run, in the 2.5 MHz range the gain at 0.9 f3db lies within -1.45 to
+-1.54 dB, the largest rise below f3db within 0.10 to 0.21 dB and the attenuation at 3.125 f3db within 36.9 to
+37.4 dB. In the 10 MHz range the same figures lie within -1.01 to -1.23 dB, 0.57 to 0.94 dB and 38.5 to 39.9 dB.
+The group delay rises throughout the band up to 0.5 f3db in both ranges, and its rise scales with the inverse of
+the cutoff, from 23.7 ns (ff_3v6_m40c) to 34.5 ns (ss_3v0_125c) in the 2.5 MHz range and from 9.1 ns to 12.8 ns
+at the same corners in the 10 MHz range.
 
 Filter model
 ------------
@@ -633,83 +1081,151 @@ equations (C.-W. Pei, "Macromodeling and Demonstration of the LT6600 Amplifier a
 equations A.1 to A.4) with R4 = Rb, R5 = Rfb, R6 = Rq, C3 = Cx, C4 = Ci and K = -1. With ideal OTAs the model
 gives exactly those equations, and the tests in tests/test_model.py hold it to them. The switches Sin and Sfb add
 their on-resistance to Rin and Rf, and the wiring capacitance of each level (the extracted core's among it) is
-lumped at the nodes that it touches.
+lumped at the nodes that it touches. In the 2.5 MHz range each bank enters in series with its bank switch's
+on-resistance, and in the 10 MHz range the banks are left out.
 
-Every parameter comes from runs at the same corner, by the model bench of the filter run (python/grulow/
-model_bench.py, a command bench of signoff/grulow.toml):
+Every parameter comes from runs at the same corner and in the same range, by the model bench of the filter run
+(python/grulow/model_bench.py, a command bench of signoff/grulow.toml):
 
 - Each OTA's gain is taken from its gates to its outputs in its place in the filter, with the loop broken at its
   gates as in the loops bench. A0 is the gain at 10 Hz, and the two poles are fitted to the magnitude and phase
-  of the measured gain at 2.5 MHz, where the filter's poles sit (Design failures, section Model's second pole
-  taken at the crossover). The unity-gain frequency is where the measured gain crosses one.
+  of the measured gain at 2.5 MHz in the 2.5 MHz range and at 10 MHz in the 10 MHz range, where the filter's
+  poles sit (Design failures, section Model's second pole taken at the crossover). The unity-gain frequency is
+  where the measured gain crosses one.
 - Each OTA's input-referred noise density is the noise power of its own devices at its output, from a .noise run,
   over the gain from a differential source at its gates.
 - Every rppd, cap_cmim and cparasitic geometry in the netlists that sign-off supplies is measured at the corner
   in a run of one instance of each, and the capacitors of the extraction are taken as written. The switches'
-  on-resistance is measured at the summing nodes' level, with the gate drive of the operating point.
+  on-resistance, the bank switches' among it, is measured at the level of the node that each one serves, with
+  the gate drive of the operating point.
 - The same command runs the whole filter's ac and .noise on the same netlists for the transistors' figures.
 
-.. list-table:: Model against transistors (filter run, model bench; transistors with the extracted core)
+The integrated noise runs from 10 kHz to 2.5 MHz in the 2.5 MHz range and from 40 kHz to 10 MHz in the
+10 MHz range, and the spot noise is taken at 100 kHz and at 400 kHz.
+
+.. list-table:: Model against transistors, 2.5 MHz range (filter run, model bench; transistors with the extracted core)
    :header-rows: 1
 
    * - Corner
      - f3db model (MHz)
      - f3db transistors (MHz)
-     - Error (%)
+     - Model error (%)
      - f3db, ideal OTAs (MHz)
      - Noise at 100 kHz, model / transistors (nV/rtHz)
      - Integrated noise, model / transistors (uV)
    * - tt_3v3_27c
-     - 2.434
-     - 2.447
-     - 0.52
-     - 2.397
-     - 23.0 / 22.9
-     - 51.0 / 49.4
+     - 2.485
+     - 2.448
+     - +1.52
+     - 2.452
+     - 23.0 / 23.0
+     - 51.4 / 51.0
    * - ss_3v0_125c
-     - 1.990
-     - 2.007
-     - 0.82
-     - 1.959
-     - 28.8 / 28.7
-     - 67.0 / 65.6
+     - 2.024
+     - 2.004
+     - +0.97
+     - 1.997
+     - 28.8 / 28.8
+     - 67.3 / 67.4
    * - ss_3v0_m40c
-     - 2.013
-     - 2.023
-     - 0.45
-     - 2.000
-     - 20.5 / 20.4
-     - 45.5 / 44.5
+     - 2.049
+     - 2.020
+     - +1.42
+     - 2.038
+     - 20.5 / 20.5
+     - 45.8 / 45.6
    * - ff_3v6_m40c
-     - 3.010
-     - 3.021
-     - 0.36
-     - 2.957
+     - 3.078
+     - 3.019
+     - +1.95
+     - 3.030
      - 18.9 / 18.8
-     - 38.4 / 36.9
+     - 38.6 / 38.0
    * - ff_3v6_m40c_rhigh_clow
-     - 2.475
-     - 2.484
-     - 0.37
-     - 2.451
-     - 20.1 / 20.0
-     - 43.5 / 42.0
+     - 2.534
+     - 2.486
+     - +1.95
+     - 2.513
+     - 20.1 / 20.1
+     - 43.9 / 43.4
    * - ss_3v6_m40c
-     - 2.017
-     - 2.026
-     - 0.43
-     - 2.005
+     - 2.062
+     - 2.032
+     - +1.49
+     - 2.052
      - 20.4 / 20.4
-     - 45.3 / 44.4
+     - 45.7 / 45.5
 
-The model places the -3 dB frequency 0.36 to 0.82 % below the transistors', its noise at 100 kHz within 0.3 %
-of theirs and its integrated noise 2.1 to 4.1 % above. The OTAs raise the cutoff by 0.6 to 1.8 % over ideal
-amplifiers. They pull the input stage's real pole down by 2.9 to 4.8 % and the biquad's pair down by 0.4 to
-1.0 %, and they raise the pair's Q from 1.14 to 1.17 to 1.20, which lifts the response near the cutoff. The
-passive pole moves by less than 0.1 %. The model bench gives the two real poles in rising order. With ideal
-OTAs the lower one is exactly the input stage's, Rf with Sfb against Cf, and the table names them so.
+.. list-table:: Model against transistors, 10 MHz range (filter run, model bench; transistors with the extracted core)
+   :header-rows: 1
 
-.. list-table:: Poles of the model (filter run, model bench, MHz)
+   * - Corner
+     - f3db model (MHz)
+     - f3db transistors (MHz)
+     - Model error (%)
+     - f3db, ideal OTAs (MHz)
+     - Noise at 400 kHz, model / transistors (nV/rtHz)
+     - Integrated noise, model / transistors (uV)
+   * - tt_3v3_27c
+     - 9.862
+     - 9.851
+     - +0.12
+     - 9.675
+     - 20.9 / 20.8
+     - 102.2 / 101.2
+   * - ss_3v0_125c
+     - 8.050
+     - 8.097
+     - -0.59
+     - 7.915
+     - 25.8 / 25.7
+     - 130.2 / 130.4
+   * - ss_3v0_m40c
+     - 8.127
+     - 8.075
+     - +0.64
+     - 8.076
+     - 18.9 / 18.8
+     - 89.3 / 88.7
+   * - ff_3v6_m40c
+     - 12.238
+     - 12.166
+     - +0.59
+     - 11.927
+     - 17.3 / 17.2
+     - 77.8 / 76.5
+   * - ff_3v6_m40c_rhigh_clow
+     - 10.020
+     - 9.928
+     - +0.92
+     - 9.891
+     - 18.6 / 18.5
+     - 87.9 / 86.7
+   * - ss_3v6_m40c
+     - 8.139
+     - 8.082
+     - +0.70
+     - 8.092
+     - 18.8 / 18.7
+     - 89.0 / 88.3
+
+In the 2.5 MHz range the model places the -3 dB frequency 0.97 to 1.95 % above the transistors', its noise at
+100 kHz within 0.3 % of theirs and its integrated noise within -0.1 to +1.6 %. In the 10 MHz range it places the
+cutoff 0.59 % below the transistors' at ss_3v0_125c and 0.12 to 0.92 % above at the other corners, its noise at
+400 kHz within 0.5 % and its integrated noise within -0.1 to +1.7 %. The filter run of the revision before the
+10 MHz range placed the cutoff 0.36 to 0.82 % below the transistors'.
+
+The OTAs raise the cutoff over ideal amplifiers by 0.5 to 1.6 % in the 2.5 MHz range and by 0.6 to 2.6 % in the
+10 MHz range. They pull the input stage's real pole down by 3.0 to 4.9 % and 7.8 to 12.0 %, and the biquad's
+pair down by 0.5 to 1.1 % and 0.6 to 1.6 %. The pair's Q of 1.16 to 1.17 with ideal OTAs becomes 1.19 to 1.22 in
+the 2.5 MHz range, and 1.20 to 1.21 becomes 1.27 to 1.33 in the 10 MHz range, which lifts the response near the
+cutoff. The passive pole moves by 0.1 % at most in the 2.5 MHz range and by 0.6 % at most in the 10 MHz range.
+The model bench gives the two real poles in rising order. With ideal OTAs the lower one is the input stage's, Rf
+with Sfb against Cf, and the tables name them so. In the 10 MHz range the two lie within 2.6 % of each other with
+ideal OTAs, so the names there are less certain. The bank switches move the 2.5 MHz range's cutoff by 0.25 to
+0.85 % and its pair Q by 0.19 to 0.64 % against ideal switches (rows bank_f3db_shift and bank_q_shift).
+
+.. list-table:: Poles of the model, 2.5 MHz range (filter run, model bench, MHz)
    :header-rows: 1
 
    * - Corner
@@ -718,100 +1234,165 @@ OTAs the lower one is exactly the input stage's, Rf with Sfb against Cf, and the
      - Pair, ideal / OTAs
      - Pair Q, ideal / OTAs
    * - tt_3v3_27c
-     - 3.007 / 2.889
-     - 3.079 / 3.080
-     - 2.409 / 2.394
-     - 1.14 / 1.19
+     - 3.100 / 2.976
+     - 3.160 / 3.162
+     - 2.407 / 2.389
+     - 1.16 / 1.21
    * - ss_3v0_125c
-     - 2.422 / 2.306
-     - 2.525 / 2.526
-     - 1.980 / 1.961
-     - 1.14 / 1.20
+     - 2.492 / 2.370
+     - 2.582 / 2.583
+     - 1.975 / 1.953
+     - 1.16 / 1.22
    * - ss_3v0_m40c
-     - 2.489 / 2.409
-     - 2.575 / 2.575
-     - 2.016 / 2.003
-     - 1.14 / 1.17
+     - 2.560 / 2.476
+     - 2.632 / 2.632
+     - 2.010 / 1.996
+     - 1.16 / 1.19
    * - ff_3v6_m40c
-     - 3.754 / 3.628
-     - 3.790 / 3.793
-     - 2.957 / 2.945
-     - 1.14 / 1.19
+     - 3.875 / 3.742
+     - 3.896 / 3.899
+     - 2.958 / 2.943
+     - 1.17 / 1.22
    * - ff_3v6_m40c_rhigh_clow
-     - 3.086 / 2.997
-     - 3.145 / 3.145
-     - 2.459 / 2.447
-     - 1.14 / 1.17
+     - 3.187 / 3.092
+     - 3.235 / 3.236
+     - 2.460 / 2.446
+     - 1.17 / 1.20
    * - ss_3v6_m40c
-     - 2.517 / 2.437
-     - 2.575 / 2.575
-     - 2.016 / 2.003
-     - 1.14 / 1.17
+     - 2.596 / 2.512
+     - 2.646 / 2.646
+     - 2.015 / 2.001
+     - 1.16 / 1.19
+
+.. list-table:: Poles of the model, 10 MHz range (filter run, model bench, MHz)
+   :header-rows: 1
+
+   * - Corner
+     - Input-stage pole, ideal / OTAs
+     - Passive pole, ideal / OTAs
+     - Pair, ideal / OTAs
+     - Pair Q, ideal / OTAs
+   * - tt_3v3_27c
+     - 12.573 / 11.271
+     - 12.650 / 12.690
+     - 9.126 / 9.031
+     - 1.20 / 1.32
+   * - ss_3v0_125c
+     - 10.129 / 8.913
+     - 10.392 / 10.421
+     - 7.511 / 7.388
+     - 1.20 / 1.33
+   * - ss_3v0_m40c
+     - 10.408 / 9.551
+     - 10.595 / 10.605
+     - 7.647 / 7.562
+     - 1.20 / 1.27
+   * - ff_3v6_m40c
+     - 15.539 / 14.252
+     - 15.696 / 15.601
+     - 11.189 / 11.117
+     - 1.21 / 1.33
+   * - ff_3v6_m40c_rhigh_clow
+     - 12.895 / 11.895
+     - 12.903 / 12.919
+     - 9.302 / 9.227
+     - 1.21 / 1.29
+   * - ss_3v6_m40c
+     - 10.523 / 9.663
+     - 10.595 / 10.604
+     - 7.647 / 7.564
+     - 1.20 / 1.27
 
 .. list-table:: OTA parameters in the model (filter run, model bench)
    :header-rows: 1
 
-   * - Corner
-     - ota_in A0 (dB), unity (MHz), GBW (MHz), second pole (MHz), noise at 100 kHz (nV/rtHz)
-     - ota_bq A0 (dB), unity (MHz), GBW (MHz), second pole (MHz), noise at 100 kHz (nV/rtHz)
-   * - tt_3v3_27c
-     - 61.1, 62.6, 67.2, 28.5, 4.73
-     - 72.0, 49.0, 333.4, 2.36, 5.08
-   * - ss_3v0_125c
-     - 59.3, 41.9, 45.6, 31.7, 6.14
-     - 70.1, 35.0, 214.8, 2.14, 6.66
-   * - ff_3v6_m40c
-     - 61.9, 83.7, 93.9, 27.0, 3.77
-     - 72.8, 61.5, 464.6, 2.56, 4.02
+   * - Corner and range
+     - ota_in A0 (dB), unity (MHz), GBW (MHz), second pole (MHz), noise (nV/rtHz)
+     - ota_bq A0 (dB), unity (MHz), GBW (MHz), second pole (MHz), noise (nV/rtHz)
+   * - tt_3v3_27c, 2.5 MHz
+     - 61.1, 60.5, 67.2, 27.7, 4.73
+     - 70.5, 49.4, 322.1, 2.48, 5.10
+   * - ss_3v0_125c, 2.5 MHz
+     - 59.3, 41.1, 45.7, 30.4, 6.14
+     - 68.6, 35.9, 207.0, 2.26, 6.68
+   * - ff_3v6_m40c, 2.5 MHz
+     - 61.9, 80.2, 93.8, 26.0, 3.77
+     - 71.4, 61.3, 449.2, 2.69, 4.03
+   * - tt_3v3_27c, 10 MHz
+     - 64.6, 187.2, 116.9, 1090, 3.43
+     - 74.2, 99.1, 691.8, 8.07, 3.66
+   * - ss_3v0_125c, 10 MHz
+     - 62.7, 124.7, 82.0, none, 4.43
+     - 72.1, 74.2, 457.1, 7.34, 4.77
+   * - ff_3v6_m40c, 10 MHz
+     - 65.5, 239.7, 159.1, 342, 2.77
+     - 75.2, 120.7, 943.7, 8.68, 2.94
 
-ota_bq's fitted second pole near 2.1 to 2.6 MHz and its large GBW describe its gain near the cutoff, with Ci,
-Cx and Rfb around it. At tt_3v3_27c its gain falls by about 34 dB a decade from 2 to 10 MHz and more slowly
-above, where its phase recovers, so the measured unity-gain frequency lies far below the GBW.
+The noise column is taken at 100 kHz in the 2.5 MHz range and at 400 kHz in the 10 MHz range. In the 10 MHz
+range the fit gives no second pole of ota_in at four of the six corners, ss_3v0_125c among them, and one far
+above the band at the other two. ota_bq's fitted second pole near the cutoff and its large GBW describe its gain
+near the cutoff, with Ci, Cx and Rfb around it. At tt_3v3_27c in the 2.5 MHz range its gain falls by about 34 dB
+a decade from 2 to 10 MHz and more slowly above, where its phase recovers, so the measured unity-gain frequency
+lies far below the GBW. In the 10 MHz range, with twice the bias current, ota_in's GBW reads 117 MHz against
+67 MHz and ota_bq's unity-gain frequency 99 MHz against 49 MHz at tt_3v3_27c.
 
 Noise breakdown
 ~~~~~~~~~~~~~~~
 
-The model's share of the integrated output noise (10 kHz to 2.5 MHz) at tt_3v3_27c, from the filter run's model
-bench, with a resistor group counting both sides:
+The model's share of the integrated output noise at tt_3v3_27c, from the filter run's model bench, with a
+resistor group counting both sides:
 
 .. list-table::
    :header-rows: 1
 
    * - Source
-     - Share (%)
+     - 2.5 MHz range, 10 kHz to 2.5 MHz (%)
+     - 10 MHz range, 40 kHz to 10 MHz (%)
    * - ota_bq
-     - 39.8
+     - 40.0
+     - 35.6
    * - Rq
-     - 19.1
+     - 18.9
+     - 21.7
    * - Rfb
-     - 9.5
-   * - Rb
      - 9.4
+     - 10.3
+   * - Rb
+     - 9.1
+     - 10.1
    * - Rin with Sin
-     - 6.7
+     - 6.8
+     - 7.3
    * - Rf with Sfb
-     - 6.6
+     - 6.7
+     - 7.1
    * - ota_in
-     - 5.8
+     - 5.9
+     - 4.4
    * - Ra
      - 3.2
+     - 3.5
 
-The biquad's own OTA and resistors give 78 % of the noise, because their noise gain rises near the pole pair.
-The model reads 51.0 uV against the transistors' 49.35 uV. At 100 kHz, in the noise testbench of the filter run
-at tt_3v3_27c, ota_bq's input pair gives about 55 % of that OTA's noise and its loads the rest (11.0 and 9.0 %
-of the output noise). The share at 2 MHz, about 70 % for the input pair, comes from a model-bench run with the
-schematic core on the previous placement, and no record of this revision holds it.
+The biquad's own OTA and resistors give 77 % and 78 % of the noise, because their noise gain rises near the pole
+pair. The model reads 51.42 uV against the transistors' 50.95 uV in the 2.5 MHz range and 102.2 uV against
+101.2 uV in the 10 MHz range. In the noise testbench of the filter run at tt_3v3_27c, ota_bq's input pair gives
+about 55 % of that OTA's noise at 100 kHz and its loads the rest (11.1 and 9.1 % of the output noise). At
+400 kHz in the 10 MHz range, Rf and Rin of both sides give 34 % of the output noise and ota_bq's input pair and
+loads 8.6 and 4.0 %. The share at 2 MHz, about 70 % for the input pair, comes from a model-bench run with the
+schematic core on the placement before the present one, and no record of this revision holds it.
 
 Records outside CI
 ------------------
 
-``make sweeps`` makes the records that CI has no time for, under build/sweeps/. It ran once on the sources of
-this revision with JOBS=5, on a machine shared with CI runs, and took 43 minutes for these commands in turn:
+``make sweeps`` makes the records that CI has no time for, under build/sweeps/. It ran once, on the sources of the
+revision before the 10 MHz range, with JOBS=5 on a machine shared with CI runs, and took 43 minutes for the
+commands below, in turn. It has not been run on this revision, so its records hold the 2.5 MHz range of a filter
+without banks, bank switches or the RANGE pin, and the 10 MHz range has no such records.
 
 #. ``signoff sim signoff/grulow.toml model --corner tt_3v3_27c,ss_3v0_125c,ss_3v0_m40c,ff_3v6_m40c,ff_3v6_m40c_rhigh_clow --samples 0 -j 5 --out build/sweeps/model``,
    the model bench at the five locked corners, whose model magnitude and group delay from 10 kHz to 100 MHz
-   are copied to build/sweeps/model_response_CORNER.csv. Its figures repeat those of the filter run's model
-   bench.
+   are copied to build/sweeps/model_response_CORNER.csv. Its figures repeated those of that revision's filter
+   run.
 #. ``python3 -m grulow.model_sweep --netlist build/sweeps/model/spec/model/tt_3v3_27c/cells.spice --header build/sweeps/model/spec/model/tt_3v3_27c/header.spice --out build/sweeps --jobs 5 --command "make sweeps"``,
    the model's -3 dB frequency from -40 to 125 C in 5 C steps at 3.0, 3.3 and 3.6 V, with rppd and cmim
    together at typ, bcs and wcs and the transistors at tt. Each of the 306 points makes its own block runs at
@@ -820,7 +1401,7 @@ this revision with JOBS=5, on a machine shared with CI runs, and took 43 minutes
    the whole filter's THD on transistors with the extracted core, collected by ``python3 -m grulow.thd_record``
    into build/sweeps/thd_level.csv.
 
-.. list-table:: Model -3 dB frequency over -40 to 125 C, transistors at tt (make sweeps, model)
+.. list-table:: Model -3 dB frequency over -40 to 125 C, transistors at tt (make sweeps, model, revision before the 10 MHz range)
    :header-rows: 1
 
    * - VDD (V)
@@ -876,16 +1457,16 @@ this revision with JOBS=5, on a machine shared with CI runs, and took 43 minutes
 
 Over all 306 points the model gives 1.991 to 3.016 MHz, inside the 1.9 to 3.2 MHz window. The supply moves the
 cutoff by 0.1 % at most, and the temperature by 0.2 % (bcs) to 1.3 % (wcs) over the range. The passive corners
-move it by -17 % and +24 % at 25 C. At the locked corners the model reads 0.36 to 0.82 % below the transistors
-(section Filter model), and their figures are marked on the plot below. They lie off the lines where the
-corner's process or its mixed passives differ from the sweep's.
+move it by -17 % and +24 % at 25 C. At the locked corners that revision's filter run placed the model 0.36 to
+0.82 % below the transistors, and those figures are marked on the plot in section Typical curves. They lie off
+the lines where the corner's process or its mixed passives differ from the sweep's.
 
-Up to 10 MHz the model's magnitude lies within 1.4 dB of the transistors' and its group delay within 8 ns at
-every locked corner, and up to 3 MHz within 0.14 dB and 5 ns. The two part by more than 3 dB from 22 to 37 MHz,
-because the transistors' response flattens towards -80 dB at 100 MHz through capacitive feedthrough, which the
-model does not hold.
+In those records, up to 10 MHz the model's magnitude lies within 1.4 dB of the transistors' and its group delay
+within 8 ns at every locked corner, and up to 3 MHz within 0.14 dB and 5 ns. The two part by more than 3 dB from 22
+to 37 MHz, because the transistors' response flattens towards -80 dB at 100 MHz through capacitive feedthrough,
+which the model does not hold.
 
-.. list-table:: THD against output level, tt_3v3_27c at 3.0 V (make sweeps, extracted core)
+.. list-table:: THD against output level, tt_3v3_27c at 3.0 V (make sweeps, extracted core, revision before the 10 MHz range)
    :header-rows: 1
 
    * - Output (Vppd)
@@ -921,56 +1502,67 @@ model does not hold.
 
 The output level is the measured fundamental. At 2 MHz the filter attenuates the tone by up to 0.05 % more than
 the small-signal gain that sets the drive, so the level reads up to 0.001 Vppd below its target. Near 1.6 Vppd
-the sweep agrees with the thd testbench of the filter run at tt_3v3_27c and 3.0 V, which reads -109.8 dBc at
-1.652 Vppd and 200 kHz, and -71.8 dBc at 1.649 Vppd and 2 MHz.
-
+the sweep agreed with the thd testbench of that revision's filter run at tt_3v3_27c and 3.0 V (-109.8 dBc at
+1.652 Vppd and 200 kHz, and -71.8 dBc at 1.649 Vppd and 2 MHz). It no longer describes this revision, whose
+filter run reads -82.5 dBc at 1.652 Vppd and 200 kHz, and -71.6 dBc at 1.650 Vppd and 2 MHz (extracted core).
 
 Typical curves
 --------------
+
+The first six figures below were plotted by ``make plots`` from records of the revision before the 10 MHz
+range and have not been plotted again, so they show the 2.5 MHz range of a filter without banks, and none shows
+the 10 MHz range. The last is plotted from the drawn core of this revision.
 
 .. figure:: magnitude.png
    :alt: magnitude response at the five locked corners
 
    Differential gain of the whole filter from 10 kHz to 100 MHz at the five locked corners, and the passband
-   with each -3 dB point on a linear scale, from the ac records of the filter run (extracted core).
+   with each -3 dB point on a linear scale, from the ac records of the filter run of the revision before the
+   10 MHz range (extracted core).
 
 .. figure:: noise_density.png
    :alt: input-referred noise density
 
    Input-referred noise density from 10 kHz to 2.5 MHz at tt_3v3_27c and at ss_3v0_125c, the corner of the
-   highest spot noise, from the noise records of the filter run (extracted core).
+   highest spot noise, from the noise records of the filter run of the revision before the 10 MHz range
+   (extracted core).
 
 .. figure:: step_fit.png
    :alt: test-mode step on TOUT with the extractor's fit
 
    The test-mode step on TOUT at tt_3v3_27c, with the crossing times that the extractor uses and its fitted
-   prototype (2.413 MHz against the ac cutoff of 2.447 MHz), from the step records of the filter run
-   (extracted core).
+   prototype (2.413 MHz against the ac cutoff of 2.447 MHz), from the step records of the filter run of the
+   revision before the 10 MHz range (extracted core). This revision's filter run reads 2.411 MHz against
+   2.447 MHz.
 
 .. figure:: thd_level.png
    :alt: THD against output level
 
-   THD against output level at 200 kHz and 2 MHz at tt_3v3_27c with VDD at 3.0 V, from ``make sweeps``
-   (extracted core).
+   THD against output level at 200 kHz and 2 MHz at tt_3v3_27c with VDD at 3.0 V, from ``make sweeps`` on the
+   revision before the 10 MHz range (extracted core). This revision reads about 27 dB worse at 200 kHz (section
+   Records outside CI).
 
 .. figure:: f3db_temperature.png
    :alt: model -3 dB frequency against temperature
 
    The model's -3 dB frequency against temperature for each supply and passive corner, from ``make sweeps``,
-   with the transistors' figures at the locked corners of the filter run as points (model, and extracted core
-   for the points). The lines of the three supplies lie on top of each other.
+   with the transistors' figures at the locked corners of that revision's filter run as points (model, and
+   extracted core for the points), all on the revision before the 10 MHz range. The lines of the three
+   supplies lie on top of each other.
 
 .. figure:: model_response.png
    :alt: model magnitude and group delay against the transistors
 
    The model's magnitude and group delay at the five locked corners from ``make sweeps``, on the same axes as
-   the transistors' curves from the filter run (model, and extracted core for the transistors).
+   the transistors' curves from that revision's filter run (model, and extracted core for the transistors),
+   all on the revision before the 10 MHz range.
 
 .. figure:: slp_core_layout.png
    :alt: layout of the SLP core
 
-   The drawn SLP core (574 by 626 um), plotted from build/layout/slp_core.gds by ``make plots``. The capacitor
-   array with its ring of dummy units fills the upper part, and ota_bq lies below it.
+   The drawn SLP core (574 by 788 um), plotted by ``make plots`` from build/layout/slp_core.gds, the layout
+   that the core run and the filter run extracted. The capacitor array with its ring of dummy units fills the
+   upper part, the buses, the two switch rows and the resistor row lie below it, and ota_bq lies at the bottom.
 
 Operation
 ---------
@@ -979,21 +1571,49 @@ Power-up
 ~~~~~~~~
 
 Grulow has no enable pin and no power-down mode. Its bias is set by the current into IREF, which an NMOS diode
-takes and a cascoded PMOS mirror copies into 20 uA for each OTA. Both OTAs' common-mode loops act on the
-second-stage current sources, so they pull the outputs to VOCM while the supply rises, even before the input
-pairs conduct. VOCM follows VDD/2 through the internal divider and its 5 pF bypass, whose pole lies at 1.1 MHz.
-The mode decoder runs from VDDL, so the switches' gates swing from VSS to VDDL.
+takes and a cascoded PMOS mirror copies into 20 uA for each OTA, or 40 uA with RANGE high. Both OTAs'
+common-mode loops act on the second-stage current sources, so they pull the outputs to VOCM while the supply
+rises, even before the input pairs conduct. VOCM follows VDD/2 through the internal divider and its 5 pF bypass,
+whose pole lies at 1.1 MHz. The mode decoder runs from VDDL, so the gates of Sin, Sfb, Sstep and Sout swing from
+VSS to VDDL. RG and RGB swing from VSS to the bank rail, a second divider at 0.9 VDD.
 
-The startup testbench applies IREF, VREF and the input common mode before the supply, holds TEST and STEP low,
-and ramps VDD from 0 V in 1 us and in 100 us. A third start uses the 1 us ramp with the outputs of both stages
-clamped at VDD - 0.2 V until the ramp ends. The start-up time runs from the end of the ramp until the output
-common-mode error and the differential output together stay within 10 mV. In the filter run the slowest start
-took 0.53 us (ss_3v0_125c), the 100 us ramp had settled before it ended at every corner, and the slowest of eight
-mismatch samples took 0.49 us.
+The startup testbench applies IREF, VREF and the input common mode before the supply, holds TEST and STEP low, and
+ramps VDD from 0 V in 1 us and in 100 us. A third start uses the 1 us ramp with the outputs of both stages clamped
+at VDD - 0.2 V until the ramp ends. The three starts are made in the 2.5 MHz range and again with RANGE tied to
+VDD, so that it rises with the supply. The start-up time runs from the end of the ramp until the differential
+output and the output common mode against VOCM both stay within 1 mV of their final values. A final state more than
+50 mV from the ideal one, or one still drifting over the last 4 us, counts as never settled, and so does a start
+slower than the 14 us or so that each run lasts after its ramp. In the switch and start-up run (extracted core) the
+slowest start in the 2.5 MHz range took 1.41 us (1 us ramp, ss_3v0_m40c), the 100 us ramp had settled before it
+ended at every corner, and the slowest of eight mismatch samples took 0.96 us. With RANGE high the slowest start
+took 0.56 us (held outputs, ss_3v0_m40c). No row judges the output offset. At tt_3v3_27c the eight samples end with
+-4.4 to 6.6 mV of differential offset and -9.6 to -0.6 mV of common-mode error against VOCM in the 2.5 MHz range
+(switch and start-up run).
 
-The chip testbench ramps VDD in 10 us, then runs normal mode, test mode with a step, and normal mode again at
-tt_3v3_27c. In the filter run the 200 kHz gain from the input pins read 0.1535 dB both before and after test
-mode. Ramps slower than 100 us, a supply that dips, and a power-up with TEST high have not been simulated.
+The chip testbench ramps VDD in 10 us, then runs normal mode, test mode with a step, and normal mode again in the
+2.5 MHz range at tt_3v3_27c. In the filter run the 200 kHz gain from the input pins read 0.1534 dB both before
+and after test mode (extracted core). Ramps slower than 100 us, a supply that dips, a power-up with TEST high
+and the chip testbench's sequence in the 10 MHz range have not been simulated.
+
+Range selection
+~~~~~~~~~~~~~~~
+
+RANGE is a static pin at VDD logic levels. It enters the mode decoder as TEST and STEP do, through a series NMOS
+gated from VDDL that clamps the inner node, with a weak pull-down that holds an open pin low and a first stage with
+hysteresis, so a dip of VDDL cannot turn the decoded level back. The decoder drives RG (high in the 10 MHz range)
+and RGB from the bank rail, whose own divider and 19.2 pF keep the charge of the bank switches' gates off VDDL.
+With RANGE high, RG and RGB open every bank switch, close every hold switch and switch on the bias's second branch,
+which doubles the current into each OTA.
+
+The range_change testbench holds the inputs at VOCM with no signal and drives RANGE through 50 ohm with 10 ns
+edges, into the 10 MHz range at 1 us and back at 23 us in normal mode, raises TEST at 45 us, and repeats both edges
+in test mode at 60 and 82 us. Each window lasts 22 us. In the filter run (extracted core) the outputs settled
+within 1 mV of their final values, differential and common mode, within 0.35 to 0.72 us of a change into the 10 MHz
+range or back in normal mode, and within 0.42 to 0.52 us into the 10 MHz range and 1.34 to 1.82 us back in test
+mode. The slowest was the return to the 2.5 MHz range in test mode at ss_3v0_m40c. RG switched once for each RANGE
+edge and TM once for the TEST edge at every corner, and VDDL dipped by 77 to 158 mV at the RANGE edges, within the
+row's 300 mV, below which the decoder's hysteresis holds every pin's level. Changes of range under signal, and
+RANGE edges slower than 10 ns, have not been simulated.
 
 Common mode and the VOCM pin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1007,19 +1627,22 @@ on VOCM should be avoided where the supply can ramp fast.
 
 VOCM can be driven from outside within 1.2 V to VDD - 1.2 V, with the input common mode moved to the same level.
 Beyond that range the OTA inputs leave their common-mode range (Design review, case R6). The overdrive
-testbench drives the pin through 100 ohm to both ends of the range at every corner, and in the filter run the
--3 dB frequency stayed within 2.006 to 3.019 MHz (rows f3db_vocm_low and f3db_vocm_high). The driving source
-must sink or source the divider's current, which reached 22.5 uA at ff_3v6_m40c, where rppd is at its low
-corner. In the crossings run (``make crossings``, recorded in Corner crossings, section VOCM overdrive), the func
-and step testbenches at ss_3v0_m40c with VOCM at 1.2 V and at 1.8 V gave 56.8 dB between the 500 kHz and
-10 MHz tones and a step cutoff error of 1.13 %. That run was made on the previous placement and has not been
-repeated on this one.
+testbench drives the pin through 100 ohm to both ends of the range at every corner, in both ranges. In the
+filter run the -3 dB frequency stayed within 2.011 to 3.061 MHz in the 2.5 MHz range and within 8.042 to
+12.136 MHz in the 10 MHz range (extracted core, rows f3db_vocm_low, f3db_vocm_high and their 10 MHz rows). The
+driving source must sink or source the divider's current, which reached 22.5 uA at ff_3v6_m40c, where rppd is at
+its low corner, in the overdrive testbench of the filter run of the revision before the 10 MHz range. The
+divider has not changed since. In the crossings run (``make crossings``, recorded in Corner crossings,
+section VOCM overdrive), the func and step testbenches at ss_3v0_m40c with VOCM at 1.2 V and at 1.8 V gave
+56.8 dB between the 500 kHz and 10 MHz tones and a step cutoff error of 1.13 %. That run was made on the
+placement before the present one, before the 10 MHz range was added, and has not been repeated since.
 
 Test mode
 ~~~~~~~~~
 
 TEST and STEP are static pins at VDD logic levels, and a weak pull-down holds an open pin low. Each pin enters
-the mode decoder through a series NMOS gated from VDDL.
+the mode decoder through a series NMOS gated from VDDL. Test mode works in either range, and RANGE keeps its
+meaning in it.
 
 .. list-table::
    :header-rows: 1
@@ -1037,33 +1660,40 @@ the mode decoder through a series NMOS gated from VDDL.
        Rstep, and Sout connects OUTP to TOUT.
    * - high
      - high
-     - Test mode with the taps swapped. TOUT settles 0.275 V higher than with STEP low at tt_3v3_27c (filter
-       run, step testbench).
+     - Test mode with the taps swapped. TOUT settles 0.275 V higher than with STEP low at tt_3v3_27c in the
+       2.5 MHz range and 0.276 V higher in the 10 MHz range (filter run, step testbench, extracted core).
 
 The ladder divides VREF at 5/8 and 3/8, and the taps drive the summing nodes through the 2.25 kohm step
 resistors. The current from the summing nodes lifts the taps to 0.795 V and 0.507 V at tt_3v3_27c, and to
-0.787 to 0.804 V and 0.498 to 0.515 V over the corners (filter run, step testbench). Toggling STEP therefore
-steps the differential input by about 0.58 V. In normal mode the foot switch is off and VREF draws 1.2 pA
-(filter run, power testbench, tt_3v3_27c).
+0.787 to 0.804 V and 0.498 to 0.515 V over the corners (filter run, step testbench, 2.5 MHz range). Toggling STEP
+therefore steps the differential input by about 0.58 V. In normal mode the foot switch is off and VREF draws
+1.0 pA (filter run, power testbench, tt_3v3_27c).
 
 A tester uses the sequence that the step and chip testbenches simulate:
 
-#. Power the filter with IREF and VREF applied and the tester load (10 pF in parallel with 1 Mohm) on TOUT.
+#. Power the filter with IREF and VREF applied, RANGE at the range under test, and the tester load (10 pF in
+   parallel with 1 Mohm) on TOUT.
 #. Drive TEST high with STEP low. The chip testbench waits 10 us before the next step.
-#. Drive STEP high. The step testbench uses a 10 ns edge and records TOUT from 5 us before the edge to 10 us
-   after it.
-#. Run the extractor on the record, with the time of the STEP edge.
+#. Drive STEP high with an edge of 10 ns or faster from VSS to VDD. The step testbench uses a 10 ns edge and
+   records TOUT from 5 us before the edge to 10 us after it in the 2.5 MHz range, and from 1 us before it to
+   3 us after it in the 10 MHz range.
+#. Run the extractor on the record, with the time of the STEP edge and, for the 10 MHz range, ``--range 10m``.
+
+The edge matters in the 10 MHz range, where the step on TOUT rises from 10 to 90 % in 38 ns at tt_3v3_27c (filter
+run, step testbench, extracted core), against 158 ns in the 2.5 MHz range. The row step_cutoff_10m was judged with
+the 10 ns edge, and slower edges have not been simulated.
 
 The extractor needs Python 3 with numpy and runs from the project's root::
 
     PYTHONPATH=python python3 -m grulow.cutoff tout.txt --after 20e-6
+    PYTHONPATH=python python3 -m grulow.cutoff tout_10m.txt --after 20e-6 --range 10m
 
 The record is in ngspice's wrdata form with ``wr_vecnames`` and ``wr_singlescale`` set, a line of two names
 followed by time in seconds and TOUT in volts. Time must increase from line to line. The step testbench's record
-at tt_3v3_27c begins::
+at tt_3v3_27c in the 2.5 MHz range begins::
 
      time              v(tout)
-     1.5000560000e-05  1.5070213870e+00
+     1.5000560000e-05  1.5070432071e+00
 
 .. list-table::
    :header-rows: 1
@@ -1081,36 +1711,42 @@ at tt_3v3_27c begins::
      - A cutoff in MHz to compare the estimate with
    * - ``--reference-file PATH``
      - A file that holds that cutoff, in the same forms as ``--after-file``
+   * - ``--range 2m5`` or ``--range 10m``
+     - The range whose prototype the record is fitted to, 2m5 when left out
 
-The extractor prints ``fc_step_mhz``, and ``fc_err_pct`` as well when a reference is given, and exits with 0. The
-first sample at or after the edge gives the initial level and the mean of the last 10 % of the record the final
-level. Between them the record is normalised, and its crossing times at 10 to 90 % in steps of 10 % are fitted by
-least squares to those of the filter's ideal prototype (real poles at 1.183 and 1.263 and a pair at 0.981 with
-Q = 1.19, relative to the -3 dB frequency). The time scale of the fit gives the cutoff, and its offset absorbs
+The extractor prints ``fc_step_mhz`` (``fc_step_10m_mhz`` for the 10 MHz range), and ``fc_err_pct``
+(``fc_err_10m_pct``) as well when a reference is given, and exits with 0. The first sample at or after the edge
+gives the initial level and the mean of the last 10 % of the record the final level. Between them the record is
+normalised, and its crossing times at 10 to 90 % in steps of 10 % are fitted by least squares to those of the
+range's prototype (section Element values). The time scale of the fit gives the cutoff, and its offset absorbs
 the switching delay. The extractor writes a message to standard error and exits with 1 for a record that is
 missing, empty, garbled or not increasing in time, one with fewer than 20 samples in all or after the edge, a step
 below 1 mV, an edge whose last 10 % moves by more than 1 % of the step, and an edge whose worst crossing misses
 the prototype by more than 4 % of the 10 to 90 % time.
 
-The sign-off step testbench runs the extractor with the normal-mode ac cutoff of the same circuit and corner as
-its reference. In the filter run the estimate read 0.80 to 1.47 % below the ac cutoff at every corner, for
-example 2.413 MHz against 2.447 MHz at tt_3v3_27c.
+The sign-off step testbench runs the extractor with the normal-mode ac cutoff of the same circuit, corner and
+range as its reference. In the filter run the estimate read 0.77 to 1.59 % below the ac cutoff in the 2.5 MHz
+range and 0.44 to 0.70 % above it in the 10 MHz range (extracted core), for example 2.411 MHz against 2.447 MHz
+and 9.893 MHz against 9.849 MHz at tt_3v3_27c.
 
 Gate stress at 3.6 V
 ~~~~~~~~~~~~~~~~~~~~
 
 The SG13G2 Process Specification, Rev. 1.2 (sections 2.4 and 2.5) rates HV transistors at 3.3 V of VGS, at
 27 C and for gate lengths of at least 0.6 um (HV-NMOS) and 0.5 um (HV-PMOS). Every transistor of the IP is at
-least that long, the switches, the polarity gates, the ladder's foot switch and the mode decoder included. The
-stress testbench reads each device's length and type as simulated, and the row device_length counts the devices
-below their rated length, which must be none.
+least that long, the switches, the bank and hold switches, the polarity gates, the ladder's foot switch and the
+mode decoder included. The stress testbench reads each device's length and type as simulated, and the row
+device_length counts the devices below their rated length, which must be none.
 
-The gates of the switches Sin, Sfb, Sstep and Sout swing between VSS and VDDL, and the PMOS body is tied to VDD.
-A conducting PMOS therefore has up to the full supply, 3.6 V at the top of the range, from gate to body. In
-inversion, though, the gate faces the channel, not the body, and the channel sits at the potential of the
-switched node. The oxide then carries the voltage from gate to channel, which lies between VGS and VGD, and the
-body's difference to the channel falls across the junction below it. The stress testbench reads VGS, VGD and VDS
-of every transistor, at both modes' operating points and through a 1 us supply ramp, and the rows stress and
-stress_125c hold the largest of them to 3.3 V at every corner, at the corner's own temperature and at 125 C.
-The 3.6 V corners read 3.24 V, which is VDDL (0.9 VDD) across a mode-decoder transistor or across the
-gate of the off copy of Sout, whose gate sits at VDDL and its far side at VSS.
+The gates of the switches Sin, Sfb, Sstep and Sout swing between VSS and VDDL, those of the bank and hold switches
+between VSS and the bank rail, and the bodies of their PMOS are tied to VDD. A conducting PMOS therefore has up to
+the full supply, 3.6 V at the top of the range, from gate to body. In inversion, though, the gate faces the
+channel, not the body, and the channel sits at the potential of the switched node. The oxide then carries the
+voltage from gate to channel, which lies between VGS and VGD, and the body's difference to the channel falls across
+the junction below it. The stress testbench reads VGS, VGD and VDS of every transistor in both ranges, at both
+modes' operating points and through a 1 us supply ramp, and the rows stress and stress_125c hold the largest of
+them to 3.3 V at every corner, at the corner's own temperature and at 125 C. In the filter run the 3.6 V corners
+read 3.24 V (extracted core), which is 0.9 VDD. The stress reader names the PMOS that drives RG in the mode
+decoder, which holds the bank rail across its drain and source while RG is low. In the filter run of the revision
+before the 10 MHz range the same 3.24 V, VDDL, stood across mode-decoder transistors and across the gate of the off
+copy of Sout.

@@ -346,8 +346,10 @@ were mended (Design failures, section Start-up time read against the ideal outpu
      - Bank gates of several to tens of pF charged from VDDL pull it down by 0.7 V or more, RANGE then reads low
        at ss_3v0_m40c, and the decoder oscillates near 1 to 2 MHz, taking TM with it.
      - serious
-     - Every bank gate is driven through its own 200 kohm resistor, which gives edges of about a microsecond and
-       keeps the channel's gate capacitance off the amplifiers' nodes. The pin inputs have hysteresis.
+     - Every nmos bank gate, and the pmos bank gates of Ci and Cx in the core, are driven through their own
+       200 kohm resistor, which gives edges of about a microsecond and keeps the channel's gate capacitance off
+       the amplifiers' nodes. The pmos gates of Cf's and Ca's banks take RG directly. The pin inputs have
+       hysteresis.
      - range_change bench at every corner, ss_3v0_m40c among them, with and without TEST: rows range_rg_normal
        and range_rg_test (two RG edges for two RANGE edges) and range_tm (one TM edge) met at every corner;
        range_vddl (at most 300 mV): 77 to 158 mV

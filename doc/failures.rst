@@ -323,7 +323,7 @@ gate capacitance then hung on the amplifiers' nodes through the stiff range line
 off the pmos gates. That left pm_bq_dm at 51.1 deg (schematic) and 49.2 deg (core extracted) at
 ff_3v6_m40c_rhigh_clow. Later runs of the stress bench at ss_3v6_m40c (schematic) read 3.344 V with no pmos gate
 resistor at all and 3.357 V and 3.364 V with 100 and 200 kohm ones: the miss was ota_bq's, not the gates' (next
-note). The pmos gates now take 200 kohm each, as the nmos gates do, and pm_bq_dm reads 63.6 deg on the schematic
+note). The core's pmos bank gates now take 200 kohm each, as the nmos gates do, and pm_bq_dm reads 63.6 deg on the schematic
 (`signoff sim signoff/grulow.toml loops --corner ff_3v6_m40c_rhigh_clow --samples 0 --schematic`).
 
 Outputs held at VSS at the end of the supply ramp
