@@ -280,6 +280,8 @@ failures, section Start-up time read against the ideal outputs). The rows of tho
 level_*, startup, startup_mismatch and startup_10m) come from the switch and start-up run,
 ``signoff sim signoff/grulow.toml switches startup stress``, made afterwards on the same cells and the same
 extracted core with both decks mended. Its records are spec/table.md and spec/values.csv under build/tmp/sw_su/.
+The sign-off run that ``bash .ci/run`` makes in a clean clone of these sources gave the same figure for every
+row, the rows of those testbenches included, and ended in SIGNOFF OPEN for both configurations.
 
 The core run ended in SIGNOFF OPEN, with its one failure, the kit's recommended rule MIM.gR, on the pending list.
 The filter run ended in SIGNOFF FAIL. Besides the rows of the switches testbench and startup_mismatch, which the

@@ -360,7 +360,8 @@ were mended (Design failures, section Start-up time read against the ideal outpu
      - Every bench runs both ranges from one deck at a corner, and the model bench makes both ranges' runs in
        one command. The stress bench takes its snapshots from one paused transient per range, and the start-up
        bench ends each run 14 us after its ramp.
-     - CI timed on 8 cores and restricted to two cores, recorded in the README
+     - CI timed in a clean clone with an empty HOME: 1,637 s (27.3 minutes) on 8 cores and 5,163 s
+       (86.1 minutes) restricted to two cores, recorded in the README
    * - P6
      - The extractor's prototype poles were fixed in its code, so a lower-Q placement reads high.
      - minor

@@ -31,11 +31,11 @@ its own plates by a hold switch. In the 10 MHz range the bias doubles the curren
 
 ## Results
 
-The figures of the whole filter come from the sign-off run `make signoff` of the sources in this commit, whose
-table is written to build/signoff/grulow/spec/table.md, except the start-up, stress and switch rows, which come
-from `signoff sim signoff/grulow.toml switches startup stress` on the same sources (the sign-off run was made
-before the decks of those benches were mended, Design failures, sections Start-up time read against the ideal
-outputs and A switches deck broken by a scripted edit). In both runs the SLP core is its drawn layout,
+The figures of the whole filter come from the sign-off run that `bash .ci/run` made in a clean clone of the
+sources in this commit, whose table is written to build/signoff/grulow/spec/table.md. The same figures came
+from `make signoff` in the working tree, for the start-up, stress and switch rows from `signoff sim
+signoff/grulow.toml switches startup stress`, since those decks were mended after that run (Design failures,
+sections Start-up time read against the ideal outputs and A switches deck broken by a scripted edit). In these runs the SLP core is its drawn layout,
 extracted by Magic with capacitance only, and the other blocks (ota_in, bias, mode decoder, switches, ladder,
 Cf, Ra, Ca) are schematics with junction areas, estimated wire loads and MIM bottom-plate loads. The benches
 read the extraction with the parallel fingers of each device merged (python/grulow/parallel.py), which sign-off
@@ -158,7 +158,11 @@ pending list. Every figure not yet met is listed in signoff/pending, which CI pr
 locked set are recorded in Corner crossings, run by `make crossings` on an earlier revision and not run again on
 this one.
 
-`bash .ci/run` has not yet been timed on these sources in a clean clone.
+In a clean clone with an empty HOME, `bash .ci/run` passed on these sources in 1,637 s (27.3 minutes) on 8
+cores, with 249 tests passed and both configurations in SIGNOFF OPEN, every failure on the pending list.
+Restricted to two cores (`taskset -c 0,1 bash .ci/run`), again in a clean clone with an empty HOME, it passed
+in 5,163 s (86.1 minutes) with the same verdicts and the same figures, while a third clean clone ran CI on the
+machine's other six cores (`taskset -c 2-7`) in 2,009 s.
 
 ## Layout of the SLP core
 
