@@ -42,7 +42,9 @@ foreach stop 1.25u 1.5u 1.75u 2u 2.5u 4u
 end
 echo "snapshot ramp at 10u" >> stress_show.txt
 show n : vgs vds l ctype >> stress_show.txt
+* delete all also drops the save list, so it is given again
 delete all
+save vdd
 
 * 10 mhz range, the range pin rising with the supply
 alterparam range_on=1
@@ -70,5 +72,7 @@ foreach stop 1.25u 1.5u 1.75u 2u 2.5u 4u
 end
 echo "snapshot 10 mhz range ramp at 10u" >> stress_show.txt
 show n : vgs vds l ctype >> stress_show.txt
+* delete all also drops the save list, so it is given again
 delete all
+save vdd
 .endc
