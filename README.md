@@ -158,11 +158,12 @@ pending list. Every figure not yet met is listed in signoff/pending, which CI pr
 locked set are recorded in Corner crossings, run by `make crossings` on an earlier revision and not run again on
 this one.
 
-In a clean clone with an empty HOME, `bash .ci/run` passed on these sources in 1,637 s (27.3 minutes) on 8
+In a clean clone with an empty HOME, `bash .ci/run` passed on these sources in 1,659 s (27.7 minutes) on 8
 cores, with 249 tests passed and both configurations in SIGNOFF OPEN, every failure on the pending list.
 Restricted to two cores (`taskset -c 0,1 bash .ci/run`), again in a clean clone with an empty HOME, it passed
-in 5,163 s (86.1 minutes) with the same verdicts and the same figures, while a third clean clone ran CI on the
-machine's other six cores (`taskset -c 2-7`) in 2,009 s.
+in 5,163 s (86.1 minutes) with the same verdicts and the same figures on the revision before, whose stress
+bench dropped its save list after the first ramp and so kept every node of the 10 MHz range runs; that run was
+not repeated. An 8-core run of that revision took 1,637 s.
 
 ## Layout of the SLP core
 
