@@ -2,10 +2,10 @@ PYTHON ?= python3
 CONFIG := signoff/grulow.toml
 CORNER ?= tt_3v3_27c
 JOBS ?= 4
-BENCHES := ac noise thd stage loops model step power func chip startup range_change stress switches overdrive
+BENCHES := ac noise thd stage loops model step power func chip startup range_change stress switches overdrive rejection overload
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all build benches test unit signoff crossings sweeps placement centring plots clean
+.PHONY: all build benches test unit signoff crossings sweeps placement centring split plots clean
 
 all: benches
 
@@ -65,6 +65,11 @@ placement: build
 centring: build
 	signoff sim $(CONFIG) model --corner tt_3v3_27c --samples 0 --out build/centring/model
 	$(PYTHON) -m grulow.centring --run build/centring/model/spec/model/tt_3v3_27c --out build/centring/search
+
+# common-mode and supply conversion by resistor pair at tt_3v3_27c, with each geometry's pair mismatch over 60
+# samples, outside ci
+split: build
+	signoff sim corners/sweeps.toml rejection_split --corner tt_3v3_27c --samples 60 --schematic -j $(JOBS) --out build/split
 
 # the datasheet's pictures, from the sign-off run's records and the sweeps
 plots: build

@@ -111,10 +111,10 @@ let wrong_fast_10m = abs(difference_fast_10m_end) + abs(common_fast_10m_end)
 let fast_10m_us = ((last_fast_10m - 2u)*(last_fast_10m gt 2u) + 1e3*(drift_fast_10m gt band/2) + 1e3*(wrong_fast_10m gt limit))*1e6
 set fast_10m = "$&fast_10m_us"
 
-* a 40 ns step, because the pin decoders switch partway up this ramp
+* a 20 ns step, because the pin decoders switch partway up this ramp (see the failure notes)
 alterparam ramp=100u
 reset
-tran 50n 116u 0 40n uic
+tran 50n 116u 0 20n uic
 let difference = v(outp) - v(outn)
 let common = (v(outp) + v(outn))/2 - v(vocm)
 meas tran difference_slow_10m_end find difference at=116u

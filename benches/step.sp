@@ -16,7 +16,7 @@ RFORCE vocm_force vocm 100
 * that falls back to ngspice's transient method takes the transient value
 .param test_on=0
 VTEST test 0 dc {vdd*test_on}
-VSTEP step 0 dc 0 pwl(0 0 20u 0 20.01u {vdd} 1 {vdd})
+VSTEP step 0 dc 0 pwl(0 0 4u 0 4.01u {vdd} 1 {vdd})
 VRANGE range 0 dc {vdd*range_on}
 VINP source_p 0 dc {common} ac 0.5
 VINN source_n 0 dc {common} ac -0.5
@@ -36,14 +36,14 @@ let f3db_ref_mhz = f3db_normal/1e6
 print f3db_ref_mhz
 echo "$&f3db_ref_mhz" > f3db_ref.txt
 
-* test mode: static test pin high, step pin toggled at 20 us
+* test mode: static test pin high, step pin toggled at 4 us, the operating point being settled in test mode
 alterparam test_on=1
 reset
 save tout xdut.tap_high xdut.tap_low vocm
-tran 2n 30u 15u 2n
-meas tran tap_high_v find v(xdut.tap_high) at=19.9u
-meas tran tap_low_v find v(xdut.tap_low) at=19.9u
-meas tran vocm_v find v(vocm) at=19.9u
+tran 2n 14u 3u 2n
+meas tran tap_high_v find v(xdut.tap_high) at=3.9u
+meas tran tap_low_v find v(xdut.tap_low) at=3.9u
+meas tran vocm_v find v(vocm) at=3.9u
 print tap_high_v tap_low_v vocm_v
 set wr_singlescale
 set wr_vecnames
@@ -66,6 +66,6 @@ echo "$&f3db_ref_10m_mhz" > f3db_ref_10m.txt
 alterparam test_on=1
 reset
 save tout
-tran 0.5n 23u 19u 0.5n
+tran 0.5n 7u 3u 0.5n
 wrdata tout_10m.txt v(tout)
 .endc

@@ -1,20 +1,22 @@
 .subckt input_stage INP INN STP STN OUTP OUTN VOCM IB TM TMB RG RGB VDDL VDD VSS
 
 * input resistors and switches
-XRINP INP input_p VSS rppd w=2u l=16.777u b=0 ; rf less 47 ohm, splits the 50 ohm source between the gain from the source and from the pins
-XRINN INN input_n VSS rppd w=2u l=16.777u b=0 ; matches xrinp
+* rin and rf are 6 um wide, nine times the area of a 2 um strip, which keeps their ratio's mismatch, the main
+* path from input or supply common mode to the differential output, near 0.1 %
+XRINP INP input_p VSS rppd w=6u l=50.671u b=0 ; rf less 47 ohm, splits the 50 ohm source between the gain from the source and from the pins
+XRINN INN input_n VSS rppd w=6u l=50.671u b=0 ; matches xrinp
 XSINP input_p summing_p TMB TM VDD VSS tgate
 XSINN input_n summing_n TMB TM VDD VSS tgate
 
 * test step injection
-XRSTP STP step_p VSS rppd w=2u l=17.141u b=0 ; 2.25 kohm, equal to rf so the step gain is one
-XRSTN STN step_n VSS rppd w=2u l=17.141u b=0 ; matches the p side
+XRSTP STP step_p VSS rppd w=6u l=51.758u b=0 ; 2.25 kohm, drawn as rf so the step gain is one
+XRSTN STN step_n VSS rppd w=6u l=51.758u b=0 ; matches the p side
 XSSTP step_p summing_p TM TMB VDD VSS tgate
 XSSTN step_n summing_n TM TMB VDD VSS tgate
 
 * feedback: rf plus the always-on switch that matches sin
-XRFP OUTP feedback_p VSS rppd w=2u l=17.141u b=0 ; 2.25 kohm, the placement search's least integrated noise that keeps 100 khz noise within its row at 125 c
-XRFN OUTN feedback_n VSS rppd w=2u l=17.141u b=0 ; matches the p side
+XRFP OUTP feedback_p VSS rppd w=6u l=51.758u b=0 ; 2.25 kohm, the placement search's least integrated noise that keeps 100 khz noise within its row at 125 c
+XRFN OUTN feedback_n VSS rppd w=6u l=51.758u b=0 ; matches the p side
 XSFBP feedback_p summing_p VDDL VSS VDD VSS tgate
 XSFBN feedback_n summing_n VDDL VSS VDD VSS tgate
 XCFP summing_p OUTP cap_cmim w=60.82u l=60.82u ; always connected, a quarter of cf for the 10 mhz range, bottom plate on the ota output

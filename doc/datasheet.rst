@@ -85,7 +85,8 @@ bench measured at tt_3v3_27c for the drawn geometries (section Filter model).
      - 2203 ohm
      - 2203 ohm
      - Input resistor, 47 ohm below Rf, which splits the 50 ohm source between the gain from the source and
-       the gain from the pins
+       the gain from the pins. Rin, Rf and Rstep are 6 um wide strips, whose ratio mismatch sets the
+       common-mode and supply rejection (Offset, rejection and overload).
    * - Rf
      - 2250 ohm
      - 2250 ohm

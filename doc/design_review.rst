@@ -391,6 +391,91 @@ were mended (Design failures, section Start-up time read against the ideal outpu
      - Corrected in the plan.
      - none
 
+Review of the rejection figures
+-------------------------------
+
+The figures that a chip team reads first (output offset, supply and common-mode rejection, input resistance and
+overload recovery) were measured with the rejection and overload benches, and the weakest of them was traced to
+the mismatch that sets it. The common-mode rejection at 10 kHz over the 20 mismatch samples read 45.1 dB at its
+worst against a limit of 45 dB, and the supply rejection with the internal divider 50.8 dB against 50 dB
+(`signoff sim signoff/grulow.toml rejection --corner tt_3v3_27c --samples 20`, extracted core, with Rin, Rf and
+Rstep 2 um wide).
+
+The conversion of common mode into a differential signal was split by resistor pair with `make split`, which
+lowers each p-side resistor of the filter by 1 % in turn and reads the change of the differential output at
+10 kHz per volt of input common mode and of supply (schematic, tt_3v3_27c, 2.5 MHz range). The same run reads
+the ratio error of a pair of like strips for each geometry over its 60 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Common mode to differential output, % per % of the resistor
+     - Supply to differential output, % per %, internal divider
+     - Sigma of the pair's ratio, %
+   * - Rin
+     - 0.464
+     - 0.231
+     - 0.386 as a 2 um strip, 0.128 as a 6 um strip
+   * - Rf
+     - 0.473
+     - 0.235
+     - as Rin
+   * - Ra, Rb
+     - 0.010 each
+     - 0.005 each
+     - 0.811 for a 2 um core unit
+   * - Rfb
+     - 0.020
+     - 0.010
+     - as Ra
+   * - Rq
+     - below 0.0001
+     - below 0.0001
+     - as Ra
+
+The input stage's ratio Rf/Rin sets both figures. Input common mode reaches the summing nodes through Rin and
+leaves through Rf, and ota_in's common-mode loop holds its outputs at VOCM, so the core sees no common mode to
+convert. Supply ripple moves VOCM by half its amplitude, which is why its conversion is half that of input common
+mode. From the table the two pairs give 0.256 % of common mode at the output as 2 um strips (51.8 dB) and
+0.085 % (61.4 dB) as 6 um strips. The 20 mismatch samples of the whole filter gave 0.277 % and 0.093 % as
+rms values, so the resistors account for nearly all of the conversion and the OTAs' transistors for little.
+
+Rin, Rf and Rstep were widened from 2 um to 6 um at the same resistance (50.671 um and 51.758 um long), nine times
+the area, which adds about 1,650 um2 of strip over the two sides. The other figures moved as follows in the same
+runs (extracted core, tt_3v3_27c, 20 samples, and for the distortion the eight samples of thd_mismatch at 3.0 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, worst over the samples
+     - Rin and Rf 2 um wide
+     - 6 um wide
+   * - cmrr_10k (at least 45 dB)
+     - 45.1 dB
+     - 54.5 dB
+   * - psrr_10k, internal divider (at least 50 dB)
+     - 50.8 dB
+     - 59.6 dB
+   * - psrr_10k_10m, cmrr_10k_10m
+     - 50.8, 45.0 dB
+     - 59.6, 54.6 dB
+   * - offset, offset_10m (at most 10 mV)
+     - 6.55, 7.22 mV
+     - 6.55, 7.20 mV
+   * - thd_mismatch (at most -60 dBc)
+     - -80.4 dBc (the previous revision's CI sign-off run)
+     - -81.3 dBc
+   * - differential input resistance
+     - 4.451 to 4.484 kohm
+     - 4.462 to 4.472 kohm
+
+The offset did not move, so the OTAs and not the resistors set it. thd_mismatch gained little because the
+distortion at tt_3v3_27c without mismatch is now -82.5 dBc, near the worst sample's. The other two means that
+were considered were left alone. A VOCM divider filtered at low frequency would improve the supply rejection
+alone, and it would make VOCM lag a fast supply ramp, which the stress row at ss_3v6_m40c once failed on. More
+common-mode loop gain in ota_in would not touch the ratio error that sets both rejections.
+
 Planted faults
 --------------
 

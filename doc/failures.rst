@@ -404,3 +404,24 @@ A switches deck broken by a scripted edit
 The edit that put the operating-point option into every bench wrote it, and a second control line, into the
 middle of a comment in the switches bench. ngspice refused the nested control section, so every row of that
 bench read no value in the sign-off run. The option now stands before the bench's one control section.
+
+Rejection bench that measured one configuration four times
+-----------------------------------------------------------
+
+The first cut of the rejection bench set each ac run's range and VOCM source by altering the dc value of a
+source that also carried the transient's pwl waveform. Every rejection then read the same to seven digits in
+both ranges and with both VOCM sources, because ngspice's transient operating point takes each source's value at
+zero time, not its dc value. Each control now has a pwl source for the transient in series with a dc source that
+the ac runs alter, and the driven VOCM lifts the supply rejection to the common-mode output from 6.1 to 69.5 dB
+at tt_3v3_27c, as it should.
+
+Start-up run stopped by a time step at the decoder's switching
+--------------------------------------------------------------
+
+With Rin, Rf and Rstep widened to 6 um, the start-up bench's 100 us supply ramp in the 10 MHz range stopped with
+"timestep too small" at node iref near 51 us at ff_3v6_m40c, ss_3v6_m40c and two mismatch samples, while the pin
+decoders were switching at about 1.8 V of supply. No node was moving fast at the last accepted point, and the
+same run passed with a largest step of 20 ns or 50 ns and stopped with 30 ns or 40 ns, so the stop is numerical
+and not a circuit fault. The run now takes steps of at most 20 ns, which gave the earlier figures at every corner
+and sample (startup 1.41 us at ss_3v0_m40c, startup_10m 0.56 us, startup_mismatch 0.97 us). Its 14 runs
+took about 21 CPU-minutes in all.

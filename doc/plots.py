@@ -408,6 +408,46 @@ def plot_model_response(options):
     return path, save(figure, path, f"model sweep records {source}; transistors from {options.run_name}, ac bench")
 
 
+def mismatch_folders(runs, bench):
+    folders = sorted((runs / bench).glob(f"{TYPICAL}_sample_*"))
+    if not folders:
+        raise PlotError(f"{show(runs / bench)}: missing record, no mismatch samples at {TYPICAL}")
+    return folders
+
+
+def plot_supply_rejection(options):
+    samples = {}
+    for folder in mismatch_folders(options.runs, "rejection"):
+        samples[folder] = printed_figure(folder / "run.log", "psrr_int_10k_db")
+    ranked = sorted(samples, key=samples.get)
+    worst, middle = ranked[0], ranked[len(ranked) // 2]
+
+    figure, (differential, common) = plt.subplots(1, 2, figsize=(9, 4))
+    for folder, label in ((middle, "median sample"), (worst, "worst sample")):
+        internal = read_wrdata(folder / "psrr_int.txt", ("frequency", "psrr", "psrr_cm"))
+        driven = read_wrdata(folder / "psrr_ext.txt", ("frequency", "psrr", "psrr_cm"))
+        line, = differential.plot(internal["frequency"], internal["psrr"], linewidth=1.2,
+                                  label=f"{label} ({folder.name}), internal divider")
+        differential.plot(driven["frequency"], driven["psrr"], "--", linewidth=1, color=line.get_color(),
+                          label=f"{label}, VOCM driven")
+        common.plot(internal["frequency"], internal["psrr_cm"], linewidth=1.2, color=line.get_color(),
+                    label=f"{label}, internal divider")
+        common.plot(driven["frequency"], driven["psrr_cm"], "--", linewidth=1, color=line.get_color(),
+                    label=f"{label}, VOCM driven")
+    differential.axhline(50, color="0.5", linewidth=0.8, linestyle=":")
+    for axis in (differential, common):
+        frequency_axis(axis)
+        axis.set_ylabel("rejection (dB)")
+        axis.legend(fontsize=6)
+    differential.set_title("supply to differential output, 2.5 MHz range", fontsize=9)
+    common.set_title("supply to output common mode, 2.5 MHz range", fontsize=9)
+
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    path = options.out / "supply_rejection.png"
+    note = f"{len(samples)} mismatch samples at {TYPICAL}, ranked by the rejection at 10 kHz with the internal divider"
+    return path, save(figure, path, f"{options.run_name}, rejection bench ({note})")
+
+
 PLOTS = {
     "magnitude": plot_magnitude,
     "noise_density": plot_noise_density,
@@ -415,6 +455,7 @@ PLOTS = {
     "thd_level": plot_thd_level,
     "f3db_temperature": plot_f3db_temperature,
     "model_response": plot_model_response,
+    "supply_rejection": plot_supply_rejection,
 }
 
 
