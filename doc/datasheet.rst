@@ -173,7 +173,7 @@ corrected by the model's error against the transistors at tt_3v3_27c. The always
 were scaled first for the 10 MHz range's centre, 9.86 MHz (the geometric middle of 7.6 and 12.8 MHz), and
 their banks then for 2.45 MHz. The always-connected counts of Ci and Cx were chosen among even counts near a
 quarter of each group, by the model's peaking and its attenuation at 40 MHz. In the filter run the -3 dB
-frequency at tt_3v3_27c reads 2.448 MHz and 9.851 MHz (extracted core).
+frequency at tt_3v3_27c reads 2.448 MHz and 9.852 MHz (extracted core).
 
 In the filter run's model bench at tt_3v3_27c, the model places the real poles at 1.20 and 1.27 times its own
 -3 dB frequency and the pair at 0.96 times it with a Q of 1.21 in the 2.5 MHz range. In the 10 MHz range it
@@ -226,7 +226,8 @@ Pins
      - Function
    * - INP, INN
      - input
-     - Common mode at VOCM, 1.6 Vppd differential at full scale, driven from 50 ohm per side
+     - Common mode at VOCM, 1.6 Vppd differential at full scale, driven from 50 ohm per side. 4.47 kohm
+       differential at tt_3v3_27c, 3.97 to 5.05 kohm over the corners
      - Differential input
    * - OUTP, OUTN
      - output
@@ -272,26 +273,23 @@ Pins
 Electrical characteristics
 --------------------------
 
-The figures come from three runs on the sources of this revision. ``make signoff`` runs the core run
+The figures come from runs on the sources of this revision. ``make signoff`` runs the core run
 (``signoff run signoff/slp_core.toml``) and then the filter run (``signoff run signoff/grulow.toml``), whose
 records are spec/table.md and spec/values.csv under build/signoff/slp_core/ and build/signoff/grulow/. In the
-filter run the switches testbench gave no value, because of an error in its deck (Design failures, section A
-switches deck broken by a scripted edit), and the startup testbench still used its older measure (Design
-failures, section Start-up time read against the ideal outputs). The rows of those two testbenches (ron_*,
-level_*, startup, startup_mismatch and startup_10m) come from the switch and start-up run,
-``signoff sim signoff/grulow.toml switches startup stress``, made afterwards on the same cells and the same
-extracted core with both decks mended. Its records are spec/table.md and spec/values.csv under build/tmp/sw_su/.
-The sign-off run that ``bash .ci/run`` makes in a clean clone of these sources gave the same figure for every
-row, the rows of those testbenches included, and ended in SIGNOFF OPEN for both configurations.
+filter run the start-up testbench's 100 us supply ramp in the 10 MHz range stopped on a time step in four of its
+14 runs (Design failures, section Start-up run stopped by a time step at the decoder's switching). The rows of
+that testbench (startup, startup_mismatch and startup_10m) come from the start-up run,
+``signoff sim signoff/grulow.toml startup`` at the six corners and over the eight samples, made afterwards on the
+same cells and the same extracted core with the deck mended. The sign-off run that ``bash .ci/run`` made in a
+clean clone of commit d0a9ccf, whose sources this revision keeps, gave the same figure for every row, the
+start-up rows included, and ended in SIGNOFF OPEN for both configurations.
 
 The core run ended in SIGNOFF OPEN, with its one failure, the kit's recommended rule MIM.gR, on the pending list.
-The filter run ended in SIGNOFF FAIL. Besides the rows of the switches testbench and startup_mismatch, which the
-switch and start-up run replaces, it failed the rows pm_bq_dm_10m and stage_thd_10m, which now stand unmet on the
-pending list, and it missed the stretch row noise_int, which gates nothing. The switch and start-up run met
-every row that it judged. It also ran the stress testbench, changed since the filter run to take its ramp
-snapshots from one paused transient, and its stress figures repeat the filter run's.
+The filter run ended in SIGNOFF FAIL. Besides the start-up rows, which the start-up run replaces, it failed the
+rows pm_bq_dm_10m and stage_thd_10m, which stand unmet on the pending list, and it missed the stretch row
+noise_int, which gates nothing. The start-up run met every row that it judged.
 
-In the filter run and in the switch and start-up run the SLP core is its drawn layout, extracted by Magic with
+In the filter run and in the start-up run the SLP core is its drawn layout, extracted by Magic with
 capacitance only and read with the parallel fingers of each device merged. Every other block is simulated from
 its schematic with junction areas and estimated wire loads. The source column calls this the extracted core.
 Sign-off's own tables mark these rows as judged on the schematic, but their notes list the blocks that were
@@ -373,28 +371,28 @@ them.
      - -3 dB frequency, untrimmed
      - 1.9 to 3.2 MHz
      - 2.448
-     - 2.004 (ss_3v0_125c), 3.019 (ff_3v6_m40c)
+     - 2.004 (ss_3v0_125c), 3.021 (ff_3v6_m40c)
      - filter run, extracted core
      - specification
    * - ``f3db_mismatch``
      - -3 dB frequency, 20 samples
      - 1.9 to 3.2 MHz
      -
-     - 2.419 (sample 11), 2.445 (sample 4)
+     - 2.419 (sample 11), 2.446 (sample 4)
      - filter run, extracted core
      - specification
    * - ``f3db_vocm_low``
      - -3 dB frequency, VOCM driven to 1.2 V through 100 ohm
      - 1.9 to 3.2 MHz
      - 2.477
-     - 2.017 (ss_3v0_125c), 3.061 (ff_3v6_m40c)
+     - 2.016 (ss_3v0_125c), 3.062 (ff_3v6_m40c)
      - filter run, extracted core
      - project
    * - ``f3db_vocm_high``
      - -3 dB frequency, VOCM driven to VDD - 1.2 V through 100 ohm
      - 1.9 to 3.2 MHz
      - 2.453
-     - 2.011 (ss_3v0_125c), 3.023 (ff_3v6_m40c)
+     - 2.011 (ss_3v0_125c), 3.024 (ff_3v6_m40c)
      - filter run, extracted core
      - project
    * - ``model_f3db``
@@ -478,7 +476,7 @@ them.
      - THD as above, 8 samples at 3.0 V
      - at most -60 dBc
      -
-     - -80.4 (sample 5)
+     - -81.3 (sample 5)
      - filter run, extracted core
      - specification
    * - ``thd_level``
@@ -512,8 +510,8 @@ them.
    * - ``pm_in_dm``
      - Phase margin of ota_in, differential loop
      - at least 55 deg
-     - 73.4
-     - 69.7 (ff_3v6_m40c)
+     - 73.3
+     - 69.6 (ff_3v6_m40c)
      - filter run, extracted core
      - specification
    * - ``pm_in_cm``
@@ -541,7 +539,7 @@ them.
      - As pm_in_dm, in test mode
      - at least 55 deg
      - 77.7
-     - 69.7 (ff_3v6_m40c_rhigh_clow)
+     - 69.6 (ff_3v6_m40c_rhigh_clow)
      - filter run, extracted core
      - project
    * - ``pm_in_cm_test``
@@ -633,42 +631,42 @@ them.
      - at most 20 us
      - 0.93
      - 1.41 (ss_3v0_m40c)
-     - switch and start-up run, extracted core
+     - start-up run, extracted core
      - specification
    * - ``startup_mismatch``
      - As startup, 8 samples
      - at most 20 us
      -
-     - 0.96 (sample 3)
-     - switch and start-up run, extracted core
+     - 0.97 (sample 1)
+     - start-up run, extracted core
      - project
    * - ``ron_cf_bank``
      - On-resistance of the Cf bank switch at the summing node's level
      - at most 26 ohm
      - 13.6
      - 25.7 (ss_3v0_m40c)
-     - switch and start-up run, schematic switches
+     - filter run, schematic switches
      - project
    * - ``ron_ca_bank``
      - On-resistance of the Ca bank switch at the passive node's level
      - at most 17 ohm
      - 8.3
      - 15.6 (ss_3v0_m40c)
-     - switch and start-up run, schematic switches
+     - filter run, schematic switches
      - project
    * - ``ron_ci_bank``
      - On-resistance of the Ci bank switch at the level of ota_bq's inputs
      - at most 10.5 ohm
      - 5.4
      - 10.3 (ss_3v0_m40c)
-     - switch and start-up run, schematic switches
+     - filter run, schematic switches
      - project
    * - ``ron_cx_bank``
      - On-resistance of the Cx bank switch at the level of e1
      - at most 13 ohm
      - 6.8
      - 12.9 (ss_3v0_m40c)
-     - switch and start-up run, schematic switches
+     - filter run, schematic switches
      - project
 
 10 MHz range
@@ -688,36 +686,36 @@ them.
    * - ``f3db_10m``
      - -3 dB frequency, untrimmed
      - 7.6 to 12.8 MHz
-     - 9.851
-     - 8.075 (ss_3v0_m40c), 12.166 (ff_3v6_m40c)
+     - 9.852
+     - 8.075 (ss_3v0_m40c), 12.171 (ff_3v6_m40c)
      - filter run, extracted core
      - project
    * - ``f3db_10m_mismatch``
      - -3 dB frequency, 20 samples
      - 7.6 to 12.8 MHz
      -
-     - 9.739 (sample 11), 9.836 (sample 4)
+     - 9.739 (sample 11), 9.840 (sample 4)
      - filter run, extracted core
      - project
    * - ``f3db_vocm_low_10m``
      - -3 dB frequency, VOCM driven to 1.2 V through 100 ohm
      - 7.6 to 12.8 MHz
-     - 9.785
-     - 8.042 (ss_3v0_m40c), 12.072 (ff_3v6_m40c)
+     - 9.786
+     - 8.042 (ss_3v0_m40c), 12.077 (ff_3v6_m40c)
      - filter run, extracted core
      - project
    * - ``f3db_vocm_high_10m``
      - -3 dB frequency, VOCM driven to VDD - 1.2 V through 100 ohm
      - 7.6 to 12.8 MHz
-     - 9.832
-     - 8.073 (ss_3v6_m40c), 12.136 (ff_3v6_m40c)
+     - 9.833
+     - 8.073 (ss_3v6_m40c), 12.141 (ff_3v6_m40c)
      - filter run, extracted core
      - project
    * - ``model_f3db_10m``
      - -3 dB frequency of the model against the transistors, magnitude of the error
      - at most 5 %
-     - 0.12
-     - 0.92 (ff_3v6_m40c_rhigh_clow)
+     - 0.11
+     - 0.91 (ff_3v6_m40c_rhigh_clow)
      - filter run, model against the extracted core
      - project
    * - ``f0_10m``
@@ -752,7 +750,7 @@ them.
      - Differential input-referred noise at 400 kHz, source excluded
      - at most 30 nV/rtHz
      - 20.8
-     - 25.7 (ss_3v0_125c)
+     - 25.8 (ss_3v0_125c)
      - filter run, extracted core
      - project
    * - ``thd_800k``
@@ -779,8 +777,8 @@ them.
    * - ``pm_in_dm_10m``
      - Phase margin of ota_in, differential loop
      - at least 55 deg
-     - 93.7
-     - 91.3 (ff_3v6_m40c)
+     - 93.6
+     - 91.2 (ff_3v6_m40c)
      - filter run, extracted core
      - project
    * - ``pm_in_cm_10m``
@@ -808,14 +806,14 @@ them.
      - As pm_in_dm_10m, in test mode
      - at least 55 deg
      - 93.8
-     - 72.0 (ss_3v6_m40c)
+     - 72.1 (ss_3v6_m40c)
      - filter run, extracted core
      - project
    * - ``pm_in_cm_test_10m``
      - As pm_in_cm_10m, in test mode
      - at least 55 deg
-     - 128.6
-     - 127.7 (ff_3v6_m40c)
+     - 128.5
+     - 127.6 (ff_3v6_m40c)
      - filter run, extracted core
      - project
    * - ``pm_bq_dm_test_10m``
@@ -852,7 +850,7 @@ them.
      - at most 20 us
      - 0.44
      - 0.56 (ss_3v0_m40c)
-     - switch and start-up run, extracted core
+     - start-up run, extracted core
      - project
 
 Switches, range changes and stress
@@ -903,35 +901,35 @@ Switches, range changes and stress
      - at most 60 ohm
      - 27.2
      - 51.5 (ss_3v0_m40c)
-     - switch and start-up run, schematic switches
+     - filter run, schematic switches
      - project
    * - ``ron_sstep``
      - On-resistance of Sstep, test mode, RANGE low, at the summing node's level
      - at most 60 ohm
      - 19.7
      - 38.7 (ss_3v0_125c)
-     - switch and start-up run, schematic switches
+     - filter run, schematic switches
      - project
    * - ``ron_sout``
      - On-resistance of Sout, test mode, RANGE low, at the level of OUTP
      - at most 200 ohm
      - 27.6
      - 47.8 (ss_3v0_125c)
-     - switch and start-up run, schematic switches
+     - filter run, schematic switches
      - project
    * - ``level_summing``
      - Summing nodes against VOCM in the switches testbench, normal mode, RANGE low
      - at most 100 mV
      - 2.7
      - 4.5 (ss_3v0_125c)
-     - switch and start-up run, extracted core
+     - filter run, extracted core
      - project
    * - ``level_tm``, ``level_tmb``
      - TM and TMB against their rails (VSS or VDDL) in the switches testbench, both modes
      - at most 100 mV
      - below 0.001
      - 0.0002 (tt_3v3_27c) and 0.0006 (ss_3v0_125c)
-     - switch and start-up run, schematic mode decoder
+     - filter run, schematic mode decoder
      - project
    * - ``stress``
      - Largest abs(VGS), abs(VGD) or abs(VDS) of any MOS in either range, at both modes' operating points and
@@ -962,6 +960,149 @@ Switches, range changes and stress
      -
      - core run, drawn core
      - project
+
+Offset, rejection and overload
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from the rejection and overload testbenches of the filter run, with the core extracted.
+Without mismatch the two sides are equal, so the corners give the systematic part alone (an offset below
+0.001 mV, rejections at 10 kHz above 115 dB). The mismatch of the 20 samples at tt_3v3_27c sets every figure of the
+differential output, and for those the typical column is the median of the samples (the standard deviation for
+the offset) and the worst column the worst sample. Figures of the common-mode output and of the overload are
+typical at tt_3v3_27c and worst over the six corners. The supply ripple is applied to VDD alone, with the inputs'
+common mode held at VDD/2 free of ripple. A driven VOCM is VDD/2 free of ripple through 100 ohm, as an ADC's
+common-mode reference would give it.
+
+.. list-table:: Both ranges, normal mode
+   :header-rows: 1
+   :widths: 22 24 10 10 16 10 8
+
+   * - Parameter
+     - Condition
+     - Limit
+     - Typical
+     - Worst
+     - Range
+     - Row
+   * - Differential output offset, from a settled transient
+     - Either VOCM source
+     - at most 10 mV
+     - 2.68, 2.94 (sigma)
+     - 6.55, 7.20 (sample 6)
+     - 2.5, 10 MHz
+     - ``offset``, ``offset_10m`` and their ``_mismatch`` rows
+   * - Supply to differential output, internal divider
+     - 10 kHz
+     - at least 50 dB
+     - 69.8, 69.0
+     - 59.6, 59.6 (sample 6)
+     - 2.5, 10 MHz
+     - ``psrr_10k``, ``psrr_10k_10m`` and their ``_mismatch`` rows
+   * -
+     - 100 kHz
+     -
+     - 69.9, 69.0
+     - 58.7, 59.6 (sample 6)
+     - 2.5, 10 MHz
+     -
+   * -
+     - 1 MHz
+     -
+     - 67.9, 71.6
+     - 56.4 (sample 14), 62.5 (sample 1)
+     - 2.5, 10 MHz
+     -
+   * - Supply to differential output, VOCM driven
+     - 10 kHz
+     -
+     - 98.2, 97.4
+     - 90.1, 87.1 (sample 6)
+     - 2.5, 10 MHz
+     -
+   * -
+     - 100 kHz
+     -
+     - 85.8
+     - 78.4 (sample 14)
+     - 2.5 MHz
+     -
+   * -
+     - 1 MHz
+     -
+     - 68.2, 79.6
+     - 58.6 (sample 6), 73.4 (sample 9)
+     - 2.5, 10 MHz
+     -
+   * - Supply to output common mode, internal divider
+     - 10 kHz, 100 kHz, 1 MHz
+     -
+     - 6.1, 6.1, 8.7 dB
+     - 6.0 dB (10 kHz, ss_3v0_125c, 10 MHz range)
+     - both
+     -
+   * - Supply to output common mode, VOCM driven
+     - 10 kHz
+     -
+     - 69.5, 71.4
+     - 58.8 (ff_3v6_m40c_rhigh_clow), 56.2 (ss_3v0_m40c)
+     - 2.5, 10 MHz
+     -
+   * -
+     - 1 MHz
+     -
+     - 43.4, 40.9
+     - 41.0 (ff_3v6_m40c_rhigh_clow), 39.0 (ss_3v0_125c)
+     - 2.5, 10 MHz
+     -
+   * - Input common mode to differential output, worse of the two VOCM sources
+     - 10 kHz
+     - at least 45 dB
+     - 64.4, 63.7
+     - 54.5 (sample 6), 54.6 (sample 1)
+     - 2.5, 10 MHz
+     - ``cmrr_10k``, ``cmrr_10k_10m`` and their ``_mismatch`` rows
+   * -
+     - 100 kHz
+     -
+     - 64.4, 63.6
+     - 54.5 (sample 6), 54.6 (sample 1)
+     - 2.5, 10 MHz
+     -
+   * -
+     - 1 MHz
+     -
+     - 62.7, 63.3
+     - 54.1, 54.5 (sample 1)
+     - 2.5, 10 MHz
+     -
+   * - Differential input resistance
+     - 20 mV differential step at the pins, internal divider
+     -
+     - 4.47 kohm
+     - 3.97 (ff_3v6_m40c) to 5.05 kohm (ss_3v0_125c), 4.46 to 4.47 over the samples
+     - both
+     -
+   * - Overload recovery, differential output within 1 mV of its settled value
+     - 3.2 V differential input (each input 1.6 V from VDD/2) held for 10 us, then released
+     - at most 5 us
+     - 1.39, 0.42 us
+     - 1.69, 0.52 us (ss_3v0_125c)
+     - 2.5, 10 MHz
+     - ``overload_recovery``, ``overload_recovery_10m``
+
+The common-mode rejection reads the same with either VOCM source to within 0.1 dB. The rejection of supply ripple
+to the differential output has its least value near the cutoff, 47.2 dB at 2.5 MHz for the worst sample in the
+2.5 MHz range and 51.2 dB at 7.9 MHz for the worst in the 10 MHz range, where the loops' gain is low. With the
+internal divider, VOCM is VDD/2, so the outputs' common mode follows half the supply ripple (6 dB). A chip that
+needs a quieter common mode should drive VOCM. The input resistance is the two Rin and the on-resistance of the
+two Sin, and it follows rppd's sheet resistance over the corners. During the overload both outputs stay inside the
+rails, at least 80.6 mV below VDD and 31.9 mV above VSS (ss_3v0_m40c).
+
+.. figure:: supply_rejection.png
+
+   Supply rejection against frequency in the 2.5 MHz range, for the median and the worst of the 20 mismatch
+   samples at tt_3v3_27c, with the internal divider and with VOCM driven (filter run, rejection testbench,
+   extracted core).
 
 Unmet rows
 ~~~~~~~~~~
@@ -1003,14 +1144,14 @@ margin of 11.9 dB.
 Supply power includes the 20 uA that the testbench's IREF source draws from VDD. 15.45 mW is 4.68 mA and
 29.76 mW is 9.02 mA at 3.3 V, and ota_in's second stage carries 0.706 mA a side in the 2.5 MHz range and
 1.375 mA in the 10 MHz range (filter run, power testbench, tt_3v3_27c). The passband rows are judged at the
-corners only. Over the 20 samples of the mismatch runs, the same ac testbench read a passband gain of -0.091 to
-0.026 dB in the 2.5 MHz range and -0.081 to 0.036 dB in the 10 MHz range, inside the rows' windows (filter run,
+corners only. Over the 20 samples of the mismatch runs, the same ac testbench read a passband gain of -0.074 to
+0.013 dB in the 2.5 MHz range and -0.064 to 0.023 dB in the 10 MHz range, inside the rows' windows (filter run,
 extracted core).
 
 The level rows check that the switches testbench measures the on-resistance at the levels that the filter gives
 the switches. The bank switches are measured with RANGE low and the gate drive of RG and RGB at the operating
 point. The same testbench measures each hold switch closed in the 10 MHz range at its bank's other terminal,
-where it reads 541 ohm at tt_3v3_27c and 301 to 1027 ohm over the corners (switch and start-up run, schematic
+where it reads 541 ohm at tt_3v3_27c and 301 to 1027 ohm over the corners (filter run, schematic
 switches).
 
 In the filter run, the operating points of every testbench were found by ngspice's transient from the supplies
@@ -1035,7 +1176,7 @@ interpolated in log frequency between the points.
      - 10 MHz range
    * - -3 dB frequency (f3db)
      - 2.448 MHz
-     - 9.851 MHz
+     - 9.852 MHz
    * - Gain at 0.5 f3db
      - +0.17 dB
      - +0.65 dB
@@ -1124,10 +1265,10 @@ The integrated noise runs from 10 kHz to 2.5 MHz in the 2.5 MHz range and from 4
      - 23.0 / 23.0
      - 51.4 / 51.0
    * - ss_3v0_125c
-     - 2.024
+     - 2.023
      - 2.004
      - +0.97
-     - 1.997
+     - 1.996
      - 28.8 / 28.8
      - 67.3 / 67.4
    * - ss_3v0_m40c
@@ -1138,10 +1279,10 @@ The integrated noise runs from 10 kHz to 2.5 MHz in the 2.5 MHz range and from 4
      - 20.5 / 20.5
      - 45.8 / 45.6
    * - ff_3v6_m40c
-     - 3.078
-     - 3.019
+     - 3.079
+     - 3.021
      - +1.95
-     - 3.030
+     - 3.031
      - 18.9 / 18.8
      - 38.6 / 38.0
    * - ff_3v6_m40c_rhigh_clow
@@ -1171,50 +1312,50 @@ The integrated noise runs from 10 kHz to 2.5 MHz in the 2.5 MHz range and from 4
      - Integrated noise, model / transistors (uV)
    * - tt_3v3_27c
      - 9.862
-     - 9.851
-     - +0.12
+     - 9.852
+     - +0.11
      - 9.675
      - 20.9 / 20.8
      - 102.2 / 101.2
    * - ss_3v0_125c
-     - 8.050
-     - 8.097
-     - -0.59
-     - 7.915
-     - 25.8 / 25.7
+     - 8.047
+     - 8.096
+     - -0.60
+     - 7.912
+     - 25.8 / 25.8
      - 130.2 / 130.4
    * - ss_3v0_m40c
-     - 8.127
+     - 8.126
      - 8.075
-     - +0.64
-     - 8.076
+     - +0.63
+     - 8.075
      - 18.9 / 18.8
      - 89.3 / 88.7
    * - ff_3v6_m40c
-     - 12.238
-     - 12.166
-     - +0.59
-     - 11.927
+     - 12.242
+     - 12.171
+     - +0.58
+     - 11.931
      - 17.3 / 17.2
      - 77.8 / 76.5
    * - ff_3v6_m40c_rhigh_clow
-     - 10.020
+     - 10.019
      - 9.928
-     - +0.92
+     - +0.91
      - 9.891
      - 18.6 / 18.5
      - 87.9 / 86.7
    * - ss_3v6_m40c
      - 8.139
      - 8.082
-     - +0.70
+     - +0.69
      - 8.092
      - 18.8 / 18.7
      - 89.0 / 88.3
 
 In the 2.5 MHz range the model places the -3 dB frequency 0.97 to 1.95 % above the transistors', its noise at
 100 kHz within 0.3 % of theirs and its integrated noise within -0.1 to +1.6 %. In the 10 MHz range it places the
-cutoff 0.59 % below the transistors' at ss_3v0_125c and 0.12 to 0.92 % above at the other corners, its noise at
+cutoff 0.60 % below the transistors' at ss_3v0_125c and 0.11 to 0.91 % above at the other corners, its noise at
 400 kHz within 0.5 % and its integrated noise within -0.1 to +1.7 %. The filter run of the revision before the
 10 MHz range placed the cutoff 0.36 to 0.82 % below the transistors'.
 
@@ -1586,12 +1727,12 @@ at VDD - 0.2 V until the ramp ends. The three starts are made in the 2.5 MHz ran
 VDD, so that it rises with the supply. The start-up time runs from the end of the ramp until the differential
 output and the output common mode against VOCM both stay within 1 mV of their final values. A final state more than
 50 mV from the ideal one, or one still drifting over the last 4 us, counts as never settled, and so does a start
-slower than the 14 us or so that each run lasts after its ramp. In the switch and start-up run (extracted core) the
+slower than the 14 us or so that each run lasts after its ramp. In the start-up run (extracted core) the
 slowest start in the 2.5 MHz range took 1.41 us (1 us ramp, ss_3v0_m40c), the 100 us ramp had settled before it
-ended at every corner, and the slowest of eight mismatch samples took 0.96 us. With RANGE high the slowest start
-took 0.56 us (held outputs, ss_3v0_m40c). No row judges the output offset. At tt_3v3_27c the eight samples end with
--4.4 to 6.6 mV of differential offset and -9.6 to -0.6 mV of common-mode error against VOCM in the 2.5 MHz range
-(switch and start-up run).
+ended at every corner, and the slowest of eight mismatch samples took 0.97 us. With RANGE high the slowest start
+took 0.56 us (held outputs, ss_3v0_m40c). At tt_3v3_27c the eight samples end with -4.4 to 6.5 mV of differential
+offset and -9.6 to -0.6 mV of common-mode error against VOCM in the 2.5 MHz range (start-up run). The offset rows
+of section Offset, rejection and overload judge the offset over 20 samples.
 
 The chip testbench ramps VDD in 10 us, then runs normal mode, test mode with a step, and normal mode again in the
 2.5 MHz range at tt_3v3_27c. In the filter run the 200 kHz gain from the input pins read 0.1534 dB both before
@@ -1631,8 +1772,8 @@ on VOCM should be avoided where the supply can ramp fast.
 VOCM can be driven from outside within 1.2 V to VDD - 1.2 V, with the input common mode moved to the same level.
 Beyond that range the OTA inputs leave their common-mode range (Design review, case R6). The overdrive
 testbench drives the pin through 100 ohm to both ends of the range at every corner, in both ranges. In the
-filter run the -3 dB frequency stayed within 2.011 to 3.061 MHz in the 2.5 MHz range and within 8.042 to
-12.136 MHz in the 10 MHz range (extracted core, rows f3db_vocm_low, f3db_vocm_high and their 10 MHz rows). The
+filter run the -3 dB frequency stayed within 2.011 to 3.062 MHz in the 2.5 MHz range and within 8.042 to
+12.141 MHz in the 10 MHz range (extracted core, rows f3db_vocm_low, f3db_vocm_high and their 10 MHz rows). The
 driving source must sink or source the divider's current, which reached 22.5 uA at ff_3v6_m40c, where rppd is at
 its low corner, in the overdrive testbench of the filter run of the revision before the 10 MHz range. The
 divider has not changed since. In the crossings run (``make crossings``, recorded in Corner crossings,
@@ -1678,7 +1819,7 @@ A tester uses the sequence that the step and chip testbenches simulate:
    parallel with 1 Mohm) on TOUT.
 #. Drive TEST high with STEP low. The chip testbench waits 10 us before the next step.
 #. Drive STEP high with an edge of 10 ns or faster from VSS to VDD. The step testbench uses a 10 ns edge and
-   records TOUT from 5 us before the edge to 10 us after it in the 2.5 MHz range, and from 1 us before it to
+   records TOUT from 1 us before the edge to 10 us after it in the 2.5 MHz range, and from 1 us before it to
    3 us after it in the 10 MHz range.
 #. Run the extractor on the record, with the time of the STEP edge and, for the 10 MHz range, ``--range 10m``.
 
@@ -1688,15 +1829,15 @@ the 10 ns edge, and slower edges have not been simulated.
 
 The extractor needs Python 3 with numpy and runs from the project's root::
 
-    PYTHONPATH=python python3 -m grulow.cutoff tout.txt --after 20e-6
-    PYTHONPATH=python python3 -m grulow.cutoff tout_10m.txt --after 20e-6 --range 10m
+    PYTHONPATH=python python3 -m grulow.cutoff tout.txt --after 4e-6
+    PYTHONPATH=python python3 -m grulow.cutoff tout_10m.txt --after 4e-6 --range 10m
 
 The record is in ngspice's wrdata form with ``wr_vecnames`` and ``wr_singlescale`` set, a line of two names
 followed by time in seconds and TOUT in volts. Time must increase from line to line. The step testbench's record
 at tt_3v3_27c in the 2.5 MHz range begins::
 
      time              v(tout)
-     1.5000560000e-05  1.5070432071e+00
+     3.0005600000e-06  1.5070432362e+00
 
 .. list-table::
    :header-rows: 1

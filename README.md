@@ -31,11 +31,12 @@ its own plates by a hold switch. In the 10 MHz range the bias doubles the curren
 
 ## Results
 
-The figures of the whole filter come from the sign-off run that `bash .ci/run` made in a clean clone of the
-sources in this commit, whose table is written to build/signoff/grulow/spec/table.md. The same figures came
-from `make signoff` in the working tree, for the start-up, stress and switch rows from `signoff sim
-signoff/grulow.toml switches startup stress`, since those decks were mended after that run (Design failures,
-sections Start-up time read against the ideal outputs and A switches deck broken by a scripted edit). In these runs the SLP core is its drawn layout,
+The figures of the whole filter come from the sign-off run that `bash .ci/run` made in a clean clone of
+commit d0a9ccf, whose circuits, benches and configurations this commit keeps, and whose table is written to
+build/signoff/grulow/spec/table.md. `make signoff` in the working tree gave the same figure for every row but the
+three start-up rows, which it ran before the start-up deck was mended (Design failures, section Start-up run
+stopped by a time step at the decoder's switching), and `signoff sim signoff/grulow.toml startup` at the six
+corners and the eight samples then gave the CI run's start-up figures. In these runs the SLP core is its drawn layout,
 extracted by Magic with capacitance only, and the other blocks (ota_in, bias, mode decoder, switches, ladder,
 Cf, Ra, Ca) are schematics with junction areas, estimated wire loads and MIM bottom-plate loads. The benches
 read the extraction with the parallel fingers of each device merged (python/grulow/parallel.py), which sign-off
@@ -49,13 +50,13 @@ The specification's rows, in the 2.5 MHz range:
 
 | Row | Limit | Typical | Worst | Source | Status |
 |---|---|---|---|---|---|
-| -3 dB frequency, untrimmed | 1.9 to 3.2 MHz | 2.448 MHz | 2.004 (ss_3v0_125c), 3.019 (ff_3v6_m40c) | extracted core | met |
-| -3 dB frequency, 20 mismatch samples | 1.9 to 3.2 MHz | | 2.419 to 2.445 MHz | extracted core | met |
+| -3 dB frequency, untrimmed | 1.9 to 3.2 MHz | 2.448 MHz | 2.004 (ss_3v0_125c), 3.021 (ff_3v6_m40c) | extracted core | met |
+| -3 dB frequency, 20 mismatch samples | 1.9 to 3.2 MHz | | 2.419 to 2.446 MHz | extracted core | met |
 | attenuation at 10 MHz | at least 35 dB | 46.1 dB | 39.1 dB (ff_3v6_m40c) | extracted core | met |
 | input-referred noise at 100 kHz | at most 30 nV/rtHz | 23.0 nV/rtHz | 28.8 nV/rtHz (ss_3v0_125c) | extracted core | met |
 | THD, 1.6 Vppd at 200 kHz, 3.0 V | at most -60 dBc | -82.5 dBc | -71.9 dBc (ss_3v0_m40c) | extracted core | met |
-| THD, 8 mismatch samples, 3.0 V | at most -60 dBc | | -80.4 dBc | extracted core | met |
-| phase margin, ota_in differential | at least 55 deg | 73.4 deg | 69.7 deg (ff_3v6_m40c) | ota_in schematic, loaded by the extracted core | met |
+| THD, 8 mismatch samples, 3.0 V | at most -60 dBc | | -81.3 dBc | extracted core | met |
+| phase margin, ota_in differential | at least 55 deg | 73.3 deg | 69.6 deg (ff_3v6_m40c) | ota_in schematic, loaded by the extracted core | met |
 | phase margin, ota_in common mode | at least 55 deg | 124.7 deg | 122.8 deg (ff_3v6_m40c_rhigh_clow) | ota_in schematic, loaded by the extracted core | met |
 | phase margin, ota_bq differential | at least 55 deg | 67.5 deg | 57.9 deg (ff_3v6_m40c_rhigh_clow) | extracted core | met |
 | phase margin, ota_bq common mode | at least 55 deg | 66.6 deg | 64.6 deg (ff_3v6_m40c_rhigh_clow) | extracted core | met |
@@ -63,7 +64,7 @@ The specification's rows, in the 2.5 MHz range:
 | supply power, 3.3 V, normal mode | at most 16 mW | 15.45 mW | 15.80 mW (mismatch sample) | extracted core | met |
 | 500 kHz against 10 MHz at the same input level | at least 35 dB | 46.2 dB | 39.2 dB (ff_3v6_m40c) | extracted core | met |
 | gain from the pins through power-up, test mode and back, 200 kHz | -0.2 to 0.2 dB | 0.153 dB | | extracted core | met |
-| start-up time, three starts | at most 20 us | 0.93 us | 1.41 us (ss_3v0_m40c), 0.96 us (mismatch sample) | extracted core | met |
+| start-up time, three starts | at most 20 us | 0.93 us | 1.41 us (ss_3v0_m40c), 0.97 us (mismatch sample) | extracted core | met |
 | model against transistors, -3 dB frequency | at most 5 % | 1.52 % | 1.95 % (ff_3v6_m40c_rhigh_clow) | model against the extracted core | met |
 | integrated output noise, 10 kHz to 2.5 MHz (stretch) | at most 50 uV | 50.95 uV | | extracted core | unmet, pending |
 
@@ -71,26 +72,26 @@ The project's rows of the 10 MHz range, at every corner unless said otherwise:
 
 | Row | Limit | Typical | Worst | Source | Status |
 |---|---|---|---|---|---|
-| -3 dB frequency, untrimmed (f3db_10m) | 7.6 to 12.8 MHz | 9.851 MHz | 8.075 (ss_3v0_m40c), 12.166 (ff_3v6_m40c) | extracted core | met |
-| the same, 20 mismatch samples | 7.6 to 12.8 MHz | | 9.739 to 9.836 MHz | extracted core | met |
+| -3 dB frequency, untrimmed (f3db_10m) | 7.6 to 12.8 MHz | 9.852 MHz | 8.075 (ss_3v0_m40c), 12.171 (ff_3v6_m40c) | extracted core | met |
+| the same, 20 mismatch samples | 7.6 to 12.8 MHz | | 9.739 to 9.840 MHz | extracted core | met |
 | attenuation at 40 MHz (atten_40m) | at least 35 dB | 48.6 dB | 41.2 dB (ff_3v6_m40c) | extracted core | met |
 | passband gain at 40 kHz from the source (passband_10m) | -0.1 to 0.1 dB | -0.032 dB | -0.049 dB (ss_3v0_125c) | extracted core | met |
 | rise above the passband below f3db (peak_10m) | at most 1 dB | 0.85 dB | 0.94 dB (ff_3v6_m40c) | extracted core | met |
-| input-referred noise at 400 kHz (noise_400k) | at most 30 nV/rtHz | 20.8 nV/rtHz | 25.7 nV/rtHz (ss_3v0_125c) | extracted core | met |
+| input-referred noise at 400 kHz (noise_400k) | at most 30 nV/rtHz | 20.8 nV/rtHz | 25.8 nV/rtHz (ss_3v0_125c) | extracted core | met |
 | THD, 1.6 Vppd at 800 kHz, 3.0 V (thd_800k) | at most -60 dBc | -101.9 dBc | -92.3 dBc (ss_3v0_125c) | extracted core | met |
-| phase margin, ota_in differential and common mode | at least 55 deg | 93.7, 126.8 deg | 91.3, 125.6 deg (ff_3v6_m40c) | ota_in schematic, loaded by the extracted core | met |
+| phase margin, ota_in differential and common mode | at least 55 deg | 93.6, 126.8 deg | 91.2, 125.6 deg (ff_3v6_m40c) | ota_in schematic, loaded by the extracted core | met |
 | phase margin, ota_bq differential (pm_bq_dm_10m) | at least 55 deg | 62.1 deg | 52.3 deg (ff_3v6_m40c_rhigh_clow), 53.1 (ss_3v6_m40c), 53.8 (ss_3v0_m40c) | extracted core | unmet, pending |
 | phase margin, ota_bq common mode | at least 55 deg | 60.1 deg | 58.5 deg (ff_3v6_m40c_rhigh_clow) | extracted core | met |
 | the four test-mode margins | at least 55 deg | 64.1 deg and more | 55.5 deg (ota_bq differential, ff_3v6_m40c_rhigh_clow) | as the normal-mode margins | met |
 | test-mode step cutoff, 10 ns STEP edge (step_cutoff_10m) | at most 8 % | 0.44 % | 0.70 % (ff_3v6_m40c_rhigh_clow) | extracted core and extractor | met |
 | supply power, 3.3 V (power_10m), typical only | at most 32 mW | 29.76 mW | | extracted core | met |
-| model against transistors, -3 dB frequency (model_f3db_10m) | at most 5 % | 0.12 % | 0.92 % (ff_3v6_m40c_rhigh_clow) | model against the extracted core | met |
+| model against transistors, -3 dB frequency (model_f3db_10m) | at most 5 % | 0.11 % | 0.91 % (ff_3v6_m40c_rhigh_clow) | model against the extracted core | met |
 | start-up time, three starts (startup_10m) | at most 20 us | 0.44 us | 0.56 us (ss_3v0_m40c) | extracted core | met |
 | outputs settled within 1 mV after each RANGE edge, normal and test mode (range_change) | at most 20 us | 1.59 us | 1.82 us (ss_3v0_m40c) | extracted core | met |
 | RG and TM edges in the range-change run | two RG edges for two RANGE edges in each mode, one TM edge | as the limit | as the limit | extracted core | met |
 | VDDL's dip at the RANGE edges | at most 300 mV | 102 mV | 158 mV (ff_3v6_m40c_rhigh_clow) | extracted core | met |
 | THD at the input stage's output, 1.6 Vppd input at 12 MHz (stage_thd_10m) | at most -60 dBc | -54.7 dBc | -53.8 dBc (ss_3v0_125c) | extracted core | unmet, pending |
-| cutoff with VOCM overdriven to 1.2 V and to VDD - 1.2 V | 7.6 to 12.8 MHz | 9.785, 9.832 MHz | 8.042 to 12.136 MHz | extracted core | met |
+| cutoff with VOCM overdriven to 1.2 V and to VDD - 1.2 V | 7.6 to 12.8 MHz | 9.786, 9.833 MHz | 8.042 to 12.141 MHz | extracted core | met |
 
 The project adds rows of its own for the 2.5 MHz range and for both ranges, each met in the same runs, at every
 corner unless said otherwise:
@@ -114,9 +115,27 @@ corner unless said otherwise:
 | on-resistance of Sout | at most 200 ohm | 47.8 ohm (ss_3v0_125c) | schematic |
 | summing nodes against VOCM in the switches bench, normal mode | at most 100 mV | 4.5 mV (ss_3v0_125c) | extracted core |
 | TM and TMB against their rails in the switches bench, both modes | at most 100 mV | 0.0006 mV | schematic |
-| cutoff with VOCM overdriven to 1.2 V and to VDD - 1.2 V | 1.9 to 3.2 MHz | 2.011 to 3.061 MHz | extracted core |
+| cutoff with VOCM overdriven to 1.2 V and to VDD - 1.2 V | 1.9 to 3.2 MHz | 2.011 to 3.062 MHz | extracted core |
 | ota_bq's second-stage current | at least 0.7 mA | 0.976 mA (ss_3v0_125c) | extracted core |
-| start-up, power, second-stage current and every margin, 8 mismatch samples | as above | 0.96 us, 15.80 mW, 0.969 mA, 66.6 deg | as above |
+| start-up, power, second-stage current and every margin, 8 mismatch samples | as above | 0.97 us, 15.80 mW, 0.969 mA, 66.6 deg | as above |
+
+Offset, rejection and overload, the project's rows in both ranges (2.5 MHz range first, then the 10 MHz range).
+Without mismatch the two sides are equal, so the mismatch samples set these figures. The typical column is the
+median of the 20 samples (the standard deviation for the offset), and the worst column the worst sample or, for
+the overload, the worst corner:
+
+| Row | Limit | Typical | Worst | Source | Status |
+|---|---|---|---|---|---|
+| differential output offset from a settled transient, worse of the internal and the driven VOCM (offset, offset_10m and their mismatch rows) | at most 10 mV | 2.68, 2.94 mV (sigma) | 6.55, 7.20 mV | extracted core | met |
+| supply ripple at 10 kHz to the differential output, internal divider (psrr_10k, psrr_10k_10m and their mismatch rows) | at least 50 dB | 69.8, 69.0 dB | 59.6, 59.6 dB | extracted core | met |
+| input common mode at 10 kHz to the differential output, worse of the two VOCM sources (cmrr_10k, cmrr_10k_10m and their mismatch rows) | at least 45 dB | 64.4, 63.7 dB | 54.5, 54.6 dB | extracted core | met |
+| differential output within 1 mV after a 3.2 V differential input held for 10 us (overload_recovery, overload_recovery_10m) | at most 5 us | 1.39, 0.42 us | 1.69, 0.52 us (ss_3v0_125c) | extracted core | met |
+
+The same runs give the differential input resistance, 4.47 kohm at tt_3v3_27c and 3.97 to 5.05 kohm over the
+corners, and the rejection at 100 kHz and 1 MHz, with VOCM driven and to the output common mode, in the
+datasheet's section Offset, rejection and overload. Rin, Rf and Rstep are 6 um wide strips, which took the worst
+common-mode rejection over the samples from 45.1 to 54.5 dB (Design review, section Review of the rejection
+figures).
 
 The margins of ota_bq are taken on the extracted core. The loops bench breaks each loop at the gates that read
 it, in the netlists that sign-off supplies, and takes the loop gain from a voltage and a current injection. The
@@ -140,7 +159,7 @@ The model of the filter's pole errors and noise (python/grulow/model.py) takes e
 that its command bench makes at each corner in the netlists that sign-off supplies, for both ranges in one
 command: each OTA's gain, poles and input noise from its gates to its outputs in its place in the filter, and
 every resistor, capacitor and switch at the corner, the bank switches' on-resistance among them. It places the
--3 dB frequency within 0.97 to 1.95 % of the transistors in the 2.5 MHz range and within 0.12 to 0.92 % in the
+-3 dB frequency within 0.97 to 1.95 % of the transistors in the 2.5 MHz range and within 0.11 to 0.91 % in the
 10 MHz range, with the extracted core. Each range was centred on its own by the model (`make centring`): the
 always-connected parts of Cf and Ca for the 10 MHz range, then their banks for the 2.5 MHz range, with Ci and Cx
 kept to whole units of the core's array (12 of 46 and 14 of 54 always connected). The prototype's poles, which
@@ -199,6 +218,7 @@ package, and matplotlib for the datasheet's curves.
 | `make centring` | the model's centring of each range on its own, from the model bench's run at tt_3v3_27c, under build/centring/ |
 | `make placement` | the model's search of the pole placement, from the model bench's runs at the five locked corners, under build/placement/ |
 | `make sweeps` | the records too long for CI, under build/sweeps/: the model at the five locked corners and over temperature, and the whole filter's THD against output level |
+| `make split` | the conversion of common mode and supply into a differential output by each resistor pair, with each geometry's mismatch over 60 samples, at tt_3v3_27c on the schematic, under build/split/ |
 | `make plots` | the layout picture and the datasheet's curves in doc/, from the sign-off run's records and the sweeps (needs matplotlib) |
 
 `bash .ci/run` installs the packages, prints signoff/pending and runs `make test`.
@@ -212,7 +232,7 @@ package, and matplotlib for the datasheet's curves.
 | benches/ | ngspice decks, one per bench, and board.sp with the references, source impedance and loads |
 | python/grulow/ | the cutoff extractor, the filter model with its bench and its temperature sweep, the readers of the stress, noise and THD records, the loops bench's probes, the merging of parallel fingers and the layout-rule script |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| corners/ | the crossing corners, added to the sign-off configuration by `make crossings`, and the THD sweep of `make sweeps` |
+| corners/ | the crossing corners, added to the sign-off configuration by `make crossings`, the THD sweep of `make sweeps` and the split by resistor pair of `make split` |
 | tests/ | pytest tests of the Python code, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | the datasheet with its curves and doc/plots.py, which draws them, the design review table, the design failures and the corner crossings |
 
@@ -220,7 +240,7 @@ package, and matplotlib for the datasheet's curves.
 
 | Pin | Direction | Description |
 |---|---|---|
-| INP, INN | input | differential input, common mode at VOCM |
+| INP, INN | input | differential input, common mode at VOCM, 4.47 kohm differential at tt_3v3_27c |
 | OUTP, OUTN | output | differential output, 1.6 Vppd full scale, 2 pF per side |
 | VOCM | input/output | output common mode, VDD/2 from an internal 30 kohm divider, may be overdriven within 1.2 V to VDD - 1.2 V |
 | IREF | input | reference current, 20 uA into the pin |
@@ -239,7 +259,7 @@ current from the summing nodes). The tester records TOUT, and the extractor fits
 normalised record at 10 to 90 % against the prototype's, so that the time scale gives the cutoff and the offset
 absorbs the switching delay:
 
-    PYTHONPATH=python python3 -m grulow.cutoff tout.txt --after 20e-6
+    PYTHONPATH=python python3 -m grulow.cutoff tout.txt --after 4e-6
 
 The record is ngspice's `wrdata` form, a line of names and two columns of time and volts. A missing, truncated or
 garbled record is refused with an error.
