@@ -1092,11 +1092,11 @@ common-mode reference would give it.
 
 The common-mode rejection reads the same with either VOCM source to within 0.1 dB. The rejection of supply ripple
 to the differential output has its least value near the cutoff, 47.2 dB at 2.5 MHz for the worst sample in the
-2.5 MHz range and 51.2 dB at 7.9 MHz for the worst in the 10 MHz range, where the loops' gain is low. With the
-internal divider, VOCM is VDD/2, so the outputs' common mode follows half the supply ripple (6 dB). A chip that
-needs a quieter common mode should drive VOCM. The input resistance is the two Rin and the on-resistance of the
-two Sin, and it follows rppd's sheet resistance over the corners. During the overload both outputs stay inside the
-rails, at least 80.6 mV below VDD and 31.9 mV above VSS (ss_3v0_m40c).
+2.5 MHz range and 51.2 dB at 7.9 MHz for the worst in the 10 MHz range. No row judges that dip, and its cause has
+not been traced. With the internal divider, VOCM is VDD/2, so the outputs' common mode follows half the supply
+ripple (6 dB). A chip that needs a quieter common mode should drive VOCM. The input resistance is the two Rin and
+the on-resistance of the two Sin, and it follows rppd's sheet resistance over the corners. During the overload both
+outputs stay inside the rails, at least 80.6 mV below VDD and 31.9 mV above VSS (ss_3v0_m40c).
 
 .. figure:: supply_rejection.png
 

@@ -177,12 +177,14 @@ pending list. Every figure not yet met is listed in signoff/pending, which CI pr
 locked set are recorded in Corner crossings, run by `make crossings` on an earlier revision and not run again on
 this one.
 
-In a clean clone with an empty HOME, `bash .ci/run` passed on these sources in 1,659 s (27.7 minutes) on 8
-cores, with 249 tests passed and both configurations in SIGNOFF OPEN, every failure on the pending list.
-Restricted to two cores (`taskset -c 0,1 bash .ci/run`), again in a clean clone with an empty HOME, it passed
-in 5,163 s (86.1 minutes) with the same verdicts and the same figures on the revision before, whose stress
-bench dropped its save list after the first ramp and so kept every node of the 10 MHz range runs; that run was
-not repeated. An 8-core run of that revision took 1,637 s.
+In a clean clone of d0a9ccf with an empty HOME, `bash .ci/run` passed with 249 tests passed and both
+configurations in SIGNOFF OPEN, every failure on the pending list, in 2,616 s (43.6 minutes) on cores 2 to 7 while
+a two-core run held cores 0 and 1. An 8-core run alone was not made on this revision, so the limit of 35 minutes on
+8 cores is not shown for it. `make signoff` in the working tree took 23.6 minutes on 8 cores. Restricted to two
+cores (`taskset -c 0,1 bash .ci/run`), the run beside the 6-core one had spent 93 minutes when its sign-off run
+reached the faults check and was stopped at 98 minutes. A two-core run alone on 19e9dd7 had not ended when these
+figures were written. The rejection bench adds about 22 CPU-minutes and the overload bench about 4, and the
+shorter step bench saves about 13, so the two-core time stands at about the 100-minute limit.
 
 ## Layout of the SLP core
 
