@@ -2,10 +2,10 @@ PYTHON ?= python3
 CONFIG := signoff/grulow.toml
 CORNER ?= tt_3v3_27c
 JOBS ?= 4
-BENCHES := ac noise thd stage loops model step power func chip startup range_change stress switches overdrive rejection overload
+BENCHES := ac noise thd thd_band stage loops loops_modes model step power func chip startup startup_10m range_change stress switches overdrive rejection overload load sampling
 export PYTHONPATH := $(CURDIR)/python
 
-.PHONY: all build benches test unit signoff crossings sweeps placement centring split plots clean
+.PHONY: all build benches test unit signoff crossings sweeps placement centring split kick plots clean
 
 all: benches
 
@@ -71,6 +71,17 @@ centring: build
 split: build
 	signoff sim corners/sweeps.toml rejection_split --corner tt_3v3_27c --samples 60 --schematic -j $(JOBS) --out build/split
 
+# a sampling adc's kick in the 2.5 mhz range against the rc, the capacitors' reference and the track time, at
+# tt_3v3_27c and ss_3v0_125c, and the best rc at every corner, outside ci
+KICK := signoff sim corners/sweeps.toml sampling_sweep --samples 0 -j $(JOBS)
+TWO := tt_3v3_27c,ss_3v0_125c
+kick: build
+	$(KICK) --corner $(TWO) --at rser=50,100 --at cfilt=10p,30p --out build/kick/rc
+	$(KICK) --corner $(TWO) --at precharge=1 --at rser=1m,50 --at cfilt=1f,10p --out build/kick/vocm
+	$(KICK) --corner ss_3v0_125c --at precharge=1 --at rser=1m,20,50 --at cfilt=30p,100p --out build/kick/vocm_large
+	$(KICK) --corner $(LOCKED),ss_3v6_m40c --at precharge=0,1 --at rser=50 --at cfilt=100p --out build/kick/best
+	$(KICK) --corner $(TWO) --at track=10n,20n,40n,80n,160n --at precharge=0,1 --out build/kick/track
+
 # the datasheet's pictures, from the sign-off run's records and the sweeps
 plots: build
 	$(PYTHON) layout/plot.py
@@ -82,7 +93,7 @@ test: unit signoff
 # func and step with the vocm pin forced to 1.2 v and to vdd - 1.2 v at 3.0 v
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' corners/crossings.toml | paste -sd, -)
 crossings: build
-	signoff sim corners/crossings.toml ac noise loops power step stress startup --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings; \
+	signoff sim corners/crossings.toml ac noise loops loops_modes power step stress startup startup_10m --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings; \
 	first=$$?; \
 	signoff sim $(CONFIG) func step --corner ss_3v0_m40c --samples 0 --at vocm_level=1.2,1.8 -j $(JOBS) --out build/crossings_vocm; \
 	test $$first -eq 0 -a $$? -eq 0

@@ -1,4 +1,5 @@
-* grulow loop gains of both otas, differential and common mode, normal and test mode, in both ranges
+* grulow loop gains of both otas, differential and common mode, normal mode in the 2.5 mhz range, with the second-stage
+* current. The test mode and the 10 mhz range are the loops_modes bench, so that the mismatch rows run these alone
 * each loop is broken at the gates that read it, in the netlist that python/grulow/probe.py writes from the cells
 * that sign-off supplies, and taken from a voltage and a current injection, t = (tv ti - 1)/(tv + ti + 2)
 .include header.sp
@@ -125,303 +126,5 @@ meas ac phase_bq_cm find loop_deg at=fc_bq_cm
 let pm_bq_cm_deg = 180 + phase_bq_cm
 let fc_bq_cm_mhz = fc_bq_cm/1e6
 print pm_bq_cm_deg fc_bq_cm_mhz
-alterparam bq_ci=0
-
-* test mode, tester load on tout
-alterparam test_on=1
-
-* in differential loop, test mode
-alterparam in_vp=0.5
-alterparam in_vn=-0.5
-reset
-ac dec 30 1meg 1g
-let tv = -(v(xdut.xin.summing_p) - v(xdut.xin.summing_n))/(v(xdut.xin.in_gate_p) - v(xdut.xin.in_gate_n))
-alterparam in_vp=0
-alterparam in_vn=0
-alterparam in_ip=0.5
-alterparam in_in=-0.5
-reset
-ac dec 30 1meg 1g
-let into_amplifier = (i(v.xdut.xin.vprobep) - i(v.xdut.xin.vproben))/2
-let ti = into_amplifier/(0.5 - into_amplifier)
-let tv = ac9.tv
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = cph(loop)*180/pi
-meas ac fc_in_dm_test when loop_db=0 fall=last
-meas ac phase_in_dm_test find loop_deg at=fc_in_dm_test
-let pm_in_dm_test_deg = 180 + phase_in_dm_test
-let fc_in_dm_test_mhz = fc_in_dm_test/1e6
-print pm_in_dm_test_deg fc_in_dm_test_mhz
-alterparam in_ip=0
-alterparam in_in=0
-
-* bq differential loop, test mode
-alterparam bq_vp=0.5
-alterparam bq_vn=-0.5
-reset
-ac dec 30 1meg 1g
-let tv = -(v(xdut.xcore.virtual_p) - v(xdut.xcore.virtual_n))/(v(xdut.xcore.bq_gate_p) - v(xdut.xcore.bq_gate_n))
-alterparam bq_vp=0
-alterparam bq_vn=0
-alterparam bq_ip=0.5
-alterparam bq_in=-0.5
-reset
-ac dec 30 1meg 1g
-let into_amplifier = (i(v.xdut.xcore.vprobep) - i(v.xdut.xcore.vproben))/2
-let ti = into_amplifier/(0.5 - into_amplifier)
-let tv = ac11.tv
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = cph(loop)*180/pi
-meas ac fc_bq_dm_test when loop_db=0 fall=last
-meas ac phase_bq_dm_test find loop_deg at=fc_bq_dm_test
-let pm_bq_dm_test_deg = 180 + phase_bq_dm_test
-let fc_bq_dm_test_mhz = fc_bq_dm_test/1e6
-print pm_bq_dm_test_deg fc_bq_dm_test_mhz
-alterparam bq_ip=0
-alterparam bq_in=0
-
-* in common-mode loop, test mode
-alterparam in_cv=1
-reset
-ac dec 30 100k 1g
-let tv = -v(xdut.xin.xota_sense_cm)/v(xdut.xin.in_sense_gate)
-alterparam in_cv=0
-alterparam in_ci=1
-reset
-ac dec 30 100k 1g
-let into_amplifier = i(v.xdut.xin.vprobecm)
-let ti = into_amplifier/(1 - into_amplifier)
-let tv = ac13.tv
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = cph(loop)*180/pi
-meas ac fc_in_cm_test when loop_db=0 fall=last
-meas ac phase_in_cm_test find loop_deg at=fc_in_cm_test
-let pm_in_cm_test_deg = 180 + phase_in_cm_test
-let fc_in_cm_test_mhz = fc_in_cm_test/1e6
-print pm_in_cm_test_deg fc_in_cm_test_mhz
-alterparam in_ci=0
-
-* bq common-mode loop, test mode
-alterparam bq_cv=1
-reset
-ac dec 30 100k 1g
-let tv = -v(xdut.xcore.xota_sense_cm)/v(xdut.xcore.bq_sense_gate)
-alterparam bq_cv=0
-alterparam bq_ci=1
-reset
-ac dec 30 100k 1g
-let into_amplifier = i(v.xdut.xcore.vprobecm)
-let ti = into_amplifier/(1 - into_amplifier)
-let tv = ac15.tv
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = cph(loop)*180/pi
-meas ac fc_bq_cm_test when loop_db=0 fall=last
-meas ac phase_bq_cm_test find loop_deg at=fc_bq_cm_test
-let pm_bq_cm_test_deg = 180 + phase_bq_cm_test
-let fc_bq_cm_test_mhz = fc_bq_cm_test/1e6
-print pm_bq_cm_test_deg fc_bq_cm_test_mhz
-alterparam bq_ci=0
-
-* 10 mhz range, normal mode
-alterparam test_on=0
-alterparam range_on=1
-
-* in differential loop, 10 mhz range
-alterparam in_vp=0.5
-alterparam in_vn=-0.5
-reset
-ac dec 30 1meg 1g
-let tv = -(v(xdut.xin.summing_p) - v(xdut.xin.summing_n))/(v(xdut.xin.in_gate_p) - v(xdut.xin.in_gate_n))
-alterparam in_vp=0
-alterparam in_vn=0
-alterparam in_ip=0.5
-alterparam in_in=-0.5
-reset
-ac dec 30 1meg 1g
-let into_amplifier = (i(v.xdut.xin.vprobep) - i(v.xdut.xin.vproben))/2
-let ti = into_amplifier/(0.5 - into_amplifier)
-let tv = ac17.tv
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = cph(loop)*180/pi
-meas ac fc_in_dm_10m when loop_db=0 fall=last
-meas ac phase_in_dm_10m find loop_deg at=fc_in_dm_10m
-let pm_in_dm_10m_deg = 180 + phase_in_dm_10m
-let fc_in_dm_10m_mhz = fc_in_dm_10m/1e6
-print pm_in_dm_10m_deg fc_in_dm_10m_mhz
-alterparam in_ip=0
-alterparam in_in=0
-
-* bq differential loop, 10 mhz range
-alterparam bq_vp=0.5
-alterparam bq_vn=-0.5
-reset
-ac dec 30 1meg 1g
-let tv = -(v(xdut.xcore.virtual_p) - v(xdut.xcore.virtual_n))/(v(xdut.xcore.bq_gate_p) - v(xdut.xcore.bq_gate_n))
-alterparam bq_vp=0
-alterparam bq_vn=0
-alterparam bq_ip=0.5
-alterparam bq_in=-0.5
-reset
-ac dec 30 1meg 1g
-let into_amplifier = (i(v.xdut.xcore.vprobep) - i(v.xdut.xcore.vproben))/2
-let ti = into_amplifier/(0.5 - into_amplifier)
-let tv = ac19.tv
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = cph(loop)*180/pi
-meas ac fc_bq_dm_10m when loop_db=0 fall=last
-meas ac phase_bq_dm_10m find loop_deg at=fc_bq_dm_10m
-let pm_bq_dm_10m_deg = 180 + phase_bq_dm_10m
-let fc_bq_dm_10m_mhz = fc_bq_dm_10m/1e6
-print pm_bq_dm_10m_deg fc_bq_dm_10m_mhz
-alterparam bq_ip=0
-alterparam bq_in=0
-
-* in common-mode loop, 10 mhz range
-alterparam in_cv=1
-reset
-ac dec 30 100k 1g
-let tv = -v(xdut.xin.xota_sense_cm)/v(xdut.xin.in_sense_gate)
-alterparam in_cv=0
-alterparam in_ci=1
-reset
-ac dec 30 100k 1g
-let into_amplifier = i(v.xdut.xin.vprobecm)
-let ti = into_amplifier/(1 - into_amplifier)
-let tv = ac21.tv
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = cph(loop)*180/pi
-meas ac fc_in_cm_10m when loop_db=0 fall=last
-meas ac phase_in_cm_10m find loop_deg at=fc_in_cm_10m
-let pm_in_cm_10m_deg = 180 + phase_in_cm_10m
-let fc_in_cm_10m_mhz = fc_in_cm_10m/1e6
-print pm_in_cm_10m_deg fc_in_cm_10m_mhz
-alterparam in_ci=0
-
-* bq common-mode loop, 10 mhz range
-alterparam bq_cv=1
-reset
-ac dec 30 100k 1g
-let tv = -v(xdut.xcore.xota_sense_cm)/v(xdut.xcore.bq_sense_gate)
-alterparam bq_cv=0
-alterparam bq_ci=1
-reset
-ac dec 30 100k 1g
-let into_amplifier = i(v.xdut.xcore.vprobecm)
-let ti = into_amplifier/(1 - into_amplifier)
-let tv = ac23.tv
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = cph(loop)*180/pi
-meas ac fc_bq_cm_10m when loop_db=0 fall=last
-meas ac phase_bq_cm_10m find loop_deg at=fc_bq_cm_10m
-let pm_bq_cm_10m_deg = 180 + phase_bq_cm_10m
-let fc_bq_cm_10m_mhz = fc_bq_cm_10m/1e6
-print pm_bq_cm_10m_deg fc_bq_cm_10m_mhz
-alterparam bq_ci=0
-
-* test mode, tester load on tout
-alterparam test_on=1
-
-* in differential loop, test mode, 10 mhz range
-alterparam in_vp=0.5
-alterparam in_vn=-0.5
-reset
-ac dec 30 1meg 1g
-let tv = -(v(xdut.xin.summing_p) - v(xdut.xin.summing_n))/(v(xdut.xin.in_gate_p) - v(xdut.xin.in_gate_n))
-alterparam in_vp=0
-alterparam in_vn=0
-alterparam in_ip=0.5
-alterparam in_in=-0.5
-reset
-ac dec 30 1meg 1g
-let into_amplifier = (i(v.xdut.xin.vprobep) - i(v.xdut.xin.vproben))/2
-let ti = into_amplifier/(0.5 - into_amplifier)
-let tv = ac25.tv
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = cph(loop)*180/pi
-meas ac fc_in_dm_test_10m when loop_db=0 fall=last
-meas ac phase_in_dm_test_10m find loop_deg at=fc_in_dm_test_10m
-let pm_in_dm_test_10m_deg = 180 + phase_in_dm_test_10m
-let fc_in_dm_test_10m_mhz = fc_in_dm_test_10m/1e6
-print pm_in_dm_test_10m_deg fc_in_dm_test_10m_mhz
-alterparam in_ip=0
-alterparam in_in=0
-
-* bq differential loop, test mode, 10 mhz range
-alterparam bq_vp=0.5
-alterparam bq_vn=-0.5
-reset
-ac dec 30 1meg 1g
-let tv = -(v(xdut.xcore.virtual_p) - v(xdut.xcore.virtual_n))/(v(xdut.xcore.bq_gate_p) - v(xdut.xcore.bq_gate_n))
-alterparam bq_vp=0
-alterparam bq_vn=0
-alterparam bq_ip=0.5
-alterparam bq_in=-0.5
-reset
-ac dec 30 1meg 1g
-let into_amplifier = (i(v.xdut.xcore.vprobep) - i(v.xdut.xcore.vproben))/2
-let ti = into_amplifier/(0.5 - into_amplifier)
-let tv = ac27.tv
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = cph(loop)*180/pi
-meas ac fc_bq_dm_test_10m when loop_db=0 fall=last
-meas ac phase_bq_dm_test_10m find loop_deg at=fc_bq_dm_test_10m
-let pm_bq_dm_test_10m_deg = 180 + phase_bq_dm_test_10m
-let fc_bq_dm_test_10m_mhz = fc_bq_dm_test_10m/1e6
-print pm_bq_dm_test_10m_deg fc_bq_dm_test_10m_mhz
-alterparam bq_ip=0
-alterparam bq_in=0
-
-* in common-mode loop, test mode, 10 mhz range
-alterparam in_cv=1
-reset
-ac dec 30 100k 1g
-let tv = -v(xdut.xin.xota_sense_cm)/v(xdut.xin.in_sense_gate)
-alterparam in_cv=0
-alterparam in_ci=1
-reset
-ac dec 30 100k 1g
-let into_amplifier = i(v.xdut.xin.vprobecm)
-let ti = into_amplifier/(1 - into_amplifier)
-let tv = ac29.tv
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = cph(loop)*180/pi
-meas ac fc_in_cm_test_10m when loop_db=0 fall=last
-meas ac phase_in_cm_test_10m find loop_deg at=fc_in_cm_test_10m
-let pm_in_cm_test_10m_deg = 180 + phase_in_cm_test_10m
-let fc_in_cm_test_10m_mhz = fc_in_cm_test_10m/1e6
-print pm_in_cm_test_10m_deg fc_in_cm_test_10m_mhz
-alterparam in_ci=0
-
-* bq common-mode loop, test mode, 10 mhz range
-alterparam bq_cv=1
-reset
-ac dec 30 100k 1g
-let tv = -v(xdut.xcore.xota_sense_cm)/v(xdut.xcore.bq_sense_gate)
-alterparam bq_cv=0
-alterparam bq_ci=1
-reset
-ac dec 30 100k 1g
-let into_amplifier = i(v.xdut.xcore.vprobecm)
-let ti = into_amplifier/(1 - into_amplifier)
-let tv = ac31.tv
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = cph(loop)*180/pi
-meas ac fc_bq_cm_test_10m when loop_db=0 fall=last
-meas ac phase_bq_cm_test_10m find loop_deg at=fc_bq_cm_test_10m
-let pm_bq_cm_test_10m_deg = 180 + phase_bq_cm_test_10m
-let fc_bq_cm_test_10m_mhz = fc_bq_cm_test_10m/1e6
-print pm_bq_cm_test_10m_deg fc_bq_cm_test_10m_mhz
 alterparam bq_ci=0
 .endc

@@ -1,4 +1,5 @@
-* grulow start-up: 1 us and 100 us supply ramps, and a start with both outputs held high, in both ranges
+* grulow start-up: 1 us and 100 us supply ramps, and a start with both outputs held high, in the 2.5 mhz range. The
+* 10 mhz range is the startup_10m bench, so that the mismatch row runs this range alone
 .include board.sp
 .include ../cells/grulow.sp
 XDUT inp inn outp outn vocm iref vref test step range tout vdd 0 grulow
@@ -91,64 +92,4 @@ echo "fast_us = $fast"
 echo "slow_us = $slow"
 echo "held_us = $held"
 print t_settle_us
-
-* the same three starts in the 10 mhz range
-alterparam range_on=1
-alterparam ramp=1u
-alterparam hold=0
-reset
-tran 10n 16u 0 10n uic
-let difference = v(outp) - v(outn)
-let common = (v(outp) + v(outn))/2 - v(vocm)
-meas tran difference_fast_10m_end find difference at=16u
-meas tran common_fast_10m_end find common at=16u
-meas tran difference_fast_10m_early find difference at=12u
-meas tran common_fast_10m_early find common at=12u
-let error = abs(difference - difference_fast_10m_end) + abs(common - common_fast_10m_end) + 2*band*(time lt 1u)
-meas tran last_fast_10m when error=band cross=last
-let drift_fast_10m = abs(difference_fast_10m_end - difference_fast_10m_early) + abs(common_fast_10m_end - common_fast_10m_early)
-let wrong_fast_10m = abs(difference_fast_10m_end) + abs(common_fast_10m_end)
-let fast_10m_us = ((last_fast_10m - 2u)*(last_fast_10m gt 2u) + 1e3*(drift_fast_10m gt band/2) + 1e3*(wrong_fast_10m gt limit))*1e6
-set fast_10m = "$&fast_10m_us"
-
-* a 20 ns step, because the pin decoders switch partway up this ramp (see the failure notes)
-alterparam ramp=100u
-reset
-tran 50n 116u 0 20n uic
-let difference = v(outp) - v(outn)
-let common = (v(outp) + v(outn))/2 - v(vocm)
-meas tran difference_slow_10m_end find difference at=116u
-meas tran common_slow_10m_end find common at=116u
-meas tran difference_slow_10m_early find difference at=112u
-meas tran common_slow_10m_early find common at=112u
-let error = abs(difference - difference_slow_10m_end) + abs(common - common_slow_10m_end) + 2*band*(time lt 1u)
-meas tran last_slow_10m when error=band cross=last
-let drift_slow_10m = abs(difference_slow_10m_end - difference_slow_10m_early) + abs(common_slow_10m_end - common_slow_10m_early)
-let wrong_slow_10m = abs(difference_slow_10m_end) + abs(common_slow_10m_end)
-let slow_10m_us = ((last_slow_10m - 101u)*(last_slow_10m gt 101u) + 1e3*(drift_slow_10m gt band/2) + 1e3*(wrong_slow_10m gt limit))*1e6
-set slow_10m = "$&slow_10m_us"
-
-alterparam ramp=1u
-alterparam hold=1
-reset
-tran 10n 16u 0 10n uic
-let difference = v(outp) - v(outn)
-let common = (v(outp) + v(outn))/2 - v(vocm)
-meas tran difference_held_10m_end find difference at=16u
-meas tran common_held_10m_end find common at=16u
-meas tran difference_held_10m_early find difference at=12u
-meas tran common_held_10m_early find common at=12u
-let error = abs(difference - difference_held_10m_end) + abs(common - common_held_10m_end) + 2*band*(time lt 1u)
-meas tran last_held_10m when error=band cross=last
-let drift_held_10m = abs(difference_held_10m_end - difference_held_10m_early) + abs(common_held_10m_end - common_held_10m_early)
-let wrong_held_10m = abs(difference_held_10m_end) + abs(common_held_10m_end)
-let held_10m_us = ((last_held_10m - 2u)*(last_held_10m gt 2u) + 1e3*(drift_held_10m gt band/2) + 1e3*(wrong_held_10m gt limit))*1e6
-set held_10m = "$&held_10m_us"
-
-compose settles_10m values $fast_10m $slow_10m $held_10m
-let t_settle_10m_us = vecmax(settles_10m)
-echo "fast_10m_us = $fast_10m"
-echo "slow_10m_us = $slow_10m"
-echo "held_10m_us = $held_10m"
-print t_settle_10m_us
 .endc

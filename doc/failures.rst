@@ -425,3 +425,40 @@ same run passed with a largest step of 20 ns or 50 ns and stopped with 30 ns or 
 and not a circuit fault. The run now takes steps of at most 20 ns, which gave the earlier figures at every corner
 and sample (startup 1.41 us at ss_3v0_m40c, startup_10m 0.56 us, startup_mismatch 0.97 us). Its 14 runs
 took about 21 CPU-minutes in all.
+
+Sampled error of a 25 MS/s ADC above one LSB
+---------------------------------------------
+
+The sampling bench connects a 2 pF capacitor per side, discharged to VSS, to the filter through 50 ohm for the
+20 ns track phase of each 40 ns period, with the outputs held at the full-scale 0.8 V differential. The error
+at the end of track in the filter run's schematic check (`signoff sim signoff/grulow.toml sampling`, six corners,
+core extracted) read 2.23 to 4.27 LSB of 12 bits with no rc, and 0.52 to 7.09 LSB through 50 ohm and 10 pF per
+side, 2.77 mV at ss_3v0_125c, against 1 LSB (0.39 mV). The kick pulls the outputs' common mode down by 240 to
+290 mV, and the output impedance, 40 to 80 ohm differential near the cutoff and inductive, rings with the load,
+so the held difference lies 0.1 % to 0.3 % above the level 20 ns later. Three attempts, each run by `make kick`
+(2.5 MHz range, the error over the last five of 30 tracks):
+
+1. The rc between the filter and the ADC: 50 and 100 ohm with 10 and 30 pF per side gave 0.51 to 2.82 mV at
+   tt_3v3_27c and 2.74 to 4.45 mV at ss_3v0_125c. A larger capacitor lowers the ringing's frequency, so the
+   error at the end of track grows.
+2. The sampling capacitors re-referenced to VDD/2 before each track, as an ADC with a common-mode reference can
+   do: 0.55 mV (tt_3v3_27c) and 1.02 mV (ss_3v0_125c) with no rc, 0.03 and 1.33 mV with 10 pF on the outputs,
+   0.25 and 2.01 mV through 50 ohm and 10 pF. The common-mode kick goes, and the error falls by about a third.
+3. 50 ohm and 100 pF per side, which holds the kick on the capacitor: 0.47 to 0.80 mV at the six corners with
+   the capacitors discharged (2.05 LSB at ss_3v6_m40c), 0.04 to 0.75 mV re-referenced to VDD/2. The 0.05 mV at
+   ss_3v0_125c is the ringing crossing zero at the end of track, not a settled output. Loop margins with this rc
+   have not been run.
+
+The error falls with the track time: with the capacitors discharged, 0.27 mV at tt_3v3_27c and 0.38 mV at
+ss_3v0_125c for an 80 ns track, 10 and 13 mV for 10 ns (`make kick`). The row kick_rc stays pending with its
+best figure. Reaching one LSB in 20 ns at every corner needs a faster output stage than the power row leaves,
+or a slower ADC.
+
+Mismatch runs that simulated every mode
+---------------------------------------
+
+Sign-off runs each bench of a mismatch row at every sample, and the loops, distortion and start-up benches ran
+all their modes, tones and ranges there although their mismatch rows read only the normal mode, the 200 kHz tone
+and the 2.5 MHz range. CI took 36 minutes on eight cores and would have taken over 100 minutes on two. Each of
+these benches is now two, the part that a mismatch row reads and the rest (loops and loops_modes, thd and
+thd_band, startup and startup_10m), with the same runs in the same order, so every figure is unchanged.

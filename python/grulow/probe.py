@@ -1,4 +1,4 @@
-"""Loop-gain probes for the loops bench, and the run of that bench.
+"""Loop-gain probes for the loops and load benches, and the runs of those benches.
 
 Each OTA is flattened into its level (input_stage, slp_core), which is the form that extraction gives the drawn
 core, and every loop is broken at the gates that read it: a differential loop at its input pair's gates, a
@@ -190,7 +190,7 @@ def run(arguments):
     (folder / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
     environment = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, capture_output=True, text=True)
-    (folder / "loops.log").write_text(result.stdout + result.stderr)
+    (folder / f"{deck.stem}.log").write_text(result.stdout + result.stderr)
     failed = [line for line in (result.stdout + result.stderr).splitlines()
               if re.search(r"(?i)\berror\b|simulation interrupted|no such vector|meas.*failed", line)]
     if result.returncode or failed:
