@@ -275,21 +275,18 @@ Electrical characteristics
 
 The figures come from runs on the sources of this revision. ``make signoff`` runs the core run
 (``signoff run signoff/slp_core.toml``) and then the filter run (``signoff run signoff/grulow.toml``), whose
-records are spec/table.md and spec/values.csv under build/signoff/slp_core/ and build/signoff/grulow/. In the
-filter run the start-up testbench's 100 us supply ramp in the 10 MHz range stopped on a time step in four of its
-14 runs (Design failures, section Start-up run stopped by a time step at the decoder's switching). The rows of
-that testbench (startup, startup_mismatch and startup_10m) come from the start-up run,
-``signoff sim signoff/grulow.toml startup`` at the six corners and over the eight samples, made afterwards on the
-same cells and the same extracted core with the deck mended. The sign-off run that ``bash .ci/run`` made in a
-clean clone of commit d0a9ccf, whose sources this revision keeps, gave the same figure for every row, the
-start-up rows included, and ended in SIGNOFF OPEN for both configurations.
+records are spec/table.md and spec/values.csv under build/signoff/slp_core/ and build/signoff/grulow/. The filter
+run and the core run quoted here are those that ``bash .ci/run`` made in a clean clone of commit 4bab8b4, whose
+sources this revision keeps. The split of the loops, distortion and start-up testbenches kept each run as it was, and the rows
+checked against the filter run of commit d0a9ccf (every start-up, distortion and margin row, the offsets and
+rejections over mismatch and the overload) read the same figures.
 
 The core run ended in SIGNOFF OPEN, with its one failure, the kit's recommended rule MIM.gR, on the pending list.
-The filter run ended in SIGNOFF FAIL. Besides the start-up rows, which the start-up run replaces, it failed the
-rows pm_bq_dm_10m and stage_thd_10m, which stand unmet on the pending list, and it missed the stretch row
-noise_int, which gates nothing. The start-up run met every row that it judged.
+The filter run ended in SIGNOFF OPEN. It failed the rows pm_bq_dm_10m, stage_thd_10m, pm_load, pm_load_10m,
+kick_rc and kick_rc_10m, which stand unmet on the pending list, and it missed the stretch row noise_int, which
+gates nothing.
 
-In the filter run and in the start-up run the SLP core is its drawn layout, extracted by Magic with
+In the filter run the SLP core is its drawn layout, extracted by Magic with
 capacitance only and read with the parallel fingers of each device merged. Every other block is simulated from
 its schematic with junction areas and estimated wire loads. The source column calls this the extracted core.
 Sign-off's own tables mark these rows as judged on the schematic, but their notes list the blocks that were
@@ -631,14 +628,14 @@ them.
      - at most 20 us
      - 0.93
      - 1.41 (ss_3v0_m40c)
-     - start-up run, extracted core
+     - filter run, extracted core
      - specification
    * - ``startup_mismatch``
      - As startup, 8 samples
      - at most 20 us
      -
      - 0.97 (sample 1)
-     - start-up run, extracted core
+     - filter run, extracted core
      - project
    * - ``ron_cf_bank``
      - On-resistance of the Cf bank switch at the summing node's level
@@ -850,7 +847,7 @@ them.
      - at most 20 us
      - 0.44
      - 0.56 (ss_3v0_m40c)
-     - start-up run, extracted core
+     - filter run, extracted core
      - project
 
 Switches, range changes and stress
@@ -1104,10 +1101,168 @@ outputs stay inside the rails, at least 80.6 mV below VDD and 31.9 mV above VSS 
    samples at tt_3v3_27c, with the internal divider and with VOCM driven (filter run, rejection testbench,
    extracted core).
 
+Driving an ADC
+~~~~~~~~~~~~~~
+
+The figures below come from the load and sampling testbenches of the filter run, with the core extracted, at the
+six corners, and from ``make kick`` (Records outside CI). The output impedance is the filter's own: the load
+testbench drives 1 A of ac current into the outputs, of opposite sign for the differential and of the same sign for
+the common-mode impedance, and takes the admittance of the loads out of the result. The differential impedance is
+that between OUTP and OUTN, the common-mode impedance that of one side. The loop margins with 10 pF per side come
+from the loops testbench's injections with 8 pF added on each output to the board's 2 pF.
+
+.. list-table:: Output impedance and load range, normal mode
+   :header-rows: 1
+   :widths: 24 18 10 14 24 10
+
+   * - Parameter
+     - Condition
+     - Limit
+     - Typical
+     - Worst
+     - Row
+   * - Differential output impedance, 2.5 MHz range
+     - 10 kHz, 1 MHz
+     -
+     - 3.3, 13.4 ohm
+     - 4.5, 24.5 ohm (ss_3v0_125c)
+     -
+   * -
+     - 2.5 MHz, 10 MHz, 40 MHz
+     -
+     - 62.6, 59.3, 134.7 ohm
+     - 83.3, 81.8, 176.9 ohm (ss_3v0_125c)
+     -
+   * - Differential output impedance, 10 MHz range
+     - 10 kHz, 2.5 MHz
+     -
+     - 2.0, 10.6 ohm
+     - 2.7, 18.1 ohm (ss_3v0_125c)
+     -
+   * -
+     - 10 MHz, 40 MHz
+     -
+     - 114.7, 106.5 ohm
+     - 143.0, 140.3 ohm (ss_3v0_125c)
+     -
+   * - Common-mode output impedance, per side
+     - 10 kHz, 10 MHz, 2.5 MHz range
+     -
+     - 151.5, 169.6 ohm
+     - 187.4, 211.4 ohm (ss_3v0_125c)
+     -
+   * -
+     - 10 kHz, 10 MHz, 10 MHz range
+     -
+     - 100.9, 113.7 ohm
+     - 125.2, 142.6 ohm (ss_3v0_125c)
+     -
+   * - Least of the four normal-mode margins, 10 pF per side
+     - 2.5 MHz range
+     - at least 55 deg
+     - 62.4 deg
+     - 52.4 deg (ff_3v6_m40c_rhigh_clow), 54.1 (ss_3v6_m40c), 54.4 (ss_3v0_m40c)
+     - ``pm_load``, unmet
+   * -
+     - 10 MHz range
+     - at least 55 deg
+     - 59.2 deg
+     - 50.2 deg (ff_3v6_m40c_rhigh_clow), 50.3 (ss_3v6_m40c), 51.0 (ss_3v0_m40c)
+     - ``pm_load_10m``, unmet
+
+The differential impedance rises towards the cutoff, and its real part turns negative below it, from about 0.9 to
+1.6 MHz at tt_3v3_27c in the 2.5 MHz range and from about 1.8 to 7 MHz in the 10 MHz range; at its least -2.9 ohm
+at tt_3v3_27c and -3.1 ohm at ss_3v0_125c (-15.0 and -18.9 ohm in the 10 MHz range). ota_bq's differential loop sets each margin with 10 pF per side, and ota_in's loops keep 69 deg
+and more. With the board's 2 pF, that loop reads 57.9 deg at ff_3v6_m40c_rhigh_clow in the 2.5 MHz range, so the
+load range with every margin at 55 deg or more at every corner lies between 2 and 10 pF per side; it has not
+been bracketed by a sweep.
+
+The sampling testbench models the input of a switched-capacitor ADC: a 2 pF capacitor per side, discharged to VSS
+before each track phase, connected to the filter through 50 ohm for half of each period, 20 ns of 40 ns
+(25 MS/s) in the 2.5 MHz range and 5 ns of 10 ns (100 MS/s) in the 10 MHz range, ten times each range's cutoff.
+The inputs hold the full-scale level, 0.8 V differential, the worst case for the kick. The error is the held
+difference at the end of the last five tracks against the settled output before the ADC starts, in mV and in LSB
+of a 12-bit conversion of 1.6 Vppd (0.39 mV).
+
+.. list-table:: Kick of a sampling ADC at a held full-scale level
+   :header-rows: 1
+   :widths: 24 22 10 12 22 10
+
+   * - Parameter
+     - Condition
+     - Limit
+     - Typical
+     - Worst
+     - Row
+   * - Error at the end of track, 25 MS/s, 2.5 MHz range
+     - No rc
+     -
+     - 0.87 mV, 2.2 LSB
+     - 1.67 mV, 4.3 LSB (ss_3v0_125c)
+     -
+   * -
+     - 50 ohm and 10 pF per side
+     - at most 1 LSB
+     - 0.51 mV, 1.3 LSB
+     - 2.77 mV, 7.1 LSB (ss_3v0_125c)
+     - ``kick_rc``, unmet
+   * - Error at the end of track, 100 MS/s, 10 MHz range
+     - No rc
+     -
+     - 22.8 mV, 58 LSB
+     - 24.5 mV, 63 LSB (ff_3v6_m40c_rhigh_clow)
+     -
+   * -
+     - 50 ohm and 10 pF per side
+     - at most 1 LSB
+     - 6.5 mV, 17 LSB
+     - 11.3 mV, 29 LSB (ff_3v6_m40c_rhigh_clow)
+     - ``kick_rc_10m``, unmet
+   * - Fall of the outputs' common mode at the kick
+     - No rc, 25 MS/s
+     -
+     - 264 mV
+     - 292 mV (ff_3v6_m40c_rhigh_clow)
+     -
+   * -
+     - 50 ohm and 10 pF per side, 25 MS/s
+     -
+     - 122 mV
+     - 134 mV (ff_3v6_m40c_rhigh_clow)
+     -
+
+In every case the held difference lies above the settled level: the kick rings with the output's inductive
+impedance and the load, and 20 ns leave about 0.1 % of the level. ``make kick`` ran the 2.5 MHz range with the
+rc, the capacitors' reference and the track time changed (error over the last five of 30 tracks):
+
+- 50 or 100 ohm with 10 or 30 pF per side: 0.51 to 2.82 mV at tt_3v3_27c, 2.74 to 4.45 mV at ss_3v0_125c. 50 ohm
+  and 10 pF is the best of the four, and no rc at all does better at ss_3v0_125c (1.63 mV).
+- Capacitors re-referenced to VDD/2 before each track, as an ADC with a common-mode reference can do: 0.55 and
+  1.02 mV (tt_3v3_27c, ss_3v0_125c) with no rc. The common-mode kick goes and the error falls by a third.
+- 50 ohm and 100 pF per side: 0.47 to 0.80 mV at the six corners with the capacitors discharged, 0.04 to 0.75 mV
+  re-referenced. Its loop margins have not been run, and its pole at 32 MHz takes 0.4 dB from the 10 MHz range
+  at 10 MHz, so it is not recommended here.
+- The track time: with no rc and the capacitors discharged, 0.27 mV (0.7 LSB) at tt_3v3_27c and 0.38 mV (1.0 LSB)
+  at ss_3v0_125c for 80 ns; 10.0 and 13.1 mV for 10 ns.
+
+For a 12-bit result within 1 LSB at tt_3v3_27c and ss_3v0_125c, sample the 2.5 MHz range with a track phase of
+80 ns or more (6.25 MS/s at half duty) and no rc, the only rc that the track-time runs used; the other corners
+have not been run at that track time. At 25 MS/s the best case above leaves 1.9 to 2.1 LSB at the worst corners. The 10 MHz range drives a 100 MS/s
+sampler to no better than 8 LSB.
+
+.. figure:: output_impedance.png
+
+   The filter's differential and common-mode output impedance, typical corner and the corner of the highest
+   differential impedance at 2.5 MHz, both ranges (filter run, load testbench, extracted core).
+
+.. figure:: kick_track.png
+
+   The error at the end of track against the track time, 2.5 MHz range (make kick, extracted core).
+
 Unmet rows
 ~~~~~~~~~~
 
-Four items are unmet and stand on the pending list (signoff/pending):
+Eight items are unmet and stand on the pending list (signoff/pending):
 
 - pm_bq_dm_10m, ota_bq's differential margin in the 10 MHz range, reads 52.3 deg at ff_3v6_m40c_rhigh_clow,
   53.1 deg at ss_3v6_m40c and 53.8 deg at ss_3v0_m40c against 55 deg (filter run, extracted core). The other
@@ -1123,15 +1278,22 @@ Four items are unmet and stand on the pending list (signoff/pending):
   not been traced.
 - MIM.gR, the kit's recommended total of MIM for a chip, is exceeded by the drawn core alone (core run, section
   Layout).
+- pm_load and pm_load_10m, the least normal-mode margin with 10 pF per side, read 52.4 and 50.2 deg at
+  ff_3v6_m40c_rhigh_clow against 55 deg, both set by ota_bq's differential loop (filter run, extracted core). No
+  attempt has been recorded yet.
+- kick_rc, the error of a 25 MS/s sampler through 50 ohm and 10 pF per side, reads 7.1 LSB at ss_3v0_125c against
+  1 LSB. Three recorded attempts reached 1.9 LSB at worst (Design failures, section Sampled error of a 25 MS/s
+  ADC above one LSB).
+- kick_rc_10m, the same at 100 MS/s in the 10 MHz range, reads 8.1 to 29 LSB. No attempt has been recorded yet.
 
 Notes on the rows
 ~~~~~~~~~~~~~~~~~
 
 The window of the f0 row is the cutoff window scaled by 1.101, and that of f0_10m the 10 MHz range's window
 scaled by 1.027, the ratios of the biquad's own pair to the cutoff on the schematic at tt_3v3_27c that
-signoff/slp_core.toml records (2.658 against 2.414 MHz, and 10.114 against 9.85 MHz). The rows of the thd
-testbench run at 3.0 V at every process and temperature, so at ss_3v6_m40c they repeat ss_3v0_m40c. For its
-2 MHz point the thd testbench first takes the filter's gain at 2 MHz in a one-point ac run at the corner and sets
+signoff/slp_core.toml records (2.658 against 2.414 MHz, and 10.114 against 9.85 MHz). The rows of the thd and
+thd_band testbenches run at 3.0 V at every process and temperature, so at ss_3v6_m40c they repeat ss_3v0_m40c.
+For its 2 MHz point the thd_band testbench first takes the filter's gain at 2 MHz in a one-point ac run at the corner and sets
 the drive for a 1.65 Vppd output. Its 800 kHz point in the 10 MHz range uses the 200 kHz point's drive. The stage
 testbench runs at the corner's own supply, and the input stage's output reads 1.14 Vppd at 3 MHz and 1.16 Vppd at
 12 MHz at tt_3v3_27c (filter run, extracted core).
@@ -1650,12 +1812,20 @@ the sweep agreed with the thd testbench of that revision's filter run at tt_3v3_
 1.652 Vppd and 200 kHz, and -71.8 dBc at 1.649 Vppd and 2 MHz). It no longer describes this revision, whose
 filter run reads -82.5 dBc at 1.652 Vppd and 200 kHz, and -71.6 dBc at 1.650 Vppd and 2 MHz (extracted core).
 
+``make kick`` runs the sampling sweep (``signoff sim corners/sweeps.toml sampling_sweep``) in the 2.5 MHz range,
+one case a run, with the records under build/kick/: the rc sizes, the capacitors re-referenced to VDD/2, 50 ohm
+and 100 pF at the six corners, and the track time from 10 to 160 ns at tt_3v3_27c and ss_3v0_125c. It ran once on
+this revision's sources with JOBS=8, beside other runs, in about 12 minutes. Section Driving an ADC and the design
+failures give its figures.
+
 Typical curves
 --------------
 
 The first six figures below were plotted by ``make plots`` from records of the revision before the 10 MHz
 range and have not been plotted again, so they show the 2.5 MHz range of a filter without banks, and none shows
-the 10 MHz range. The last is plotted from the drawn core of this revision.
+the 10 MHz range. The last is plotted from the drawn core of this revision. The supply rejection, the output
+impedance and the kick against track time, plotted from records of this revision, stand in sections Offset,
+rejection and overload and Driving an ADC.
 
 .. figure:: magnitude.png
    :alt: magnitude response at the five locked corners
@@ -1723,15 +1893,16 @@ VSS to VDDL. RG and RGB swing from VSS to the bank rail, a second divider at 0.9
 
 The startup testbench applies IREF, VREF and the input common mode before the supply, holds TEST and STEP low, and
 ramps VDD from 0 V in 1 us and in 100 us. A third start uses the 1 us ramp with the outputs of both stages clamped
-at VDD - 0.2 V until the ramp ends. The three starts are made in the 2.5 MHz range and again with RANGE tied to
-VDD, so that it rises with the supply. The start-up time runs from the end of the ramp until the differential
+at VDD - 0.2 V until the ramp ends. The three starts are made in the 2.5 MHz range (startup testbench) and again with RANGE tied
+to VDD, so that it rises with the supply (startup_10m testbench). The start-up time runs from the end of the ramp until the differential
 output and the output common mode against VOCM both stay within 1 mV of their final values. A final state more than
 50 mV from the ideal one, or one still drifting over the last 4 us, counts as never settled, and so does a start
-slower than the 14 us or so that each run lasts after its ramp. In the start-up run (extracted core) the
+slower than the 14 us or so that each run lasts after its ramp. In the filter run (extracted core) the
 slowest start in the 2.5 MHz range took 1.41 us (1 us ramp, ss_3v0_m40c), the 100 us ramp had settled before it
 ended at every corner, and the slowest of eight mismatch samples took 0.97 us. With RANGE high the slowest start
 took 0.56 us (held outputs, ss_3v0_m40c). At tt_3v3_27c the eight samples end with -4.4 to 6.5 mV of differential
-offset and -9.6 to -0.6 mV of common-mode error against VOCM in the 2.5 MHz range (start-up run). The offset rows
+offset and -9.6 to -0.6 mV of common-mode error against VOCM in the 2.5 MHz range (the start-up run
+``signoff sim signoff/grulow.toml startup`` of commit d0a9ccf, whose start-up deck this revision keeps). The offset rows
 of section Offset, rejection and overload judge the offset over 20 samples.
 
 The chip testbench ramps VDD in 10 us, then runs normal mode, test mode with a step, and normal mode again in the

@@ -61,8 +61,8 @@ in this repository and runs in CI unless it says otherwise.
    * - R7
      - No loop check covered test mode, where Sout puts the tester load on OUTP.
      - minor
-     - The loops bench repeats every loop in test mode with the tester load.
-     - loops bench, figures pm_*_test_deg and fc_*_test_mhz at every corner, recorded
+     - The loops_modes bench repeats every loop in test mode with the tester load.
+     - loops_modes bench, figures pm_*_test_deg and fc_*_test_mhz at every corner, recorded
    * - R8
      - The stretch row (50 uV integrated) is missed with the plan's values, near 60 uV.
      - minor
@@ -120,7 +120,7 @@ in this repository and runs in CI unless it says otherwise.
      - The test-mode margins were recorded and held by no row.
      - minor
      - Rows of the project's own on the four test-mode margins, 55 deg at every corner.
-     - loops bench, rows pm_in_dm_test, pm_in_cm_test, pm_bq_dm_test and pm_bq_cm_test
+     - loops_modes bench, rows pm_in_dm_test, pm_in_cm_test, pm_bq_dm_test and pm_bq_cm_test
    * - L3
      - The passband gain from the 50 ohm source was -0.23 to -0.32 dB, because Rin equalled Rf. The
        function_tt row measures from the pins and could not see it.
@@ -259,7 +259,7 @@ with the redrawn core extracted, unless the entry says otherwise.
      - The thd bench's full-scale 2 MHz point reached only about 1.22 Vppd at ss_3v0_125c, so ota_bq's
        full-scale current near 2.2 MHz was never exercised.
      - minor
-     - The bench measures the gain at 2 MHz by a short .ac at the corner and sets the drive for 1.65 Vppd.
+     - The thd_band bench measures the gain at 2 MHz by a short .ac at the corner and sets the drive for 1.65 Vppd.
      - thd bench, rows thd_2m_level (at least 1.6 Vppd, 3.0 V) and thd_2m (at most -60 dBc, 3.0 V) at every
        corner: 1.649 to 1.650 Vppd, -68.3 dBc at ss_3v0_125c
    * - N3

@@ -431,8 +431,7 @@ Sampled error of a 25 MS/s ADC above one LSB
 
 The sampling bench connects a 2 pF capacitor per side, discharged to VSS, to the filter through 50 ohm for the
 20 ns track phase of each 40 ns period, with the outputs held at the full-scale 0.8 V differential. The error
-at the end of track in the filter run's schematic check (`signoff sim signoff/grulow.toml sampling`, six corners,
-core extracted) read 2.23 to 4.27 LSB of 12 bits with no rc, and 0.52 to 7.09 LSB through 50 ohm and 10 pF per
+at the end of track in the sign-off run of commit 4bab8b4 (six corners, core extracted) read 2.23 to 4.27 LSB of 12 bits with no rc, and 0.52 to 7.09 LSB through 50 ohm and 10 pF per
 side, 2.77 mV at ss_3v0_125c, against 1 LSB (0.39 mV). The kick pulls the outputs' common mode down by 240 to
 290 mV, and the output impedance, 40 to 80 ohm differential near the cutoff and inductive, rings with the load,
 so the held difference lies 0.1 % to 0.3 % above the level 20 ns later. Three attempts, each run by `make kick`
@@ -459,6 +458,9 @@ Mismatch runs that simulated every mode
 
 Sign-off runs each bench of a mismatch row at every sample, and the loops, distortion and start-up benches ran
 all their modes, tones and ranges there although their mismatch rows read only the normal mode, the 200 kHz tone
-and the 2.5 MHz range. CI took 36 minutes on eight cores and would have taken over 100 minutes on two. Each of
-these benches is now two, the part that a mismatch row reads and the rest (loops and loops_modes, thd and
-thd_band, startup and startup_10m), with the same runs in the same order, so every figure is unchanged.
+and the 2.5 MHz range. In a clean clone of commit 3718ad8, CI took 36 minutes on eight cores while other runs
+shared the machine, and the sign-off run's bench runs added up to about 199 CPU-minutes, near 100 minutes on two
+cores for that part alone. Each of these benches is now two, the part that a mismatch row reads and the rest
+(loops and loops_modes, thd and thd_band, startup and startup_10m), with the same runs in the same order. The
+bench runs of commit 4bab8b4, with the load and sampling benches added, came to about 133 CPU-minutes, and the
+rows compared with the earlier run read the same figures.

@@ -22,6 +22,7 @@ TYPICAL = "tt_3v3_27c"
 SIGNOFF_RUNS = root / "build/signoff/grulow/spec"
 SIGNOFF_RUN_NAME = "signoff run signoff/grulow.toml"
 SWEEPS = root / "build/sweeps"
+KICK = root / "build/kick"
 PASSIVES = ("typ", "bcs", "wcs")
 MAX_PNG_BYTES = 150_000
 MIN_ROWS = 10
@@ -415,6 +416,19 @@ def mismatch_folders(runs, bench):
     return folders
 
 
+def finish_pair(figure, panels, ylabel, titles, path, footnote, log=False):
+    """Frequency axes, labels and titles of a two-panel figure, then the file."""
+    for axis, title in zip(panels, titles):
+        frequency_axis(axis)
+        if log:
+            axis.set_yscale("log")
+        axis.set_ylabel(ylabel)
+        axis.legend(fontsize=6)
+        axis.set_title(title, fontsize=9)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    return path, save(figure, path, footnote)
+
+
 def plot_supply_rejection(options):
     samples = {}
     for folder in mismatch_folders(options.runs, "rejection"):
@@ -435,17 +449,57 @@ def plot_supply_rejection(options):
         common.plot(driven["frequency"], driven["psrr_cm"], "--", linewidth=1, color=line.get_color(),
                     label=f"{label}, VOCM driven")
     differential.axhline(50, color="0.5", linewidth=0.8, linestyle=":")
-    for axis in (differential, common):
-        frequency_axis(axis)
-        axis.set_ylabel("rejection (dB)")
-        axis.legend(fontsize=6)
-    differential.set_title("supply to differential output, 2.5 MHz range", fontsize=9)
-    common.set_title("supply to output common mode, 2.5 MHz range", fontsize=9)
-
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    path = options.out / "supply_rejection.png"
     note = f"{len(samples)} mismatch samples at {TYPICAL}, ranked by the rejection at 10 kHz with the internal divider"
-    return path, save(figure, path, f"{options.run_name}, rejection bench ({note})")
+    return finish_pair(figure, (differential, common), "rejection (dB)",
+                       ("supply to differential output, 2.5 MHz range", "supply to output common mode, 2.5 MHz range"),
+                       options.out / "supply_rejection.png", f"{options.run_name}, rejection bench ({note})")
+
+
+def plot_output_impedance(options):
+    names = ("frequency", "zout_dm_ohm", "zout_cm_ohm", "zout_dm_real")
+    corners = LOCKED_CORNERS + ("ss_3v6_m40c",)
+    folders = {corner: run_folder(options.runs, "load", corner) for corner in corners}
+    worst = max(corners, key=lambda corner: printed_figure(folders[corner] / "load.log", "zdm_2m5_ohm"))
+
+    figure, (differential, common) = plt.subplots(1, 2, figsize=(9, 4))
+    for corner, record, label, style in ((TYPICAL, "zout.txt", "2.5 MHz range", "-"),
+                                         (worst, "zout.txt", "2.5 MHz range", "-"),
+                                         (TYPICAL, "zout_10m.txt", "10 MHz range", "--"),
+                                         (worst, "zout_10m.txt", "10 MHz range", "--")):
+        curve = read_wrdata(folders[corner] / record, names)
+        keep = curve["frequency"] <= 40e6
+        color = "C0" if corner == TYPICAL else "C3"
+        differential.plot(curve["frequency"][keep], curve["zout_dm_ohm"][keep], style, color=color, linewidth=1.1,
+                          label=f"{label}, {corner}")
+        common.plot(curve["frequency"][keep], curve["zout_cm_ohm"][keep], style, color=color, linewidth=1.1,
+                    label=f"{label}, {corner}")
+    note = "the filter's own impedance with the loads taken out; worst corner by the differential impedance at 2.5 MHz"
+    return finish_pair(figure, (differential, common), "impedance (ohm)",
+                       ("differential, between OUTP and OUTN", "common mode, per side"),
+                       options.out / "output_impedance.png", f"{options.run_name}, load bench ({note})", log=True)
+
+
+def plot_kick_track(options):
+    runs = options.kick / "track/spec/sampling_sweep"
+    tracks = ("10n", "20n", "40n", "80n", "160n")
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for corner, color in ((TYPICAL, "C0"), ("ss_3v0_125c", "C3")):
+        for precharge, style, label in (("0.0", "-o", "discharged to VSS"), ("1.0", "--s", "re-referenced to VDD/2")):
+            errors = [printed_figure(runs / f"{corner}_precharge_{precharge}_track_{track}" / "run.log", "kick_lsb")
+                      for track in tracks]
+            axis.plot([float(track[:-1]) for track in tracks], errors, style, color=color, linewidth=1, markersize=3,
+                      label=f"{corner}, {label}")
+    axis.axhline(1, color="0.5", linewidth=0.8, linestyle=":")
+    axis.set_xscale("log")
+    axis.set_yscale("log")
+    axis.set_xlabel("track time (ns), half the sampling period")
+    axis.set_ylabel("error at the end of track (12-bit LSB)")
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=6)
+    axis.set_title("2 pF per side through 50 ohm, no rc, full-scale level, 2.5 MHz range", fontsize=9)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    path = options.out / "kick_track.png"
+    return path, save(figure, path, f"make kick, records in {show(runs)}")
 
 
 PLOTS = {
@@ -456,6 +510,8 @@ PLOTS = {
     "f3db_temperature": plot_f3db_temperature,
     "model_response": plot_model_response,
     "supply_rejection": plot_supply_rejection,
+    "output_impedance": plot_output_impedance,
+    "kick_track": plot_kick_track,
 }
 
 
@@ -469,6 +525,7 @@ def main(argv=None):
     parser.add_argument("--run-name", help=f"how the footnotes name the run (default: '{SIGNOFF_RUN_NAME}' for the "
                                            "default folder, else the folder)")
     parser.add_argument("--sweeps", type=Path, default=SWEEPS, help=f"sweep records (default: {show(SWEEPS)})")
+    parser.add_argument("--kick", type=Path, default=KICK, help=f"records of make kick (default: {show(KICK)})")
     parser.add_argument("--out", type=Path, default=root / "doc", help="folder of the PNG files (default: doc)")
     options = parser.parse_args(argv)
 

@@ -32,11 +32,10 @@ its own plates by a hold switch. In the 10 MHz range the bias doubles the curren
 ## Results
 
 The figures of the whole filter come from the sign-off run that `bash .ci/run` made in a clean clone of
-commit d0a9ccf, whose circuits, benches and configurations this commit keeps, and whose table is written to
-build/signoff/grulow/spec/table.md. `make signoff` in the working tree gave the same figure for every row but the
-three start-up rows, which it ran before the start-up deck was mended (Design failures, section Start-up run
-stopped by a time step at the decoder's switching), and `signoff sim signoff/grulow.toml startup` at the six
-corners and the eight samples then gave the CI run's start-up figures. In these runs the SLP core is its drawn layout,
+commit 4bab8b4, whose circuits, benches and configurations this commit keeps, and whose table is written to
+build/signoff/grulow/spec/table.md. The split of the loops, distortion and start-up benches kept each
+run as it was, and the rows checked against the sign-off run of d0a9ccf (every start-up, distortion and margin
+row, the offsets and rejections over mismatch and the overload) read the same figures. In these runs the SLP core is its drawn layout,
 extracted by Magic with capacitance only, and the other blocks (ota_in, bias, mode decoder, switches, ladder,
 Cf, Ra, Ca) are schematics with junction areas, estimated wire loads and MIM bottom-plate loads. The benches
 read the extraction with the parallel fingers of each device merged (python/grulow/parallel.py), which sign-off
@@ -137,6 +136,23 @@ datasheet's section Offset, rejection and overload. Rin, Rf and Rstep are 6 um w
 common-mode rejection over the samples from 45.1 to 54.5 dB (Design review, section Review of the rejection
 figures).
 
+Driving an ADC, the project's rows in both ranges (2.5 MHz range first), at every corner, from the load and
+sampling benches. The sampler is a 2 pF capacitor per side, discharged to VSS and connected through 50 ohm for
+half of each period, 40 ns (25 MS/s) in the 2.5 MHz range and 10 ns (100 MS/s) in the 10 MHz range, with the
+outputs at the full-scale level; one LSB is 0.39 mV, 12 bits of 1.6 Vppd:
+
+| Row | Limit | Typical | Worst | Source | Status |
+|---|---|---|---|---|---|
+| least of the four normal-mode margins with 10 pF per side (pm_load, pm_load_10m) | at least 55 deg | 62.4, 59.2 deg | 52.4, 50.2 deg (ff_3v6_m40c_rhigh_clow) | extracted core | unmet, pending |
+| sampled error at the end of track through 50 ohm and 10 pF per side (kick_rc, kick_rc_10m) | at most 1 LSB | 1.3, 16.7 LSB | 7.1 LSB (ss_3v0_125c), 29.0 LSB (ff_3v6_m40c_rhigh_clow) | extracted core | unmet, pending |
+
+The same runs give the filter's own differential output impedance, 3.3 ohm at 10 kHz, 62.6 ohm at 2.5 MHz and
+134.7 ohm at 40 MHz at tt_3v3_27c in the 2.5 MHz range (176.9 ohm at 40 MHz at ss_3v0_125c), the common-mode
+impedance of 150 to 250 ohm per side, and the error with no rc, 2.2 to 4.3 LSB at 25 MS/s. Three recorded attempts
+on the 25 MS/s error (the rc's size, the sampling capacitors re-referenced to VDD/2, 50 ohm and 100 pF per side)
+came to 1.9 LSB at worst, and an 80 ns track brings it within 1 LSB at tt_3v3_27c and ss_3v0_125c (`make kick`,
+datasheet section Driving an ADC, Design failures, section Sampled error of a 25 MS/s ADC above one LSB).
+
 The margins of ota_bq are taken on the extracted core. The loops bench breaks each loop at the gates that read
 it, in the netlists that sign-off supplies, and takes the loop gain from a voltage and a current injection. The
 margins of ota_in are schematic figures of that OTA, loaded by the extracted core. At ff_3v6_m40c_rhigh_clow
@@ -171,20 +187,17 @@ current to the previous design's and rounds Ci and Cx to even unit counts, so th
 centroids of all its groups on its centre (Design failures, section Fifth attempt).
 
 signoff/grulow.toml ends in SIGNOFF OPEN, every failure on the pending list: ota_bq's differential margin in the
-10 MHz range (pm_bq_dm_10m) and the input stage's distortion at 12 MHz (stage_thd_10m), with the stretch row
-noise_int unmet and gating nothing. signoff/slp_core.toml ends in SIGNOFF OPEN, its one failure MIM.gR on the
+10 MHz range (pm_bq_dm_10m), the input stage's distortion at 12 MHz (stage_thd_10m), the margins with 10 pF per
+side (pm_load, pm_load_10m) and a sampler's kick (kick_rc, kick_rc_10m), with the stretch row noise_int unmet and
+gating nothing. signoff/slp_core.toml ends in SIGNOFF OPEN, its one failure MIM.gR on the
 pending list. Every figure not yet met is listed in signoff/pending, which CI prints. The corners outside the
 locked set are recorded in Corner crossings, run by `make crossings` on an earlier revision and not run again on
 this one.
 
-In a clean clone of d0a9ccf with an empty HOME, `bash .ci/run` passed with 249 tests passed and both
-configurations in SIGNOFF OPEN, every failure on the pending list, in 2,616 s (43.6 minutes) on cores 2 to 7 while
-a two-core run held cores 0 and 1. An 8-core run alone was not made on this revision, so the limit of 35 minutes on
-8 cores is not shown for it. `make signoff` in the working tree took 23.6 minutes on 8 cores. Restricted to two
-cores (`taskset -c 0,1 bash .ci/run`), the run beside the 6-core one had spent 93 minutes when its sign-off run
-reached the faults check and was stopped at 98 minutes. A two-core run alone on 19e9dd7 had not ended when these
-figures were written. The rejection bench adds about 22 CPU-minutes and the overload bench about 4, and the
-shorter step bench saves about 13, so the two-core time stands at about the 100-minute limit.
+In a clean clone of 4bab8b4 with an empty HOME, `bash .ci/run` passed with 249 tests passed and both
+configurations in SIGNOFF OPEN, every failure on the pending list, in 1,393 s (23.2 minutes) on the 8 cores of
+this machine with nothing else running. The two-core time (`taskset -c 0,1 bash .ci/run`) is being measured on
+the commit that follows it.
 
 ## Layout of the SLP core
 
@@ -221,7 +234,8 @@ package, and matplotlib for the datasheet's curves.
 | `make placement` | the model's search of the pole placement, from the model bench's runs at the five locked corners, under build/placement/ |
 | `make sweeps` | the records too long for CI, under build/sweeps/: the model at the five locked corners and over temperature, and the whole filter's THD against output level |
 | `make split` | the conversion of common mode and supply into a differential output by each resistor pair, with each geometry's mismatch over 60 samples, at tt_3v3_27c on the schematic, under build/split/ |
-| `make plots` | the layout picture and the datasheet's curves in doc/, from the sign-off run's records and the sweeps (needs matplotlib) |
+| `make kick` | a sampling ADC's kick in the 2.5 MHz range against the rc, the capacitors' reference and the track time, under build/kick/ |
+| `make plots` | the layout picture and the datasheet's curves in doc/, from the sign-off run's records, the sweeps and `make kick` (needs matplotlib) |
 
 `bash .ci/run` installs the packages, prints signoff/pending and runs `make test`.
 
@@ -234,7 +248,7 @@ package, and matplotlib for the datasheet's curves.
 | benches/ | ngspice decks, one per bench, and board.sp with the references, source impedance and loads |
 | python/grulow/ | the cutoff extractor, the filter model with its bench and its temperature sweep, the readers of the stress, noise and THD records, the loops bench's probes, the merging of parallel fingers and the layout-rule script |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| corners/ | the crossing corners, added to the sign-off configuration by `make crossings`, the THD sweep of `make sweeps` and the split by resistor pair of `make split` |
+| corners/ | the crossing corners, added to the sign-off configuration by `make crossings`, the THD sweep of `make sweeps`, the split by resistor pair of `make split` and the sampling sweep of `make kick` |
 | tests/ | pytest tests of the Python code, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | the datasheet with its curves and doc/plots.py, which draws them, the design review table, the design failures and the corner crossings |
 
@@ -243,7 +257,7 @@ package, and matplotlib for the datasheet's curves.
 | Pin | Direction | Description |
 |---|---|---|
 | INP, INN | input | differential input, common mode at VOCM, 4.47 kohm differential at tt_3v3_27c |
-| OUTP, OUTN | output | differential output, 1.6 Vppd full scale, 2 pF per side |
+| OUTP, OUTN | output | differential output, 1.6 Vppd full scale, 2 pF per side; 62.6 ohm differential at 2.5 MHz at tt_3v3_27c, and 10 pF per side leaves ota_bq under 55 deg at three corners (datasheet, section Driving an ADC) |
 | VOCM | input/output | output common mode, VDD/2 from an internal 30 kohm divider, may be overdriven within 1.2 V to VDD - 1.2 V |
 | IREF | input | reference current, 20 uA into the pin |
 | VREF | input | reference voltage of the test step, 1.2 V |
