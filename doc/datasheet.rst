@@ -1175,7 +1175,9 @@ The differential impedance rises towards the cutoff, and its real part turns neg
 at tt_3v3_27c and -3.1 ohm at ss_3v0_125c (-15.0 and -18.9 ohm in the 10 MHz range). ota_bq's differential loop sets each margin with 10 pF per side, and ota_in's loops keep 69 deg
 and more. With the board's 2 pF, that loop reads 57.9 deg at ff_3v6_m40c_rhigh_clow in the 2.5 MHz range, so the
 load range with every margin at 55 deg or more at every corner lies between 2 and 10 pF per side; it has not
-been bracketed by a sweep.
+been bracketed by a sweep. Behind a series resistor a larger load costs less margin: 20 ohm per side between the
+core and the pins gained 1.1 deg at 10 pF in a run on a copy (Design failures, section ota_bq's margin with 10 pF
+per side).
 
 The sampling testbench models the input of a switched-capacitor ADC: a 2 pF capacitor per side, discharged to VSS
 before each track phase, connected to the filter through 50 ohm for half of each period, 20 ns of 40 ns
@@ -1245,7 +1247,10 @@ rc, the capacitors' reference and the track time changed (error over the last fi
 - The track time: with no rc and the capacitors discharged, 0.27 mV (0.7 LSB) at tt_3v3_27c and 0.38 mV (1.0 LSB)
   at ss_3v0_125c for 80 ns; 10.0 and 13.1 mV for 10 ns.
 
-For a 12-bit result within 1 LSB at tt_3v3_27c and ss_3v0_125c, sample the 2.5 MHz range with a track phase of
+No rc that was run holds 1 LSB at 25 MS/s at every corner, so none is recommended for that rate: 50 ohm and 10 pF
+per side lowers the error at five corners and nearly doubles it at ss_3v0_125c, and 50 ohm and 100 pF, the best
+of the runs, has not had its loop margins run. For a 12-bit result within 1 LSB at tt_3v3_27c and ss_3v0_125c,
+sample the 2.5 MHz range with a track phase of
 80 ns or more (6.25 MS/s at half duty) and no rc, the only rc that the track-time runs used; the other corners
 have not been run at that track time. At 25 MS/s the best case above leaves 1.9 to 2.1 LSB at the worst corners. The 10 MHz range drives a 100 MS/s
 sampler to no better than 8 LSB.
@@ -1279,8 +1284,9 @@ Eight items are unmet and stand on the pending list (signoff/pending):
 - MIM.gR, the kit's recommended total of MIM for a chip, is exceeded by the drawn core alone (core run, section
   Layout).
 - pm_load and pm_load_10m, the least normal-mode margin with 10 pF per side, read 52.4 and 50.2 deg at
-  ff_3v6_m40c_rhigh_clow against 55 deg, both set by ota_bq's differential loop (filter run, extracted core). No
-  attempt has been recorded yet.
+  ff_3v6_m40c_rhigh_clow against 55 deg, both set by ota_bq's differential loop (filter run, extracted core).
+  Of three recorded attempts, Miller capacitors of 0.79 pF reached 60.1 and 54.9 deg on the schematic, and
+  have not been drawn yet (Design failures, section ota_bq's margin with 10 pF per side).
 - kick_rc, the error of a 25 MS/s sampler through 50 ohm and 10 pF per side, reads 7.1 LSB at ss_3v0_125c against
   1 LSB. Three recorded attempts reached 1.9 LSB at worst (Design failures, section Sampled error of a 25 MS/s
   ADC above one LSB).

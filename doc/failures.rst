@@ -464,3 +464,26 @@ cores for that part alone. Each of these benches is now two, the part that a mis
 (loops and loops_modes, thd and thd_band, startup and startup_10m), with the same runs in the same order. The
 bench runs of commit 4bab8b4, with the load and sampling benches added, came to about 133 CPU-minutes, and the
 rows compared with the earlier run read the same figures.
+
+ota_bq's margin with 10 pF per side
+-----------------------------------
+
+With 10 pF per side on the outputs in place of the board's 2 pF, ota_bq's differential loop in the sign-off run
+of commit 4bab8b4 read 52.4 deg at ff_3v6_m40c_rhigh_clow, 54.1 at ss_3v6_m40c and 54.4 at ss_3v0_m40c (pm_load,
+core extracted), and 50.2 to 51.0 deg at those corners in the 10 MHz range (pm_load_10m), against 55 deg. The
+load lowers the second stage's output pole below the loop's crossover. Three attempts, each the load bench on a
+copy of the sources (`signoff sim signoff/grulow.toml load`), none of them kept:
+
+1. 20 ohm of rppd in series with each output, between the core and the pin, with the core extracted: 53.5 deg
+   at ff_3v6_m40c_rhigh_clow, 55.0 at ss_3v6_m40c and 55.3 at ss_3v0_m40c (52.5, 52.5 and 53.1 in the 10 MHz
+   range). The differential output impedance at 10 kHz rose from 2.5 to 45 ohm, which a sampling ADC pays for.
+2. ota_bq's nulling resistors 1.5 times longer (3.9 kohm), on the schematic at ff_3v6_m40c_rhigh_clow: 55.95
+   against 55.64 deg (51.45 against 51.73 in the 10 MHz range).
+3. ota_bq's Miller capacitors from 0.39 to 0.6 and 0.79 pF, on the schematic at ff_3v6_m40c_rhigh_clow: 58.1
+   and 60.1 deg against 55.6 (53.8 and 54.9 against 51.7 in the 10 MHz range). At 0.79 pF the ac bench kept its
+   rows at ff_3v6_m40c_rhigh_clow and ss_3v0_125c (f3db 1.998 MHz, f3db_10m 8.006 against 8.062 MHz, peak_10m
+   0.74 dB). Drawn in place, the larger capacitor ran into the OTA's upper rail and shorted OUTP to the virtual
+   grounds in LVS, so it needs room in ota_bq's capacitor column, not yet made.
+
+The wiring of the drawn core costs about 3.2 deg here (55.6 deg on the schematic against 52.4 extracted). pm_load
+and pm_load_10m stay pending; the third attempt, drawn, is the likely repair.

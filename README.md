@@ -151,7 +151,10 @@ The same runs give the filter's own differential output impedance, 3.3 ohm at 10
 impedance of 150 to 250 ohm per side, and the error with no rc, 2.2 to 4.3 LSB at 25 MS/s. Three recorded attempts
 on the 25 MS/s error (the rc's size, the sampling capacitors re-referenced to VDD/2, 50 ohm and 100 pF per side)
 came to 1.9 LSB at worst, and an 80 ns track brings it within 1 LSB at tt_3v3_27c and ss_3v0_125c (`make kick`,
-datasheet section Driving an ADC, Design failures, section Sampled error of a 25 MS/s ADC above one LSB).
+datasheet section Driving an ADC, Design failures, section Sampled error of a 25 MS/s ADC above one LSB). Of
+three recorded attempts on the margins with 10 pF, ota_bq's Miller capacitors at 0.79 pF read 60.1 deg on the
+schematic at ff_3v6_m40c_rhigh_clow and wait for room in the OTA's layout (Design failures, section ota_bq's
+margin with 10 pF per side).
 
 The margins of ota_bq are taken on the extracted core. The loops bench breaks each loop at the gates that read
 it, in the netlists that sign-off supplies, and takes the loop gain from a voltage and a current injection. The
@@ -196,8 +199,13 @@ this one.
 
 In a clean clone of 4bab8b4 with an empty HOME, `bash .ci/run` passed with 249 tests passed and both
 configurations in SIGNOFF OPEN, every failure on the pending list, in 1,393 s (23.2 minutes) on the 8 cores of
-this machine with nothing else running. The two-core time (`taskset -c 0,1 bash .ci/run`) is being measured on
-the commit that follows it.
+this machine with nothing else running (the filter's sign-off check took 1,068 s and its faults 185 s). In a
+clean clone of c5447b7, which adds only documents to 4bab8b4, `taskset -c 0,1 bash .ci/run` with an empty HOME
+passed the same way in 4,479 s (74.7 minutes) on two cores, while runs restricted to the other six cores shared
+the machine for about 15 of those minutes (the filter's sign-off check 3,830 s, its faults 406 s). Both are
+under CI's limits of 35 minutes on 8 cores and 100 minutes on two. The sign-off run's bench runs add up to about
+133 CPU-minutes by the times of their files; the rejection (17), sampling (14), loops (18 for both benches),
+model (9.5), start-up (15 for both), load (9) and step (9) benches take the most.
 
 ## Layout of the SLP core
 
