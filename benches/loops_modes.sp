@@ -24,7 +24,7 @@ save xdut.xin.summing_p xdut.xin.summing_n xdut.xin.in_gate_p xdut.xin.in_gate_n
 save xdut.xcore.virtual_p xdut.xcore.virtual_n xdut.xcore.bq_gate_p xdut.xcore.bq_gate_n
 save xdut.xin.xota_sense_cm xdut.xin.in_sense_gate xdut.xcore.xota_sense_cm xdut.xcore.bq_sense_gate
 save v.xdut.xin.vprobep#branch v.xdut.xin.vproben#branch v.xdut.xcore.vprobep#branch v.xdut.xcore.vproben#branch
-save v.xdut.xin.vprobecm#branch v.xdut.xcore.vprobecm#branch v.xdut.xcore.vdrivep#branch v.xdut.xcore.vdriven#branch
+save v.xdut.xin.vprobecm#branch v.xdut.xcore.vprobecm#branch
 
 * test mode, tester load on tout
 alterparam test_on=1

@@ -26,7 +26,7 @@ SHOLDSN xdut.stage_n hold_level release 0 clamp
 * iteration, gmin stepping and source stepping fail after minutes, at each reset (see the failure notes)
 .option noopiter gminsteps=0 srcsteps=0
 .control
-save outp outn vocm vdd
+save outp outn vocm
 * settled within 1 mv of the final outputs, differential and common mode against vocm, as range_change reads
 * them, so that a sample's offset is not taken for a slow start. A final state more than 50 mv from the
 * ideal one (a latched output) or still drifting counts as never settled. Each run ends 14 us after its ramp,

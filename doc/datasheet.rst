@@ -275,11 +275,14 @@ Electrical characteristics
 
 The figures come from runs on the sources of this revision. ``make signoff`` runs the core run
 (``signoff run signoff/slp_core.toml``) and then the filter run (``signoff run signoff/grulow.toml``), whose
-records are spec/table.md and spec/values.csv under build/signoff/slp_core/ and build/signoff/grulow/. The filter
-run and the core run quoted here are those that ``bash .ci/run`` made in a clean clone of commit 4bab8b4, whose
-sources this revision keeps. The split of the loops, distortion and start-up testbenches kept each run as it was, and the rows
-checked against the filter run of commit d0a9ccf (every start-up, distortion and margin row, the offsets and
-rejections over mismatch and the overload) read the same figures.
+records are spec/table.md and spec/values.csv under build/signoff/slp_core/ and build/signoff/grulow/. The new rows of the load and sampling benches, and the rows compared with the filter run of d0a9ccf (the
+start-up rows, the distortion rows, ota_bq's differential margins in normal and test mode, the normal-mode margins
+at tt_3v3_27c, the four margins, the second-stage current and the power over mismatch, the offsets and the 10 kHz
+rejections over mismatch, and the overload), are read from the filter run that ``bash .ci/run`` made in a clean
+clone of commit 4bab8b4, whose circuits and configurations this commit keeps, and whose benches differ from
+this commit's only in the nodes that they save; the compared rows read the
+same figures in both runs. The other figures in the tables were written from the filter run of d0a9ccf: their
+decks and netlists are the same in both, and they were not compared one by one. The core run quoted is that of the clean clone of 4bab8b4.
 
 The core run ended in SIGNOFF OPEN, with its one failure, the kit's recommended rule MIM.gR, on the pending list.
 The filter run ended in SIGNOFF OPEN. It failed the rows pm_bq_dm_10m, stage_thd_10m, pm_load, pm_load_10m,
@@ -1821,7 +1824,7 @@ filter run reads -82.5 dBc at 1.652 Vppd and 200 kHz, and -71.6 dBc at 1.650 Vpp
 ``make kick`` runs the sampling sweep (``signoff sim corners/sweeps.toml sampling_sweep``) in the 2.5 MHz range,
 one case a run, with the records under build/kick/: the rc sizes, the capacitors re-referenced to VDD/2, 50 ohm
 and 100 pF at the six corners, and the track time from 10 to 160 ns at tt_3v3_27c and ss_3v0_125c. It ran once on
-this revision's sources with JOBS=8, beside other runs, in about 12 minutes. Section Driving an ADC and the design
+this revision's sources with JOBS=8, beside other runs, in about 7.5 minutes. Section Driving an ADC and the design
 failures give its figures.
 
 Typical curves

@@ -453,6 +453,16 @@ ss_3v0_125c for an 80 ns track, 10 and 13 mV for 10 ns (`make kick`). The row ki
 best figure. Reaching one LSB in 20 ns at every corner needs a faster output stage than the power row leaves,
 or a slower ADC.
 
+Sampled error that depended on the time step
+--------------------------------------------
+
+The first runs of the sampling bench's 2.5 MHz case at tt_3v3_27c read 0.76 mV of error at the end of track with
+steps of at most 1 ns, 0.865 mV with 0.4 ns and 0.875 mV with 0.2 ns: the 50 ohm and 2 pF of the sampler settle
+in about 100 ps, and a coarse step cut the kick short. In the 10 MHz case 0.1 ns and 0.05 ns differed by 0.3 %.
+The bench and the sweep take steps of at most 0.4 ns in the 2.5 MHz range and 0.1 ns in the 10 MHz range, about
+1 % from the finest step run. The error also took about 16 periods at 40 ns, and 20 at 10 ns, to settle to its
+periodic value, so the bench reads the last five of 25 and of 30 tracks.
+
 Mismatch runs that simulated every mode
 ---------------------------------------
 

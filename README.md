@@ -31,11 +31,15 @@ its own plates by a hold switch. In the 10 MHz range the bias doubles the curren
 
 ## Results
 
-The figures of the whole filter come from the sign-off run that `bash .ci/run` made in a clean clone of
-commit 4bab8b4, whose circuits, benches and configurations this commit keeps, and whose table is written to
-build/signoff/grulow/spec/table.md. The split of the loops, distortion and start-up benches kept each
-run as it was, and the rows checked against the sign-off run of d0a9ccf (every start-up, distortion and margin
-row, the offsets and rejections over mismatch and the overload) read the same figures. In these runs the SLP core is its drawn layout,
+The new rows of the load and sampling benches, and the rows compared with the sign-off run of d0a9ccf (the
+start-up rows, the distortion rows, ota_bq's differential margins in normal and test mode, the normal-mode margins
+at tt_3v3_27c, the four margins, the second-stage current and the power over mismatch, the offsets and the 10 kHz
+rejections over mismatch, and the overload), are read from the sign-off run that `bash .ci/run` made in a clean
+clone of commit 4bab8b4, whose circuits and configurations this commit keeps, and whose benches differ from
+this commit's only in the nodes that they save; the compared rows read the
+same figures in both runs. The other figures in the tables were written from the sign-off run of d0a9ccf: their
+decks and netlists are the same in both, and they were not compared one by one. The table of a run is written to
+build/signoff/grulow/spec/table.md. In these runs the SLP core is its drawn layout,
 extracted by Magic with capacitance only, and the other blocks (ota_in, bias, mode decoder, switches, ladder,
 Cf, Ra, Ca) are schematics with junction areas, estimated wire loads and MIM bottom-plate loads. The benches
 read the extraction with the parallel fingers of each device merged (python/grulow/parallel.py), which sign-off
